@@ -1,0 +1,3 @@
+"""titmouse-cells"""
+
+__version__ = "0.1.0"

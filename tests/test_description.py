@@ -1,0 +1,390 @@
+"""Cell description checks"""
+
+import copy
+from pathlib import Path
+
+import pytest
+import yaml
+
+from titmouse.description import DescriptionError, load
+
+CASES = Path(__file__).parent / "cases"
+KIT = "ihp-sg13g2"
+
+
+# load a valid case as a dict to edit
+def base(name="nmos_common_centroid"):
+    return yaml.safe_load((CASES / f"{name}.yaml").read_text())
+
+
+# write a case under the cell's own name unless told otherwise
+def write(tmp_path, data, name=None):
+    path = tmp_path / f"{name or data['cell']}.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+# expect one refusal naming the file, the key and the reason on one line
+def refused(path, key, reason, kit=KIT):
+    with pytest.raises(DescriptionError) as caught:
+        load(path, kit)
+    error = caught.value
+    assert (error.path, error.key) == (str(path), key)
+    assert reason in error.reason
+    assert str(error) == f"{path}: {key}: {error.reason}"
+    assert "\n" not in str(error)
+
+
+def accepted(path, kit=KIT):
+    return load(path, kit)
+
+
+# turn the base pair into another device type
+def as_device(data, device):
+    group = data["groups"][0]
+    group["device"] = device
+    if device == "sg13_hv_pmos":
+        group["nwell"] = "VDD"
+        data["ports"].append("VDD")
+    if device == "cap_cmim":
+        group.update(w="2u", l="2u")
+        group["members"] = {"CA": {"top": "DA", "bottom": "GA"},
+                            "CB": {"top": "DB", "bottom": "GB"}}
+    return data
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in CASES.glob("*.yaml")))
+def test_valid_case(name):
+    cell = accepted(CASES / f"{name}.yaml")
+    assert cell.name == name
+
+
+# unknown keys
+
+@pytest.mark.parametrize("case, where, key", [
+    ("nmos_common_centroid", [], "notes"),
+    ("nmos_common_centroid", ["groups", 0], "groups[0].finger"),
+    ("nmos_common_centroid", ["groups", 0, "members", "MA"], "groups[0].members.MA.b"),
+    ("nmos_common_centroid", ["ring"], "ring.width"),
+    ("triode_pair", ["groups", 0, "isolated"], "groups[0].isolated.deep"),
+])
+def test_unknown_key(tmp_path, case, where, key):
+    data = base(case)
+    inner = data
+    for step in where:
+        inner = inner[step]
+    extra = key.rsplit(".", 1)[-1]
+    inner[extra] = "VSS"
+    refused(write(tmp_path, data), key, "unknown key")
+
+    del inner[extra]
+    accepted(write(tmp_path, data))
+
+
+def test_unknown_keys_of_mixed_types(tmp_path):
+    data = base()
+    data.update({"notes": "x", 3: "y"})
+    refused(write(tmp_path, data), "3", "unknown key")
+
+
+@pytest.mark.parametrize("device", ["sg13_lv_nmos", "nmos", ["sg13_hv_nmos"], None])
+def test_unknown_device(tmp_path, device):
+    data = base()
+    data["groups"][0]["device"] = device
+    refused(write(tmp_path, data), "groups[0].device", "unknown device type")
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"])
+def test_known_device(tmp_path, device):
+    cell = accepted(write(tmp_path, as_device(base(), device)))
+    assert cell.groups[0].device == device
+
+
+# sizes
+
+@pytest.mark.parametrize("device, field, past, inside, reason", [
+    ("sg13_hv_nmos", "w", "2.003u", "2.005u", "off the 5 nm grid"),
+    ("sg13_hv_nmos", "l", "1002n", "1005n", "off the 5 nm grid"),
+    ("sg13_hv_nmos", "w", "0.295u", "0.3u", "under the minimum of 0.3u"),
+    ("sg13_hv_pmos", "w", "0.295u", "0.3u", "under the minimum of 0.3u"),
+    ("cap_cmim", "w", "1.135u", "1.14u", "under the minimum of 1.14u"),
+    ("cap_cmim", "l", "1.135u", "1.14u", "under 1.14u"),
+    ("sg13_hv_nmos", "l", "0.595u", "0.6u", "shortest sg13_hv_nmos"),
+    ("sg13_hv_pmos", "l", "0.495u", "0.5u", "shortest sg13_hv_pmos"),
+])
+def test_size_limit(tmp_path, device, field, past, inside, reason):
+    data = as_device(base(), device)
+    data["groups"][0][field] = past
+    refused(write(tmp_path, data), f"groups[0].{field}", reason)
+
+    data["groups"][0][field] = inside
+    group = accepted(write(tmp_path, data)).groups[0]
+    scale = 1000 if inside.endswith("u") else 1
+    assert getattr(group, f"{field}_nm") == round(float(inside[:-1]) * scale)
+
+
+def test_shortest_nmos_is_longer_than_pmos(tmp_path):
+    data = as_device(base(), "sg13_hv_nmos")
+    data["groups"][0]["l"] = "0.5u"
+    refused(write(tmp_path, data), "groups[0].l", "0.6u")
+
+
+@pytest.mark.parametrize("size, reason", [
+    (2, "needs a unit"),
+    (2.0, "needs a unit"),
+    ("2", "is not a size"),
+    ("2um", "is not a size"),
+    ("u", "is not a size"),
+    (True, "needs a unit"),
+])
+def test_size_without_unit(tmp_path, size, reason):
+    data = base()
+    data["groups"][0]["w"] = size
+    refused(write(tmp_path, data), "groups[0].w", reason)
+
+    data["groups"][0]["w"] = "2000n"
+    assert accepted(write(tmp_path, data)).groups[0].w_nm == 2000
+
+
+# patterns that must hold the ratio
+
+@pytest.mark.parametrize("pattern, fingers, past, inside", [
+    ("interdigitated", 2, [1, 2], [2, 2]),
+    ("interdigitated", 1, [3, 1], [1, 1]),
+    ("common_centroid", 1, [1, 1], [1, 2]),
+    ("common_centroid", 3, [1, 1], [1, 2]),
+])
+def test_pattern_ratio(tmp_path, pattern, fingers, past, inside):
+    data = base()
+    data["groups"][0].update(pattern=pattern, fingers=fingers, ratio=past)
+    refused(write(tmp_path, data), "groups[0].pattern", f"{pattern} cannot hold")
+
+    data["groups"][0]["ratio"] = inside
+    members = accepted(write(tmp_path, data)).groups[0].members
+    assert [member.units for member in members] == [count * fingers for count in inside]
+
+
+@pytest.mark.parametrize("pattern", ["interdigitated", "common_centroid"])
+def test_member_alone_in_pair_pattern(tmp_path, pattern):
+    data = base()
+    del data["groups"][0]["members"]["MB"]
+    data["groups"][0]["pattern"] = pattern
+    data["ports"] = ["DA", "GA", "VSS"]
+    refused(write(tmp_path, data), "groups[0].pattern", f"{pattern} cannot hold")
+
+    data["groups"][0]["pattern"] = "row"
+    assert len(accepted(write(tmp_path, data)).groups[0].members) == 1
+
+
+# nets and ports
+
+def test_net_touched_once(tmp_path):
+    data = base()
+    data["groups"][0]["members"]["MA"]["d"] = "DX"
+    data["ports"] = ["DB", "GA", "GB", "VSS"]
+    refused(write(tmp_path, data), "groups", "net DX touches only MA.d")
+
+    data["ports"].append("DX")
+    assert accepted(write(tmp_path, data)).nets["DX"] == ["MA.d"]
+
+
+def test_port_touching_nothing(tmp_path):
+    data = base()
+    data["ports"].append("OUT")
+    refused(write(tmp_path, data), "ports", "port OUT touches no device")
+
+    data["groups"][0]["members"]["MA"]["d"] = "OUT"
+    data["ports"].remove("DA")
+    accepted(write(tmp_path, data))
+
+
+def test_port_listed_twice(tmp_path):
+    data = base()
+    data["ports"].append("DA")
+    refused(write(tmp_path, data), "ports", "listed twice")
+
+
+@pytest.mark.parametrize("case, tie", [
+    ("nmos_common_centroid", "VSS"),
+    ("triode_pair", "VREF"),
+    ("triode_pair", "VDD"),
+    ("pmos", "VDD"),
+])
+def test_tie_net_not_a_port(tmp_path, case, tie):
+    data = as_device(base(), "sg13_hv_pmos") if case == "pmos" else base(case)
+    data["ports"].remove(tie)
+    refused(write(tmp_path, data), "ports", f"tie net {tie} is not a port")
+
+    data["ports"].append(tie)
+    accepted(write(tmp_path, data))
+
+
+# ring
+
+@pytest.mark.parametrize("drop", [True, False])
+def test_missing_ring(tmp_path, drop):
+    data = base()
+    if drop:
+        del data["ring"]
+    else:
+        data["ring"] = None
+    refused(write(tmp_path, data), "ring", "is missing")
+
+    data["ring"] = {"kind": "substrate", "net": "VSS"}
+    assert accepted(write(tmp_path, data)).ring["net"] == "VSS"
+
+
+# kit
+
+def test_kit_argument(tmp_path):
+    path = write(tmp_path, base())
+    refused(path, "kit", "'nokit' is not supported", kit="nokit")
+    assert accepted(path, kit=KIT).kit == KIT
+
+
+@pytest.mark.parametrize("named", ["nokit", None, ""])
+def test_kit_key(tmp_path, named):
+    data = base()
+    data["kit"] = named
+    refused(write(tmp_path, data), "kit", "is not supported")
+
+    data["kit"] = KIT
+    accepted(write(tmp_path, data))
+    del data["kit"]
+    accepted(write(tmp_path, data))
+
+
+# names
+
+def test_cell_name_differs_from_file(tmp_path):
+    data = base()
+    refused(write(tmp_path, data, name="other_cell"), "cell", "differs from the file's name other_cell")
+
+    data["cell"] = "other_cell"
+    accepted(write(tmp_path, data))
+
+
+# add a second pair that takes the same nets
+def with_second_group(name, first_member):
+    data = base()
+    second = copy.deepcopy(data["groups"][0])
+    second["name"] = name
+    second["members"] = {first_member: {"d": "DA", "g": "GA", "s": "VSS"},
+                         "MD": {"d": "DB", "g": "GB", "s": "VSS"}}
+    data["groups"].append(second)
+    return data
+
+
+@pytest.mark.parametrize("name, first_member", [("pair", "MC"), ("second", "MA"), ("MB", "MC")])
+def test_name_used_twice(tmp_path, name, first_member):
+    refused(write(tmp_path, with_second_group(name, first_member)), "groups[1]", "is used twice")
+    accepted(write(tmp_path, with_second_group("second", "MC")))
+
+
+def test_group_named_as_its_member(tmp_path):
+    data = base()
+    data["groups"][0]["name"] = "MA"
+    refused(write(tmp_path, data), "groups[0]", "name MA is used twice")
+
+
+@pytest.mark.parametrize("name", ["ma", "pair_dummy"])
+def test_name_clashes_in_spice(tmp_path, name):
+    data = base()
+    data["groups"][0]["members"][name] = data["groups"][0]["members"].pop("MB")
+    refused(write(tmp_path, data), "groups[0]", f"name {name} is used twice")
+
+    data["groups"][0]["dummies"] = 0
+    if name == "pair_dummy":
+        accepted(write(tmp_path, data))
+
+
+def test_nets_differ_only_in_case(tmp_path):
+    data = base()
+    data["groups"][0]["members"]["MB"]["d"] = "da"
+    data["ports"] = ["DA", "da", "GA", "GB", "VSS"]
+    refused(write(tmp_path, data), "groups", "nets DA and da differ only in case")
+
+    data["groups"][0]["members"]["MB"]["d"] = "DB"
+    data["ports"] = ["DA", "DB", "GA", "GB", "VSS"]
+    accepted(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("MB: {d: DB", "MA: {d: DB", "MA"),
+    ("    l: 1u", "    w: 1u", "w"),
+    ("ring: {kind", "cell: nmos_common_centroid\nring: {kind", "cell"),
+])
+def test_key_given_twice(tmp_path, old, new, key):
+    text = (CASES / "nmos_common_centroid.yaml").read_text()
+    path = tmp_path / "nmos_common_centroid.yaml"
+    path.write_text(text.replace(old, new))
+    refused(path, key, "given twice")
+
+    path.write_text(text)
+    accepted(path)
+
+
+@pytest.mark.parametrize("where", ["ports", "cell"])
+def test_name_with_line_break(tmp_path, where):
+    data = base()
+    if where == "ports":
+        data["ports"][0] = "DA\n"
+    else:
+        data["cell"] = "nmos_common_centroid\n"
+    refused(write(tmp_path, data, name="nmos_common_centroid"), where, "is not a net or device name")
+
+
+# isolated and n-well keys
+
+@pytest.mark.parametrize("device", ["sg13_hv_pmos", "cap_cmim"])
+def test_isolated_on_wrong_device(tmp_path, device):
+    data = as_device(base(), device)
+    data["groups"][0]["isolated"] = {"pwell": "VSS", "nwell": "VDD"}
+    data["ports"] = sorted(set(data["ports"]) | {"VDD"})
+    refused(write(tmp_path, data), "groups[0].isolated", f"only sg13_hv_nmos can be isolated, not {device}")
+
+    data = base("triode_pair")
+    assert accepted(write(tmp_path, data)).groups[0].bulk == "VREF"
+
+
+@pytest.mark.parametrize("device", ["sg13_hv_nmos", "cap_cmim"])
+def test_nwell_on_wrong_device(tmp_path, device):
+    data = as_device(base(), device)
+    data["groups"][0]["nwell"] = "VDD"
+    data["ports"].append("VDD")
+    refused(write(tmp_path, data), "groups[0].nwell", f"not {device}")
+
+    data = as_device(base(), "sg13_hv_pmos")
+    assert accepted(write(tmp_path, data)).groups[0].bulk == "VDD"
+
+
+def test_pmos_without_nwell(tmp_path):
+    data = as_device(base(), "sg13_hv_pmos")
+    del data["groups"][0]["nwell"]
+    refused(write(tmp_path, data), "groups[0].nwell", "is missing")
+
+
+# files that are no description
+
+def test_missing_file(tmp_path):
+    refused(tmp_path / "absent.yaml", "file", "cannot be read")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("cell: [triode_pair\nkit: ihp-sg13g2\n", "not valid YAML at line"),
+    ("groups:\n  - name: pair\n   device: x\n", "not valid YAML"),
+    ("- cell\n- kit\n", "not a mapping"),
+    ("triode_pair\n", "not a mapping"),
+    ("42\n", "not a mapping"),
+    ("", "not a mapping"),
+])
+def test_garbled_file(tmp_path, text, reason):
+    path = tmp_path / "triode_pair.yaml"
+    path.write_text(text)
+    refused(path, "yaml", reason)
+
+
+def test_binary_file(tmp_path):
+    path = tmp_path / "triode_pair.yaml"
+    path.write_bytes(b"\xff\xfe\x00cell\x80\x81")
+    refused(path, "file", "not UTF-8 text")
