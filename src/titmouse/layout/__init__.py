@@ -1,0 +1,1 @@
+"""Layout drawn with klayout.db"""

@@ -1,0 +1,84 @@
+"""Cell assembly"""
+
+import klayout.db as db
+
+from . import layers
+from .canvas import Canvas, LayoutError
+from .group import GroupBlock
+from .rings import tap_ring
+
+# clearance from a block's outer edge to the cell's substrate ring
+RING_CLEARANCE = {"pmos": layers.NWELL_TO_TIE, "isolated": layers.WALL_TO_RING, "nmos": 500}
+
+
+def kind(group):
+    if group.device == "sg13_hv_pmos":
+        return "pmos"
+    return "isolated" if group.isolated else "nmos"
+
+
+def check_shared_nets(cell):
+    """Refuse a net that would need routing between groups"""
+    owner = {}
+    for group in cell.groups:
+        nets = {net for member in group.members for net in member.nets.values()}
+        nets |= set((group.isolated or {}).values()) | ({group.nwell} if group.nwell else set())
+        for net in sorted(nets - {cell.ring["net"]}):
+            if net in owner:
+                raise LayoutError(f"net {net} joins groups {owner[net]} and {group.name}; "
+                                  "routing between groups is not built yet")
+            owner[net] = group.name
+
+
+def draw(layout, cell):
+    """Draw a described cell into a new top cell and return it"""
+    check_shared_nets(cell)
+    top = layout.create_cell(cell.name)
+    canvas = Canvas(layout, top)
+    ring_net = cell.ring["net"]
+
+    # stack the groups' blocks upwards
+    labels, keepout, y = {}, None, 0
+    plain_ties = []
+    for group in cell.groups:
+        child = layout.create_cell(f"{cell.name}_{group.name}")
+        block = GroupBlock(Canvas(layout, child), group, ring_net)
+        dy = y - block.outer.bottom
+        canvas.place(child, 0, dy)
+        for net, (spec, x, label_y) in block.labels.items():
+            labels.setdefault(net, (spec, x, label_y + dy))
+        clearance = RING_CLEARANCE[kind(group)]
+        area = block.outer.moved(0, dy).enlarged(clearance, clearance)
+        keepout = area if keepout is None else keepout + area
+        if kind(group) == "nmos":
+            plain_ties.append(block.tie.moved(0, dy))
+        y = block.outer.top + dy + layers.BLOCK_SPACE
+
+    # substrate ring around every block unless one plain NMOS group's own ring serves
+    if len(cell.groups) > 1 or kind(cell.groups[0]) != "nmos":
+        outer = tap_ring(canvas, keepout, p_plus=True)
+        labels[ring_net] = (layers.METAL1_LABEL, outer.center().x, outer.top - layers.RING_WIDTH // 2)
+        for tie in plain_ties:
+            middle = tie.center().y
+            canvas.rect(layers.METAL1, keepout.left - 10, middle - 250, tie.left + 10, middle + 250)
+
+    # label every port on its metal
+    for port in cell.ports:
+        if port not in labels:
+            raise LayoutError(f"port {port} has no metal to label")
+        spec, x, label_y = labels[port]
+        canvas.label(spec, port, x, label_y)
+
+    top.flatten(-1, True)
+    return top
+
+
+def write(cell, gds_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = draw(layout, cell)
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(str(gds_path), options)
+    return top
