@@ -1,0 +1,1 @@
+"""Views written from a cell description"""
