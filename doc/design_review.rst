@@ -1,0 +1,271 @@
+Design review
+=============
+
+The blocks of titmouse-cells are held to the specification after extraction,
+but some faults of the plan would pass every row as first written. This page
+lists each known fault with the test or run that covers it. A finding is
+closed only when its covering test exists and passes in signoff. When you add
+one of these tests, update the status of its row.
+
+The project now contains the cell description loader with its refusal tests,
+and the pair primitive with its SPICE, LEF and xschem symbol views. The pair
+primitive draws the row, interdigitated and common-centroid patterns with
+dummies, one ThickGateOx box over each group, a p+ substrate ring, an n+ well
+ring for PMOS and an isolated NMOS variant with an n-well wall over nBuLay.
+Its four test cells are signed off by the ``signoff`` command for drc, lvs,
+pex and lef. Everything else is not built yet. That includes the split-well
+pair, the mirrors, the cap arrays, the tap rows, the own checks for matching,
+rings, latch-up and wide metal, the hand analysis, the benches, the blocks,
+the planted faults, the Verilog-A models and the corner crossings.
+
+Findings of the first review
+----------------------------
+
+These findings come from Design review of the first release plan. Its figures
+were worked on cut-down circuits with ideal sources, so each is a best case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - With MN's gate held fixed as in the reference paper, the triode pair
+       alone leaves a bilinear residual of 2.0 to 4.1% of full scale at the
+       best VG of each corner. At ss, -40 C and 3.0 V the follower headroom
+       caps VG near 1.1 V and the residual reaches 17.7%. The v1 v2² term
+       comes from mobility degradation.
+     - Binding (nonlinearity, thd)
+     - The gates are driven in antiphase at VREF + VG ± v2/2 from the
+       differential input V2. The peak gate stays a saturation voltage below
+       VDD, and the pair's source resistance is at least 40 times the input
+       resistance of the current followers. The residual grows with channel
+       length, so the schematic study must find one geometry and VG that meet
+       offset, linearity and headroom together, or state which row it gives
+       up and why.
+     - The fqam dc bench at the three corners and at the ss cold crossing,
+       and a pair-only case with the fixed gate that must show the fault.
+     - The dc bench and the fixed-gate case are not built yet.
+   * - DR-2
+     - A PMOS gate follower with its n-well on VDD has a gain of 0.68 to 0.72.
+       The gate difference is then 0.7 v2 and k lands 28 to 32% under the
+       hand value at every corner. One ABBA pair in a single well cannot give
+       each follower a well of its own.
+     - Binding (constant)
+     - Each follower sits in an n-well of its own tied to its output, which
+       gives a gain of 0.999. The primitives gain a split-well pair that the
+       matching check holds.
+     - A follower gain bench at the three corners (gain at least 0.99), and a
+       split-well test cell through the matching check and signoff.
+     - The split-well pair, the matching check and the gain bench are not
+       built yet.
+   * - DR-3
+     - Every mV of pair or follower mismatch costs 0.5% of full scale, every
+       mV of V_P - V_N costs 1.3 to 1.6% and every mV of OTA offset about 1%.
+       The CDU copy mismatch counts 2.5 to 4.3 times. A 2u/1u pair alone
+       gives 9 to 11% at 3 sigma against the 5% limit, and class-A copies at
+       10u/1u give about 19%.
+     - Binding (offset)
+     - The hand analysis keeps an offset budget with every term. The current
+       followers are class-AB regulated and one differential servo holds
+       sigma(V_P - V_N) under 0.6 mV. The triode devices get about 60 µm² of
+       gate each and the gate followers about 50 µm². If sizing cannot close
+       the budget, offsets are cancelled by a correction that does not droop
+       (IS-3).
+     - Each budget coefficient checked against a second simulation at one
+       point, and a 40-sample schematic Monte Carlo at the three corners
+       before layout.
+     - The offset analysis and the Monte Carlo bench are not built yet.
+   * - DR-4
+     - The first offset figure was the signed largest magnitude of the fitted
+       a v1 + b v2 + c. Its sign came from round-off and it folded a
+       systematic curvature term (0.2 b = +1.19%) into sigma, so mean ± 3
+       sigma misread both the design and the planted fault.
+     - Weakens a check
+     - Offset is read signed at fixed points of zero product. Row offset
+       reads VO at v1 = +200 mV and v2 = 0, and row offset_v2 reads VO at
+       v1 = 0 and v2 = +200 mV. Each is held as mean ± 3 sigma over 40
+       samples at every corner.
+     - Unit tests of the offset measurement with both signs and a missing
+       point that must fail, and the halved-width fault.
+     - The measurement code, its tests and the halved-width fault are not
+       built yet.
+   * - DR-5
+     - With the gate and drain voltages of the bias replica taken from a VDD
+       divider, k / k_tt reaches +32 to +58% at ss, -40 C and 3.0 V and
+       scales as 1/VDD (+10% at 3.0 V).
+     - Binding (constant at a crossing)
+     - The replica takes its overdrive and drain voltage from a
+       diode-connected device of the same type. The VDD term that remains is
+       budgeted.
+     - The constant row at the ss cold crossing, and a VDD sweep from 3.0 to
+       3.3 V at schematic level.
+     - The bias block, the VDD sweep and the crossing runs are not built yet.
+   * - DR-6
+     - Eq. (3) with the triode K_N of MP overstates the OTA's gm, which
+       measures 0.66 to 0.85 of that value at 1 to 30 µA per square. The
+       input resistance of the current followers costs about 9% of k. The
+       constant then reads 7 to 33% above the hand value and both model rows
+       fail.
+     - Binding (constant, model)
+     - The hand analysis reads the saturation parameter and slope factor of
+       the OTA device at its own bias and carries the follower loss factor.
+       The Verilog-A models take their parameters from it.
+     - An analysis test that holds gm and k within 5% of a second simulation
+       at one point.
+     - The hand analysis, its test and the models are not built yet.
+   * - DR-7
+     - Driving 0.5 pF at 20 MHz at ss_hot needs at least 63 µS of gm. With
+       K_N tracking, every bias current is 2.6 times larger at ff_cold, so
+       the OTA draws at least 139 µA and class-A followers carrying the
+       pair's 83 µA peak at least 293 µA. The total of 432 µA is over the
+       400 µA limit.
+     - Binding (supply_active)
+     - Class-AB followers, a supply budget at ff_cold in the hand analysis,
+       and an OTA at 1 to 3 µA per square once DR-6 is fixed. The supply
+       bench reads the worst input state (IS-5).
+     - The supply rows at ff_cold at schematic level before layout.
+     - The supply budget and the supply bench are not built yet.
+   * - DR-8
+     - The two-NMOS inverting buffer of the memristor has no bias current for
+       PD to gate and draws 14 to 837 µA with PD asserted. At the paper's
+       10u/1u size it draws over 400 µA even when active. With substrate
+       bulk its output sits about 300 mV under VREF with a gain near -0.5,
+       and a ratioed version still moves 9 to 75 mV over the corners.
+     - Binding (memristor supply_powerdown), stretch (pinch)
+     - Both buffer NMOS sit in isolated p-wells tied to their own sources,
+       which gives a gain of -0.98 and an output near VREF. PD drives the
+       gate of the load device, and in power-down the driver's path to VSS is
+       also cut and the output held at VREF (IS-1). The buffer counts in the
+       active budget.
+     - The memristor supply bench with PD asserted, counting VREF current as
+       well, and a buffer level and gain bench at the three corners and the
+       crossings.
+     - The memristor schematic and both benches are not built yet.
+   * - DR-9
+     - Each mV of V_P - V_N gives 7 to 8% pinch error, so the row needs
+       0.25 mV. At 1 MHz the capacitance on IN must stay under about 92 fF at
+       ss_hot, and the gate of a 10u/1u buffer device alone is 45 fF.
+     - Stretch (pinch)
+     - The servo of DR-3, and a memristor pair sized so that its memductance
+       is at least 50 ω C_IN at ss_hot.
+     - The loop bench at 1 MHz after extraction, printing pinch and C_IN.
+     - The loop bench is not built yet.
+   * - DR-10
+     - The matching check grouped devices by a labelled gate net. Every unit
+       of a 1:4 mirror shares that net, so a layout with the input unit two
+       pitches off the centroid of the outputs passed. Unlabelled inner nets
+       of the blocks could not be grouped at all.
+     - Weakens a check
+     - The check extracts connectivity with klayout.db (LayoutToNetlist) and
+       finds each member by its terminal nets as described, the drain for a
+       mirror. A described member that is missing fails.
+     - A mirror case with a moved unit that must fail.
+     - The matching check, the ratioed mirror and the moved-unit case are not
+       built yet.
+   * - DR-11
+     - An isolated NMOS pair whose n-well wall is missing or has a 1 µm gap
+       is DRC-clean and passes the LVS of signoff, because Magic treats any
+       p-well over nBuLay as apart from the substrate. In silicon VREF would
+       be shorted to the substrate. The extracted netlist also carries no
+       well junction capacitance for the isolated well or the split wells.
+     - Weakens a check, and the bandwidth of the gate drive reads high
+     - The own ring check proves every isolation wall closed around its
+       nBuLay. Benches add the kit's well diodes, sized from the layout,
+       wherever a well sits on a signal node.
+     - An isolated pair with a gap in its wall and one with no wall, both of
+       which the ring check must fail.
+     - The ring check and both failing cases are not built yet. The isolated
+       triode pair test cell draws a closed wall, but nothing proves it
+       closed yet. The well diodes in the benches are not built yet.
+
+Cases of the second review
+--------------------------
+
+A second review read the plan for cases that pass a row while the block
+fails. Each of the six cases below held on reading titmouse-cells
+architecture. None was simulated, because the blocks are not built yet. The
+rules adopted are stated as requirements of the design in Blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Case
+     - Where in the plan
+     - Rule adopted
+     - Status
+   * - IS-1
+     - In power-down PD takes the buffer's load gate to VSS, but the
+       driver's gate stays at IN, which rests at VREF. The driver pulls the
+       buffer output, and with it the drains of MP and MN, towards VSS. Those
+       drains sit in the p-well tied to VREF, so their junctions forward-bias
+       and VREF feeds tens to hundreds of µA. The n+, p-well and n-well also
+       form an NPN that draws from VDD, which the MOS model does not show.
+       The figure idd_pd_ua counts only VDD, so the row passes.
+     - Memristor emulator
+     - In power-down the driver's path to VSS is cut as well and the buffer
+       output is held at VREF. The figure idd_pd_ua also counts the current
+       drawn from VREF.
+     - Not built yet, listed in ``signoff/pending`` under
+       ``memristor:spec:supply_powerdown``.
+   * - IS-2
+     - The crossings run only the shortest bench of each block, the supply
+       bench, which prints current alone and cannot show a block that has
+       stopped working. At ss, -40 C and 3.0 V the fqam's peak gate of 2.8 V
+       leaves 0.2 V for the follower source and the gate drive clips. At sf
+       and fs the VG taken from a PMOS no longer tracks the NMOS threshold.
+     - Corner crossings
+     - Every bench that holds a binding row runs at every crossing, and the
+       memristor loop bench runs there too. These runs stay outside CI.
+     - Not built yet, listed in ``signoff/pending`` under
+       ``release1:study:crossings``.
+   * - IS-3
+     - An offset cancelled once at power-down release and held on a
+       capacitor droops. At 125 C a leak of 1 pA on 1 pF moves it 1 mV per
+       millisecond, and each mV of V_P - V_N costs 1.3 to 1.6% of full scale,
+       so the 5% limit is passed after about 4 ms.
+     - Offset budget
+     - Offset is cancelled only by a correction that does not droop (static
+       trim bits) or by one refreshed during operation. The offset rows are
+       also read after a long active hold.
+     - Not built yet, listed in ``signoff/pending`` under
+       ``fqam:spec:offset``.
+   * - IS-4
+     - One IB biases the current followers, the servo and the OTA. Tuning
+       the memristor from 1 MHz down to 1 kHz needs IB 1000 times lower,
+       which starves the followers. Their input resistance rises about 1000
+       times and the pair's source resistance no longer reaches 40 times it.
+     - Blocks, Memristor emulator
+     - The cdta has two bias inputs. IBF is fixed and biases the followers
+       and the servo, and IB sets the OTA tail alone. The memristor brings
+       out IBF as well.
+     - Not built yet, listed in ``signoff/pending`` under
+       ``memristor:spec:pinch``.
+   * - IS-5
+     - The active supply bench sets no input state. At v1 = v2 = 0 the pair
+       carries nothing and the class-AB followers draw little, while at
+       v1 = -200 mV the block may draw about 470 µA against 400 µA.
+     - Specification and benches
+     - The figure idd_active_ua is the largest VDD current over the ±200 mV
+       input square, taken at least at the corners and the centre of the
+       9 × 9 grid. For the memristor it is the largest over the ±50 mV input
+       range.
+     - Not built yet, listed in ``signoff/pending`` under
+       ``fqam:spec:supply_active`` and ``memristor:spec:supply_active``.
+   * - IS-6
+     - The bandwidth bench names no input. Driving v1 with v2 at 200 mV
+       bypasses the gate followers, whose pole (25 µS into about 0.4 pF,
+       10 MHz) limits the v2 path.
+     - Specification and benches
+     - Bandwidth is measured from v1 with v2 at +200 mV and from
+       differential v2 with v1 at +200 mV, and bandwidth_mhz prints the
+       lower of the two.
+     - Not built yet, listed in ``signoff/pending`` under
+       ``fqam:spec:bandwidth``.
