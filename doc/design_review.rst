@@ -12,7 +12,7 @@ and the pair primitive with its SPICE, LEF and xschem symbol views. The pair
 primitive draws the row, interdigitated and common-centroid patterns with
 dummies, one ThickGateOx box over each group, a p+ substrate ring, an n+ well
 ring for PMOS and an isolated NMOS variant with an n-well wall over nBuLay.
-Its four test cells are signed off by the ``signoff`` command for drc, lvs,
+Its six test cells are signed off by the ``signoff`` command for drc, lvs,
 pex and lef. Everything else is not built yet. That includes the split-well
 pair, the mirrors, the cap arrays, the tap rows, the own checks for matching,
 rings, latch-up and wide metal, the hand analysis, the benches, the blocks,

@@ -93,6 +93,6 @@ Units are spaced 0.6 um apart with the source on the left of each unit. Drains a
 | `src/titmouse/description.py` | loading and validation of a cell description |
 | `src/titmouse/layout/` | drawing with klayout.db |
 | `src/titmouse/views/` | SPICE, LEF and xschem symbol writers |
-| `tests/cases/` | test cells, among them the four signed-off pairs |
+| `tests/cases/` | test cells, the six signed-off pairs among them |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `doc/` | the review table and the block rules |
