@@ -90,16 +90,26 @@ The fqam ac bench measures bandwidth twice. One run drives v1 with v2 at
 figure bandwidth_mhz is the lower of the two, so the gate followers' pole is
 always inside the measured path.
 
-The offset rows are read right after power-down release and again after a
-long active hold, so a correction that droops shows up as a failing row.
+The offset rows are read in a transient, not in a .dc sweep, right after
+power-down release and again after a long active hold, so a correction that
+droops shows up as a failing row. Without refresh the hold is at least
+10 ms. With refresh the offset is read just before a refresh, over at least
+two refresh periods.
 
 The memristor loop bench tunes the frequency with IB alone and holds IBF at
 its fixed value over the whole range of 1 kHz to 1 MHz.
 
+The memristor benches feed IB and IBF from VDD through PMOS mirror outputs,
+so the bias currents are counted in the supply figures and a pin that opens
+in power-down still has an operating point. The supply bench sets IB to its
+1 MHz value, fixes MODE and holds the state node while it sweeps IN, because
+the integrator would otherwise carry the state to a rail.
+
 The corner crossings (ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, sf and
 fs at 27 C, ss with the bcs capacitors and ff with the wcs capacitors) run
-every bench that holds a binding row, and the memristor loop bench as well.
-These runs stay outside CI.
+every bench that holds a binding row, and the memristor loop and retention
+benches as well. A row that the specification limits to named corners (the
+model rows) is left out of these runs. They stay outside CI.
 
 Rules for power-down
 --------------------
@@ -108,14 +118,20 @@ With PD asserted, every bias current stops, IB and IBF included. The OTA
 outputs open, so the memristor keeps its state through power-down.
 
 The memristor's inverting buffer has no bias current of its own, so PD
-switches it off directly. PD drives the gate of the load device to VSS, cuts
-the driver's path to VSS and holds the buffer output at VREF. No drain of MP
+switches it off directly. PD drives the gate of the load device to VSS,
+opens the driver's drain path and holds the buffer output at VREF. The cut
+is a switch between the buffer output and the driver's drain. A switch under
+the driver's source would move the active output millivolts off VREF. No drain of MP
 or MN may be pulled below the p-well at VREF in power-down, because that
 junction would then be forward-biased.
 
-The figure idd_pd_ua counts the current drawn from VREF as well as from VDD.
+The figure idd_pd_ua is the magnitude of the current drawn from VDD plus the
+magnitude of the current drawn from VREF, and the bench prints both parts. A
+signed sum would let well leakage returned through VREF cancel VDD current.
 
 An offset must not be cancelled once at power-down release and then held on
 a capacitor, because leakage makes the held value droop during operation.
 Where sizing cannot close the offset budget, use a correction that does not
 droop (static trim bits) or one that is refreshed while the block is active.
+Static trim needs trim ports in the port table and a trim procedure for each
+Monte Carlo sample before it can be chosen.

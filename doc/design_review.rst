@@ -190,8 +190,10 @@ Cases of the second review
 
 A second review read the plan for cases that pass a row while the block
 fails. Each of the six cases below held on reading titmouse-cells
-architecture. None was simulated, because the blocks are not built yet. The
-rules adopted are stated as requirements of the design in Blocks.
+architecture. The blocks are not built yet, so no block was simulated. Cases
+IS-1 and IS-6 were run on cut-down circuits with ideal sources, the study
+decks in ``benches/review`` (run by ``benches/review/run.sh``). The rules
+adopted are stated as requirements of the design in Blocks.
 
 .. list-table::
    :header-rows: 1
@@ -209,11 +211,19 @@ rules adopted are stated as requirements of the design in Blocks.
        drains sit in the p-well tied to VREF, so their junctions forward-bias
        and VREF feeds tens to hundreds of µA. The n+, p-well and n-well also
        form an NPN that draws from VDD, which the MOS model does not show.
-       The figure idd_pd_ua counts only VDD, so the row passes.
+       The figure idd_pd_ua counts only VDD, so the row passes. In the
+       cut-down run (10u/1u buffer, 10u/6u pair with gates at VREF + 1.2 V)
+       the output fell to 0.76 V at tt and 0.78 V at ss, 125 C. The p-well's
+       VREF source then gave 36 to 38 µA, P and N each gave 122 to 255 µA
+       through the pair, and VDD gave under 1 pA. The NPN is not in the
+       model, so the run cannot show it.
      - Memristor emulator
-     - In power-down the driver's path to VSS is cut as well and the buffer
-       output is held at VREF. The figure idd_pd_ua also counts the current
-       drawn from VREF.
+     - In power-down the driver's path is cut as well and the buffer output
+       is held at VREF. The figure idd_pd_ua also counts the current drawn
+       from VREF. With a cut switch and a hold switch to VREF every
+       power-down current in the same run fell below 20 pA. A cut placed
+       under the driver's source moved the active output 112 mV above VREF
+       at tt, so the cut goes in the driver's drain path (RB-1).
      - Not built yet, listed in ``signoff/pending`` under
        ``memristor:spec:supply_powerdown``.
    * - IS-2
@@ -263,10 +273,102 @@ rules adopted are stated as requirements of the design in Blocks.
    * - IS-6
      - The bandwidth bench names no input. Driving v1 with v2 at 200 mV
        bypasses the gate followers, whose pole (25 µS into about 0.4 pF,
-       10 MHz) limits the v2 path.
+       10 MHz) limits the v2 path. In the cut-down run a 4u/1u PMOS follower
+       at 3.1 µA (gm 24.9 µS) into 0.4 pF had its -3 dB point at 9.66 MHz
+       at tt, within 2.5% of gm / (2 pi C). Twice the current gave only
+       14.3 MHz.
      - Specification and benches
      - Bandwidth is measured from v1 with v2 at +200 mV and from
        differential v2 with v1 at +200 mV, and bandwidth_mhz prints the
        lower of the two.
      - Not built yet, listed in ``signoff/pending`` under
        ``fqam:spec:bandwidth``.
+
+
+Review of the block rules
+-------------------------
+
+The rules in Blocks changed the plan, so they were read once more, apart
+from both reviews above, against the plan and the specification. That
+reading worked the cases below by hand and with short ngspice runs of single
+devices and a bare two-NMOS buffer, not of any block. Its fixes are taken
+into Blocks. None of the covering tests is built yet, and each stands under
+the pending row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-1
+     - A power-down switch under the driver's source unbalances the
+       memristor buffer. With 4u/2u buffer devices on their own wells, a
+       20u/0.6u switch there moved the output 6.5 to 10.7 mV above VREF over
+       the corners and crossings, and a 100 µm switch still 1.3 to 2.1 mV.
+       At 2.1 mV the current at the zero crossing is about 4% of its peak
+       at 50 mV, against a pinch limit of 2%. The same switch between the
+       output and the driver's drain gave 0.08 to 0.20 mV.
+     - Stretch (pinch)
+     - The cut is placed in the driver's drain path, where the driver stays
+       in saturation.
+     - A buffer operating-point bench printing V(OUT) - VREF at every corner
+       and crossing, failing above 0.5 mV. Not built yet
+       (``memristor:spec:pinch``).
+   * - RB-2
+     - Leakage from the n-well walls at VDD into the p-wells at VREF leaves
+       through VREF, so a signed sum of the two currents can pass. With
+       1.3 µA from VDD and 0.5 µA returned through VREF it reads 0.8 µA.
+     - Weakens a check (supply_powerdown)
+     - The figure idd_pd_ua is the magnitude of the VDD current plus the
+       magnitude of the VREF current, and both parts are printed.
+     - A 1.375 MΩ resistor from VDD to VREF with PD asserted must make the
+       figure exceed 1 µA. Not built yet
+       (``memristor:spec:supply_powerdown``).
+   * - RB-3
+     - The memristor's IB and IBF come from outside. An ideal source into a
+       pin that opens in power-down leaves no operating point, and a shunted
+       one is counted or not depending on where the bench ties it. In active
+       mode, 390 µA from VDD plus 15 µA into IB and IBF passes the 400 µA
+       row. A DC sweep of IN also integrates onto the capacitor and drives
+       the state to a rail.
+     - Contradiction, weakens both supply rows
+     - The bench feeds IB and IBF from VDD through PMOS mirror outputs, so
+       their current is counted, with IB at its 1 MHz value and MODE fixed.
+       The state node is held during the sweep.
+     - A planted fault that shunts IBF to VSS in power-down must fail
+       idd_pd_ua. Not built yet (``memristor:spec:supply_powerdown``).
+   * - RB-4
+     - The offset hold has no length, and a .dc sweep gives a held or
+       refreshed node no defined value. A refreshed correction on 1 pF
+       leaking 5 pA droops 5 mV per ms, so a read 100 µs after release sees
+       0.75% of full scale and the read just before a 1 ms refresh 7.5%,
+       past the 5% row. Static trim bits need trim ports, which the fqam
+       does not have.
+     - Contradiction, weakens the offset rows
+     - Offset is read in a transient just before a refresh, over at least
+       two refresh periods, and after a hold of at least 10 ms in a design
+       without refresh. Static trim needs trim ports and a trim procedure
+       for each sample before it can be chosen.
+     - A planted correction held on 1 pF with a 5 pA leak must fail the
+       offset row. Not built yet (``fqam:spec:offset``).
+   * - RB-5
+     - The model rows are held only at tt. At ss, -40 C and 3.0 V the
+       constant row lets k sit up to 25% from the hand value, so the model
+       error can reach about 25% of full scale against 5%, and running every
+       binding bench at the crossings would demand a mend that the plan
+       forbids.
+     - Contradiction
+     - A row limited to named corners is left out of the crossing runs.
+     - The crossing runs. Not built yet (``release1:study:crossings``).
+   * - RB-6
+     - The retention bench never runs at its leakiest corner. The off OTA
+       output devices (4u/1u NMOS and 8u/1u PMOS) leak 43 pA at ss_hot and
+       128 pA at ff, 125 C, so with 1 pF and VG - V_C = 0.2 V a 100 µs
+       power-down moves the memductance by 2.2% and 6.4%.
+     - Stretch (retention)
+     - The retention bench runs at the crossings, ff at 125 C among them.
+     - The crossing runs. Not built yet (``release1:study:crossings``).
