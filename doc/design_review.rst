@@ -12,7 +12,7 @@ and the pair primitive with its SPICE, LEF and xschem symbol views. The pair
 primitive draws the row, interdigitated and common-centroid patterns with
 dummies, one ThickGateOx box over each group, a p+ substrate ring, an n+ well
 ring for PMOS and an isolated NMOS variant with an n-well wall over nBuLay.
-Its six test cells pass the drc, lvs, pex and lef checks of the ``signoff``
+Its seven test cells pass the drc, lvs, pex and lef checks of the ``signoff``
 command in ``make check``, whose verdict stays SIGNOFF OPEN while the mirror
 and cap-array rows are pending. Everything else is not built yet. That includes the split-well
 pair, the mirrors, the cap arrays, the tap rows, the own checks for matching,

@@ -93,6 +93,7 @@ Units are spaced 0.6 um apart with the source on the left of each unit. Drains a
 | `src/titmouse/description.py` | loading and validation of a cell description |
 | `src/titmouse/layout/` | drawing with klayout.db |
 | `src/titmouse/views/` | SPICE, LEF and xschem symbol writers |
-| `tests/cases/` | test cells, the six signed-off pairs among them |
+| `tests/cases/` | test cells, among them the seven cells that `signoff` checks |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `benches/review/` | study decks of two review cases, on cut-down circuits with ideal sources (`run.sh`) |
 | `doc/` | the review table and the block rules |
