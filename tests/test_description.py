@@ -309,6 +309,25 @@ def test_nets_differ_only_in_case(tmp_path):
     accepted(write(tmp_path, data))
 
 
+@pytest.mark.parametrize("case, edit, key", [
+    ("triode_pair", {"pwell": "VSS"}, "groups[0].isolated.pwell"),
+    ("triode_pair", {"nwell": "VSS"}, "groups[0].isolated.nwell"),
+    ("pmos_common_centroid", {"nwell": "VSS"}, "groups[0].nwell"),
+])
+def test_well_on_ring_net(tmp_path, case, edit, key):
+    data = base(case)
+    group = data["groups"][0]
+    (group["isolated"] if "isolated" in group else group).update(edit)
+    refused(write(tmp_path, data), key, "is the ring's net")
+
+
+def test_isolated_wells_on_one_net(tmp_path):
+    data = base("triode_pair")
+    data["groups"][0]["isolated"]["nwell"] = "VREF"
+    data["ports"].remove("VDD")
+    refused(write(tmp_path, data), "groups[0].isolated", "nets of their own")
+
+
 @pytest.mark.parametrize("old, new, key", [
     ("MB: {d: DB", "MA: {d: DB", "MA"),
     ("    l: 1u", "    w: 1u", "w"),

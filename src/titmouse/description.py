@@ -293,6 +293,20 @@ def validate(data, path, kit):
         raise DescriptionError(path, "ring.kind", f"unknown ring kind {ring['kind']!r}")
     ring = {"kind": ring["kind"], "net": _name(ring["net"], path, "ring.net")}
 
+    # Refuse a well on the ring's net, because its tie is drawn apart from the substrate ring
+    # and the two would be unjoined pieces of one net. Both wells on one net short the isolation.
+    for index, group in enumerate(groups):
+        wells = [(f"groups[{index}].isolated.{well}", group.isolated[well])
+                 for well in ("pwell", "nwell")] if group.isolated else []
+        wells += [(f"groups[{index}].nwell", group.nwell)] if group.nwell else []
+        for key, net in wells:
+            if net == ring["net"]:
+                raise DescriptionError(path, key, f"{net} is the ring's net, and a well tie drawn apart "
+                                       "from the substrate ring would leave it in two unjoined pieces")
+        if group.isolated and group.isolated["pwell"] == group.isolated["nwell"]:
+            raise DescriptionError(path, f"groups[{index}].isolated",
+                                   "the p-well and the n-well wall need nets of their own")
+
     ports = data["ports"]
     if not isinstance(ports, list) or not ports:
         raise DescriptionError(path, "ports", "needs at least one port")
@@ -309,6 +323,7 @@ def validate(data, path, kit):
             + [g.nwell for g in groups if g.nwell]:
         if tie not in ports:
             raise DescriptionError(path, "ports", f"tie net {tie} is not a port")
+
     spelled = {}
     for net in cell.nets:
         other = spelled.setdefault(net.lower(), net)

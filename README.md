@@ -79,7 +79,8 @@ A bad description stops the build with one line naming the file, the key and the
 - a pattern that cannot hold the ratio (interdigitated needs equal unit counts, common centroid at most one member with an odd count)
 - a net that only one terminal touches, unless it is a port
 - a port that no device touches, and a tie net (ring, well) that is not a port
-- a cell without a ring
+- a cell without a ring, a well on the ring's net, and an isolated group whose two wells share a net
+- two names or nets that differ only in case, which SPICE and LVS would merge
 - any kit but ihp-sg13g2
 
 ## Layout conventions
