@@ -186,8 +186,8 @@ def _group(data, index, path):
         raise DescriptionError(path, f"{key}.w",
                                f"{data['w']} is under the minimum of {format_um(limits['w_min'])} for {device}")
     if l_nm < limits["l_min"]:
-        raise DescriptionError(path, f"{key}.l",
-                               f"{data['l']} is under {format_um(limits['l_min'])}, the shortest {device} rated for 3.3 V")
+        what = f"the kit's minimum for {device}" if device == "cap_cmim" else f"the shortest {device} rated for 3.3 V"
+        raise DescriptionError(path, f"{key}.l", f"{data['l']} is under {format_um(limits['l_min'])}, {what}")
 
     fingers = _count(data.get("fingers", 1), path, f"{key}.fingers", 1)
     dummies = _count(data.get("dummies", 0), path, f"{key}.dummies", 0)
