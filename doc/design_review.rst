@@ -291,7 +291,9 @@ Review of the block rules
 The rules in Blocks changed the plan, so they were read once more, apart
 from both reviews above, against the plan and the specification. That
 reading worked the cases below by hand and with short ngspice runs of single
-devices and a bare two-NMOS buffer, not of any block. Its fixes are taken
+devices and a bare two-NMOS buffer, not of any block. Those runs were made
+for the reading alone and are not kept in the repository, so their figures
+stand as estimates until the covering benches exist. Its fixes are taken
 into Blocks. None of the covering tests is built yet, and each stands under
 the pending row named.
 
