@@ -141,8 +141,8 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
      - Binding (memristor supply_powerdown), stretch (pinch)
      - Both buffer NMOS sit in isolated p-wells tied to their own sources,
        which gives a gain of -0.98 and an output near VREF. PD drives the
-       gate of the load device, and in power-down the driver's path to VSS is
-       also cut and the output held at VREF (IS-1). The buffer counts in the
+       gate of the load device, and in power-down the driver's drain path is
+       also cut and the output held at VREF (IS-1, RB-1). The buffer counts in the
        active budget.
      - The memristor supply bench with PD asserted, counting VREF current as
        well, and a buffer level and gain bench at the three corners and the
