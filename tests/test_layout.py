@@ -1,9 +1,5 @@
 """Layout generator tests"""
 
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db

@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 from .description import KIT, DescriptionError, load
+from .views.lef import write_lef
+from .views.spice import write_spice
+from .views.symbol import write_symbol
 
 VIEWS = {"gds": ".gds", "spice": ".spice", "lef": ".lef", "sym": ".sym"}
 LAYOUT_SCRIPT = Path(__file__).resolve().parent / "layout" / "run.py"
@@ -42,10 +45,6 @@ def draw_layout(description, gds):
 
 def build(description, out="build", kit=KIT):
     """Write every view of one cell, or none of them"""
-    from .views.lef import write_lef
-    from .views.spice import write_spice
-    from .views.symbol import write_symbol
-
     description = Path(description)
     paths = outputs(description.stem, out)
 

@@ -3,7 +3,6 @@
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_LABEL = (8, 25)
 PSD = (14, 0)
@@ -16,7 +15,6 @@ THICKGATEOX = (44, 0)
 
 # sizes in nm
 CONT_SIZE = 160
-CONT_SPACE = 180
 CONT_PITCH = 340
 CONT_IN_POLY = 70
 VIA1_SIZE = 190
