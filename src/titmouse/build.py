@@ -4,6 +4,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from .description import KIT, DescriptionError, load
@@ -31,13 +32,17 @@ def draw_layout(description, gds):
     klayout_path = Path(pdk_root) / KIT / "libs.tech" / "klayout"
     if not klayout_path.is_dir():
         raise BuildError(f"{klayout_path} is missing")
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), PDK=KIT)
     command = ["klayout", "-zz", "-rd", f"description={description}", "-rd", f"gds={gds}",
                "-r", str(LAYOUT_SCRIPT)]
-    try:
-        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BuildError(f"klayout did not run: {error}") from None
+
+    # Give each run a temporary folder of its own, because the kit's PCell library writes
+    # and deletes fixed file names there and parallel runs would lose each other's files.
+    with tempfile.TemporaryDirectory(prefix="titmouse-klayout-") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=str(klayout_path), PDK=KIT, TMPDIR=scratch)
+        try:
+            result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BuildError(f"klayout did not run: {error}") from None
     if result.returncode != 0 or not gds.exists():
         reason = (result.stderr.strip() or result.stdout.strip() or "no GDS written").splitlines()[-1]
         raise BuildError(reason)
