@@ -47,9 +47,10 @@ def as_device(data, device):
         group["nwell"] = "VDD"
         data["ports"].append("VDD")
     if device == "cap_cmim":
-        group.update(w="2u", l="2u")
+        group.update(w="2u", l="2u", fingers=1, ratio=[2, 2])
         group["members"] = {"CA": {"top": "DA", "bottom": "GA"},
-                            "CB": {"top": "DB", "bottom": "GB"}}
+                            "CB": {"top": "DB", "bottom": "GA"}}
+        data["ports"].remove("GB")
     return data
 
 
@@ -407,3 +408,112 @@ def test_binary_file(tmp_path):
     path = tmp_path / "triode_pair.yaml"
     path.write_bytes(b"\xff\xfe\x00cell\x80\x81")
     refused(path, "file", "not UTF-8 text")
+
+
+# split-well pairs
+
+def split_pair():
+    return base("split_well_pair")
+
+
+@pytest.mark.parametrize("edit, key, reason", [
+    (lambda group, data: group.update(device="sg13_hv_nmos"), "groups[0].pattern", "split_well is for sg13_hv_pmos"),
+    (lambda group, data: group.update(nwell="SA"), "groups[0].nwell", "own source net"),
+    (lambda group, data: group["members"].update(MC={"d": "D", "g": "GA", "s": "SA"}),
+     "groups[0].members", "exactly two members, not 3"),
+    (lambda group, data: group.update(ratio=[1, 2]), "groups[0].pattern", "equal, even unit counts"),
+    (lambda group, data: group.update(fingers=3), "groups[0].pattern", "equal, even unit counts"),
+    (lambda group, data: group["members"]["MB"].update(s="SA"), "groups[0].members.MB.s", "both wells"),
+    (lambda group, data: group.update(taps=2), "groups[0].taps", "split_well pair"),
+])
+def test_split_well_refusals(tmp_path, edit, key, reason):
+    data = split_pair()
+    edit(data["groups"][0], data)
+    refused(write(tmp_path, data), key, reason)
+
+
+def test_split_well_bodies(tmp_path):
+    cell = accepted(write(tmp_path, split_pair()))
+    group = cell.groups[0]
+    print([cell.bulk(group, member) for member in group.members])
+    assert [cell.bulk(group, member) for member in group.members] == ["SA", "SB"]
+    assert group.bulk is None
+    assert "MA n-well tie" in cell.nets["SA"]
+
+
+def test_split_well_source_on_ring_net(tmp_path):
+    data = split_pair()
+    data["groups"][0]["members"]["MB"]["s"] = "VSS"
+    data["ports"].remove("SB")
+    refused(write(tmp_path, data), "groups[0].members.MB.s", "is the ring's net")
+
+
+def test_split_well_source_must_be_port(tmp_path):
+    data = split_pair()
+    data["ports"].remove("SB")
+    refused(write(tmp_path, data), "ports", "tie net SB is not a port")
+
+
+# tap strips
+
+# two members of two units and one dummy at each end: 6 places
+@pytest.mark.parametrize("taps, reason", [(4, "6 unit places"), (5, "cannot be cut"), (6, "cannot be cut"), (3, None), (2, None)])
+def test_taps_cut_the_row_evenly(tmp_path, taps, reason):
+    data = base()
+    data["groups"][0]["taps"] = taps
+    if reason:
+        refused(write(tmp_path, data), "groups[0].taps", reason)
+    else:
+        assert accepted(write(tmp_path, data)).groups[0].taps == taps
+
+
+def test_taps_past_the_row(tmp_path):
+    data = base()
+    data["groups"][0]["taps"] = 10
+    refused(write(tmp_path, data), "groups[0].taps", "cannot be cut")
+
+
+@pytest.mark.parametrize("value", [0, "4", True])
+def test_taps_not_a_count(tmp_path, value):
+    data = base()
+    data["groups"][0]["taps"] = value
+    refused(write(tmp_path, data), "groups[0].taps", "")
+
+
+def test_taps_on_cap_array(tmp_path):
+    data = as_device(base(), "cap_cmim")
+    data["groups"][0]["taps"] = 2
+    refused(write(tmp_path, data), "groups[0].taps", "cap_cmim array has no tap strips")
+
+
+# finger width and latch-up
+
+def test_widest_finger(tmp_path):
+    data = base()
+    data["groups"][0]["w"] = "30.005u"
+    refused(write(tmp_path, data), "groups[0].w", "more than 20 um from the ring")
+    data["groups"][0]["w"] = "30u"
+    assert accepted(write(tmp_path, data)).groups[0].w_nm == 30000
+
+
+# cap arrays
+
+@pytest.mark.parametrize("edit, key, reason", [
+    (lambda group: group.update(fingers=2), "groups[0].fingers", "no fingers"),
+    (lambda group: group.update(dummies=2), "groups[0].dummies", "one ring of dummy units"),
+    (lambda group: group["members"]["CB"].update(bottom="DB"), "groups[0].members.CB.bottom", "shares the bottom plate"),
+    (lambda group: group["members"]["CB"].update(top="GA"), "groups[0].members.CB.top", "bottom plate's net"),
+    (lambda group: group.update(w="75.005u", l="75u"), "groups[0].w", "5625 um2"),
+    (lambda group: group.update(pattern="split_well"), "groups[0].pattern", "split_well is for sg13_hv_pmos"),
+])
+def test_cap_array_refusals(tmp_path, edit, key, reason):
+    data = as_device(base(), "cap_cmim")
+    edit(data["groups"][0])
+    refused(write(tmp_path, data), key, reason)
+
+
+def test_cap_array_largest_unit(tmp_path):
+    data = as_device(base(), "cap_cmim")
+    data["groups"][0].update(w="75u", l="75u")
+    group = accepted(write(tmp_path, data)).groups[0]
+    assert group.w_nm * group.l_nm == 5625 * 10**6

@@ -17,12 +17,14 @@ DEVICES = {
 }
 MOS_TERMINALS = ("d", "g", "s")
 CAP_TERMINALS = ("top", "bottom")
-PATTERNS = ("row", "interdigitated", "common_centroid")
+PATTERNS = ("row", "interdigitated", "common_centroid", "split_well")
+CAP_AREA_MAX_UM2 = 5625         # MIM.g, the largest cap_cmim
+WIDTH_MAX_NM = 30000            # wider fingers leave their middle beyond LU.b's 20 um from the ring
 RING_KINDS = ("substrate",)
 
 CELL_KEYS = {"cell", "kit", "groups", "ring", "ports"}
 GROUP_KEYS = {"name", "device", "isolated", "nwell", "w", "l", "fingers",
-              "members", "ratio", "pattern", "dummies"}
+              "members", "ratio", "pattern", "dummies", "taps"}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 SIZE = re.compile(r"^([0-9]+(?:\.[0-9]+)?)\s*(u|n)$")
 
@@ -72,14 +74,21 @@ class Group:
     dummies: int
     isolated: dict = None    # {"pwell": net, "nwell": net}
     nwell: str = None
+    taps: int = 0            # a tap strip after every this many units, 0 for none
 
     @property
     def is_mos(self):
         return self.device != "cap_cmim"
 
     @property
+    def split(self):
+        return self.pattern == "split_well"
+
+    @property
     def bulk(self):
-        """Net of the body of every member and dummy"""
+        """Net of the body of every member and dummy, None where each member has its own"""
+        if self.split:
+            return None
         if self.device == "sg13_hv_pmos":
             return self.nwell
         if self.isolated:
@@ -97,7 +106,10 @@ class Cell:
     kit: str = KIT
     nets: dict = field(default_factory=dict)
 
-    def bulk(self, group):
+    def bulk(self, group, member=None):
+        """Body net of a group's member, or of its dummies when no member is named"""
+        if group.split:
+            return (member or group.members[0]).nets["s"]
         return group.bulk or self.ring["net"]
 
     def member(self, name):
@@ -159,8 +171,8 @@ def _require(data, keys, path, key):
 
 def holds_ratio(pattern, units):
     """Whether a pattern can place members of these unit counts"""
-    if pattern == "row":
-        return True
+    if pattern in ("row", "split_well"):
+        return True       # a split_well pair has its own refusals
     if len(units) < 2:
         return False
     if pattern == "interdigitated":
@@ -226,14 +238,69 @@ def _group(data, index, path):
         _require(isolated, ("pwell", "nwell"), path, f"{key}.isolated")
         isolated = {well: _name(isolated[well], path, f"{key}.isolated.{well}") for well in ("pwell", "nwell")}
     nwell = data.get("nwell")
-    if device == "sg13_hv_pmos":
+    if pattern == "split_well":
+        if nwell is not None:
+            raise DescriptionError(path, f"{key}.nwell", "a split_well member's well is its own source net")
+    elif device == "sg13_hv_pmos":
         if nwell is None:
             raise DescriptionError(path, f"{key}.nwell", "is missing, and every sg13_hv_pmos group needs its well net")
         nwell = _name(nwell, path, f"{key}.nwell")
     elif nwell is not None:
         raise DescriptionError(path, f"{key}.nwell", f"only an sg13_hv_pmos group has an n-well, not {device}")
 
-    return Group(name, device, w_nm, l_nm, fingers, members, pattern, dummies, isolated, nwell)
+    taps = 0
+    if "taps" in data:
+        taps = _count(data["taps"], path, f"{key}.taps", 1)
+        if device == "cap_cmim" or pattern == "split_well":
+            what = "a cap_cmim array" if device == "cap_cmim" else "a split_well pair, whose wells have rings of their own"
+            raise DescriptionError(path, f"{key}.taps", f"{what} has no tap strips")
+        slots = sum(units) + 2 * dummies
+        if slots % taps or taps >= slots:
+            raise DescriptionError(path, f"{key}.taps", f"{slots} unit places, dummies counted, "
+                                   f"cannot be cut into equal runs of {taps}")
+
+    if pattern == "split_well":
+        _split_well(members, dummies, device, data, path, key)
+    if device == "cap_cmim":
+        _cap_array(members, fingers, dummies, w_nm, l_nm, data, path, key)
+    elif w_nm > WIDTH_MAX_NM:
+        raise DescriptionError(path, f"{key}.w", f"{data['w']} is over {format_um(WIDTH_MAX_NM)}, which would leave "
+                               "the middle of a finger more than 20 um from the ring (LU.b); use more fingers")
+
+    return Group(name, device, w_nm, l_nm, fingers, members, pattern, dummies, isolated, nwell, taps)
+
+
+def _split_well(members, dummies, device, data, path, key):
+    """Two PMOS members, each in two wells on its own source"""
+    if device != "sg13_hv_pmos":
+        raise DescriptionError(path, f"{key}.pattern", f"split_well is for sg13_hv_pmos, not {device}")
+    if len(members) != 2:
+        raise DescriptionError(path, f"{key}.members", f"split_well needs exactly two members, not {len(members)}")
+    first, second = members
+    if first.units != second.units or first.units % 2:
+        raise DescriptionError(path, f"{key}.pattern", "split_well needs equal, even unit counts "
+                               f"for its four wells, not {[first.units, second.units]}")
+    if first.nets["s"] == second.nets["s"]:
+        raise DescriptionError(path, f"{key}.members.{second.name}.s",
+                               f"both wells would be on {first.nets['s']}; use common_centroid in one well")
+
+
+def _cap_array(members, fingers, dummies, w_nm, l_nm, data, path, key):
+    """Unit capacitors on one bottom plate"""
+    if fingers != 1:
+        raise DescriptionError(path, f"{key}.fingers", "a cap_cmim unit has no fingers; give the ratio instead")
+    if dummies > 1:
+        raise DescriptionError(path, f"{key}.dummies", "a cap_cmim array has one ring of dummy units or none")
+    if w_nm * l_nm > CAP_AREA_MAX_UM2 * 1_000_000:
+        raise DescriptionError(path, f"{key}.w", f"{data['w']} by {data['l']} is over the kit's "
+                               f"largest cap_cmim of {CAP_AREA_MAX_UM2} um2 (MIM.g)")
+    bottom = members[0].nets["bottom"]
+    for member in members:
+        if member.nets["bottom"] != bottom:
+            raise DescriptionError(path, f"{key}.members.{member.name}.bottom",
+                                   f"every member of an array shares the bottom plate {bottom}")
+        if member.nets["top"] == bottom:
+            raise DescriptionError(path, f"{key}.members.{member.name}.top", "is the bottom plate's net")
 
 
 def touches(cell):
@@ -253,6 +320,9 @@ def touches(cell):
             add(group.isolated["nwell"], f"{group.name} n-well wall")
         if group.nwell:
             add(group.nwell, f"{group.name} n-well tie")
+        if group.split:
+            for member in group.members:
+                add(member.nets["s"], f"{member.name} n-well tie")
     return count
 
 
@@ -279,6 +349,9 @@ def validate(data, path, kit):
     seen = set()
     for index, group in enumerate(groups):
         dummy = [f"{group.name}_dummy"] if group.dummies else []
+        dummy += [f"{group.name}_dummy_{member.name}" for member in group.members] if group.dummies else []
+        dummy += [f"{member.name}_{k}" for member in group.members for k in range(member.units)] \
+            if not group.is_mos else []
         for label in [group.name] + [member.name for member in group.members] + dummy:
             if label.lower() in seen:
                 raise DescriptionError(path, f"groups[{index}]", f"name {label} is used twice")
@@ -299,6 +372,8 @@ def validate(data, path, kit):
         wells = [(f"groups[{index}].isolated.{well}", group.isolated[well])
                  for well in ("pwell", "nwell")] if group.isolated else []
         wells += [(f"groups[{index}].nwell", group.nwell)] if group.nwell else []
+        wells += [(f"groups[{index}].members.{member.name}.s", member.nets["s"])
+                  for member in group.members] if group.split else []
         for key, net in wells:
             if net == ring["net"]:
                 raise DescriptionError(path, key, f"{net} is the ring's net, and a well tie drawn apart "
@@ -320,7 +395,7 @@ def validate(data, path, kit):
         if port not in cell.nets:
             raise DescriptionError(path, "ports", f"port {port} touches no device")
     for tie in [ring["net"]] + [g.isolated[w] for g in groups if g.isolated for w in ("pwell", "nwell")] \
-            + [g.nwell for g in groups if g.nwell]:
+            + [g.nwell for g in groups if g.nwell] + [m.nets["s"] for g in groups if g.split for m in g.members]:
         if tie not in ports:
             raise DescriptionError(path, "ports", f"tie net {tie} is not a port")
 
