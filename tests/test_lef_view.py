@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from titmouse import description
+from titmouse.build import build
 from titmouse.views.lef import LefError, write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -237,3 +238,26 @@ def test_built_cell(case):
     assert macro["origin"] == (-box.left, -box.bottom)
     assert macro["size"] == (box.width(), box.height())
     assert list(macro["pins"]) == cell.ports
+
+
+@pytest.fixture(scope="session")
+def cap_macro(tmp_path_factory):
+    """Build the cap test cell once and read its LEF"""
+    paths = build(ROOT / "tests" / "cases" / "cap_array.yaml", tmp_path_factory.mktemp("cap_lef"))
+    print("built", paths["lef"])
+    return read_lef(paths["lef"])
+
+
+def test_cap_pins_on_top_metals(cap_macro):
+    layers = {port: sorted(pin["layers"]) for port, pin in cap_macro["pins"].items()}
+    print("pin layers:", layers, "obstructions:", sorted(cap_macro["obs"]))
+    assert layers == {"A": ["TopMetal1"], "B": ["TopMetal1"], "C": ["TopMetal1"],
+                      "BOT": ["Metal4"], "VSS": ["Metal1"]}
+
+    # the straps and the unit plates are obstructions
+    assert {"TopMetal1", "TopMetal2"} <= set(cap_macro["obs"])
+
+    # every top bus is one TopMetal1 box, 2 um high
+    for port in ("A", "B", "C"):
+        bus = cap_macro["pins"][port]["layers"]["TopMetal1"]
+        assert bus.count() == 1 and bus.is_box() and bus.bbox().height() == 2000, port

@@ -4,17 +4,33 @@ import klayout.db as db
 
 from . import layers
 from .canvas import Canvas, LayoutError
+from .caparray import CapArray
 from .group import GroupBlock
 from .rings import tap_ring
+from .splitwell import SplitWellPair
 
 # clearance from a block's outer edge to the cell's substrate ring
-RING_CLEARANCE = {"pmos": layers.NWELL_TO_TIE, "isolated": layers.WALL_TO_RING, "nmos": 500}
+RING_CLEARANCE = {"pmos": layers.NWELL_TO_TIE, "split": layers.NWELL_TO_TIE,
+                  "isolated": layers.WALL_TO_RING, "nmos": 500, "cap": layers.CAP_TO_RING}
 
 
 def kind(group):
+    if not group.is_mos:
+        return "cap"
+    if group.split:
+        return "split"
     if group.device == "sg13_hv_pmos":
         return "pmos"
     return "isolated" if group.isolated else "nmos"
+
+
+def block(canvas, group, ring_net):
+    """Draw one group with the generator of its kind"""
+    if kind(group) == "cap":
+        return CapArray(canvas, group)
+    if kind(group) == "split":
+        return SplitWellPair(canvas, group, ring_net)
+    return GroupBlock(canvas, group, ring_net)
 
 
 def check_shared_nets(cell):
@@ -39,20 +55,22 @@ def draw(layout, cell):
 
     # stack the groups' blocks upwards
     labels, keepout, y = {}, None, 0
-    plain_ties = []
+    plain_ties, dummy_ties = [], []
     for group in cell.groups:
         child = layout.create_cell(f"{cell.name}_{group.name}")
-        block = GroupBlock(Canvas(layout, child), group, ring_net)
-        dy = y - block.outer.bottom
+        drawn = block(Canvas(layout, child), group, ring_net)
+        dy = y - drawn.outer.bottom
         canvas.place(child, 0, dy)
-        for net, (spec, x, label_y) in block.labels.items():
+        for net, (spec, x, label_y) in drawn.labels.items():
             labels.setdefault(net, (spec, x, label_y + dy))
         clearance = RING_CLEARANCE[kind(group)]
-        area = block.outer.moved(0, dy).enlarged(clearance, clearance)
+        area = drawn.outer.moved(0, dy).enlarged(clearance, clearance)
         keepout = area if keepout is None else keepout + area
         if kind(group) == "nmos":
-            plain_ties.append(block.tie.moved(0, dy))
-        y = block.outer.top + dy + layers.BLOCK_SPACE
+            plain_ties.append(drawn.tie.moved(0, dy))
+        if kind(group) == "cap":
+            dummy_ties += [pad.moved(0, dy) for pad in drawn.ties]
+        y = drawn.outer.top + dy + layers.BLOCK_SPACE
 
     # substrate ring around every block unless one plain NMOS group's own ring serves
     if len(cell.groups) > 1 or kind(cell.groups[0]) != "nmos":
@@ -61,6 +79,14 @@ def draw(layout, cell):
         for tie in plain_ties:
             middle = tie.center().y
             canvas.rect(layers.METAL1, keepout.left - 10, middle - 250, tie.left + 10, middle + 250)
+
+        # bridge each cap array's dummy pads to the nearer side of the ring
+        for pad in dummy_ties:
+            middle = pad.center().y
+            if pad.center().x < keepout.center().x:
+                canvas.rect(layers.METAL1, keepout.left - 10, middle - 250, pad.left + 10, middle + 250)
+            else:
+                canvas.rect(layers.METAL1, pad.right - 10, middle - 250, keepout.right + 10, middle + 250)
 
     # label every port on its metal
     for port in cell.ports:

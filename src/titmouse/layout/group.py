@@ -5,7 +5,7 @@ import klayout.db as db
 from ..description import format_um
 from . import layers
 from .canvas import LayoutError
-from .rings import tap_ring, well_wall
+from .rings import tap_ring, tap_strip, well_wall
 
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 PCELL_LIBRARY = "SG13_dev"
@@ -83,14 +83,17 @@ class GroupBlock:
         members = {member.name: member for member in group.members}
         units = sequence(group)
 
-        # place units, one orientation
-        terminals = []
+        # place units, one orientation, with room for a tap strip after every run of taps units
+        terminals, strips = [], []
+        strip_room = layers.RING_WIDTH + layers.UNIT_GAP
         for index, name in enumerate(units):
-            x = index * pitch
+            x = index * pitch + (index // group.taps * strip_room if group.taps else 0)
+            if group.taps and index and index % group.taps == 0:
+                strips.append(x - strip_room)
             canvas.place(unit, x, 0)
             nets = members[name].nets if name else {"s": self.bulk, "d": self.bulk, "g": self.bulk}
             terminals.append((x, nets))
-        span = (len(units) - 1) * pitch + width
+        span = terminals[-1][0] + width
 
         # tracks: drains and sources above, gates below
         top_nets = unique(n for _, nets in terminals for n in (nets["s"], nets["d"]) if n != self.bulk)
@@ -124,10 +127,20 @@ class GroupBlock:
         tgo += db.Box(tgo.left, -layers.GATE_CONTACT_DROP - 270, tgo.right, tgo.top)
         canvas.box(layers.THICKGATEOX, tgo)
         if group.device == "sg13_hv_pmos":
-            canvas.rect(layers.PSD, -180, -layers.GATE_CONTACT_DROP - 100, span + 180, height + 400)
+            implant = db.Region(db.Box(-180, -layers.GATE_CONTACT_DROP - 100, span + 180, height + 400))
+            for left in strips:
+                implant -= db.Region(db.Box(left - layers.STRIP_TO_PSD, implant.bbox().bottom,
+                                            left + layers.RING_WIDTH + layers.STRIP_TO_PSD, implant.bbox().top))
+            for piece in implant.each():
+                canvas.box(layers.PSD, piece.bbox())
         inner = tgo.enlarged(layers.RING_TO_GATEOX, layers.RING_TO_GATEOX)
         inner += routed.enlarged(layers.RING_TO_METAL, layers.RING_TO_METAL)
         self.tie = tap_ring(canvas, inner, p_plus=group.device != "sg13_hv_pmos")
+
+        # tap strips across the row, joined to the ring at both ends
+        for left in strips:
+            tap_strip(canvas, db.Box(left, inner.bottom, left + layers.RING_WIDTH, inner.top),
+                      p_plus=group.device != "sg13_hv_pmos")
         tie_ring_top = self.tie.top - layers.RING_WIDTH // 2
         self.labels[self.bulk] = (layers.METAL1_LABEL, self.tie.center().x, tie_ring_top)
 

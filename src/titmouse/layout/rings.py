@@ -50,6 +50,15 @@ def tap_ring(canvas, inner, p_plus, width=layers.RING_WIDTH):
     return inner.enlarged(width, width)
 
 
+def tap_strip(canvas, strip, p_plus):
+    """Contacted Activ and Metal1 across a ring, p+ or n+"""
+    canvas.box(layers.ACTIV, strip)
+    canvas.box(layers.METAL1, strip)
+    if p_plus:
+        canvas.box(layers.PSD, strip.enlarged(layers.RING_PSD_MARGIN, 0))
+    contacts(canvas, strip, along_x=False)
+
+
 def well_wall(canvas, inner):
     """N-well wall with an n+ tap ring and nBuLay under the whole wall"""
     width = layers.WALL_WIDTH

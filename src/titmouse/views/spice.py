@@ -7,9 +7,19 @@ from titmouse.description import format_um
 BULK_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
-def _card(name, nets, model, w_nm, l_nm, fingers):
-    return {"name": name, "nets": list(nets), "model": model,
-            "params": {"w": format_um(w_nm), "l": format_um(l_nm), "ng": str(fingers)}}
+def _card(name, nets, model, w_nm, l_nm, fingers=None):
+    params = {"w": format_um(w_nm), "l": format_um(l_nm)}
+    if fingers is not None:
+        params["ng"] = str(fingers)
+    return {"name": name, "nets": list(nets), "model": model, "params": params}
+
+
+def dummy_units(group):
+    """Dummy units of a cap array: a row above and below the core row, and one unit at each end"""
+    if not group.dummies:
+        return 0
+    columns = sum(member.units for member in group.members) + 2
+    return 2 * columns + 2
 
 
 def cards(cell):
@@ -17,22 +27,40 @@ def cards(cell):
     result = []
     for group in cell.groups:
         if group.device not in BULK_DEVICES:
-            raise NotImplementedError(
-                f"{cell.name}: group {group.name} is a {group.device} array, "
-                f"which has no layout yet and so no netlist")
-        bulk = cell.bulk(group)
+            result += _cap_cards(group, cell.ring["net"])
+            continue
 
         # add one card a member
         for member in group.members:
-            nets = [member.nets["d"], member.nets["g"], member.nets["s"], bulk]
+            nets = [member.nets["d"], member.nets["g"], member.nets["s"], cell.bulk(group, member)]
             result.append(_card(f"X{member.name}", nets, group.device,
                                 group.w_nm * member.units, group.l_nm, member.units))
 
         # add the dummies of both ends, every terminal on the body net
-        if group.dummies:
+        if group.dummies and group.split:
+            units = 4 * group.dummies        # both ends of each of a member's two wells
+            for member in group.members:
+                bulk = cell.bulk(group, member)
+                result.append(_card(f"X{group.name}_dummy_{member.name}", [bulk] * 4, group.device,
+                                    group.w_nm * units, group.l_nm, units))
+        elif group.dummies:
             units = 2 * group.dummies
+            bulk = cell.bulk(group)
             result.append(_card(f"X{group.name}_dummy", [bulk] * 4, group.device,
                                 group.w_nm * units, group.l_nm, units))
+    return result
+
+
+def _cap_cards(group, ring_net):
+    """One cap_cmim card a unit, top plate first, and one a dummy with both plates on the ring's net"""
+    result = []
+    for member in group.members:
+        for index in range(member.units):
+            result.append(_card(f"X{member.name}_{index}", [member.nets["top"], member.nets["bottom"]],
+                                group.device, group.w_nm, group.l_nm))
+    for index in range(dummy_units(group)):
+        result.append(_card(f"X{group.name}_dummy_{index}", [ring_net] * 2,
+                            group.device, group.w_nm, group.l_nm))
     return result
 
 
