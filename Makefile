@@ -8,18 +8,45 @@ CASES := $(wildcard tests/cases/*.yaml)
 NAMES := $(basename $(notdir $(CASES)))
 SOURCES := $(shell find src/titmouse -name '*.py')
 VIEWS = build/gds/$(1).gds build/spice/$(1).spice build/lef/$(1).lef build/sym/$(1).sym
+BENCHES := $(wildcard benches/primitives/*.sch)
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all check clean
+.PHONY: all benches checks check-ring check-latchup check-widemetal check-matching check clean
 
 all: $(foreach name,$(NAMES),$(call VIEWS,$(name)))
 
 build/gds/%.gds build/spice/%.spice build/lef/%.lef build/sym/%.sym &: tests/cases/%.yaml $(SOURCES)
 	$(PYTHON) -m titmouse build $<
 
+# netlist each testbench to a plain ngspice deck
+benches: $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES))
+
+build/benches/%.spice: benches/primitives/%.sch $(foreach name,$(NAMES),build/sym/$(name).sym)
+	@mkdir -p build/benches/home/.xschem
+	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/sym \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches $(<F)
+	@if grep -q "IS MISSING" $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+# run the own layout checks on every built cell
+checks: check-ring check-latchup check-widemetal check-matching
+
+check-ring check-latchup check-widemetal: check-%: all
+	@status=0; \
+	for name in $(NAMES); do $(PYTHON) -m titmouse.checks $* build/gds/$$name.gds || status=1; done; \
+	exit $$status
+
+check-matching: all
+	@status=0; \
+	for name in $(NAMES); do \
+	  $(PYTHON) -m titmouse.checks matching build/gds/$$name.gds --description tests/cases/$$name.yaml || status=1; \
+	done; \
+	exit $$status
+
 # run every stage, then print the open items last
-check: all
+check: all benches
 	@status=0; \
 	$(PYTHON) -m pytest || status=1; \
+	$(MAKE) --no-print-directory checks PYTHON=$(PYTHON) || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

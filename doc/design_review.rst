@@ -8,16 +8,17 @@ closed only when its covering test exists and passes in signoff. When you add
 one of these tests, update the status of its row.
 
 The project now contains the cell description loader with its refusal tests,
-and the pair primitive with its SPICE, LEF and xschem symbol views. The pair
-primitive draws the row, interdigitated and common-centroid patterns with
-dummies, one ThickGateOx box over each group, a p+ substrate ring, an n+ well
-ring for PMOS and an isolated NMOS variant with an n-well wall over nBuLay.
-Its seven test cells pass the drc, lvs, pex and lef checks of the ``signoff``
-command in ``make check``, whose verdict stays SIGNOFF OPEN while the mirror
-and cap-array rows are pending. Everything else is not built yet. That includes the split-well
-pair, the mirrors, the cap arrays, the tap rows, the own checks for matching,
-rings, latch-up and wide metal, the hand analysis, the benches, the blocks,
-the planted faults, the Verilog-A models and the corner crossings.
+the primitives with their SPICE, LEF and xschem symbol views, and the own
+layout checks. The primitives are the device row, the interdigitated and
+common-centroid pair, the ratioed mirror, the split-well PMOS pair, the tap
+row and the unit cap_cmim array, each with an isolated NMOS variant where it
+applies. Their twelve test cells pass the drc, lvs, pex and lef checks of the
+``signoff`` command in ``make check``, together with the mirror, cap-array
+and follower-gain rows and the planted fault that removes one ring segment.
+The own checks for matching, rings, latch-up and wide metal run on every
+built cell. Not built yet are the hand analysis, the multiplier's benches,
+the blocks, the other planted faults, the Verilog-A models and the corner
+crossings.
 
 Findings of the first review
 ----------------------------
@@ -63,8 +64,15 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        matching check holds.
      - A follower gain bench at the three corners (gain at least 0.99), and a
        split-well test cell through the matching check and signoff.
-     - The split-well pair, the matching check and the gain bench are not
-       built yet.
+     - Partly closed. The split-well pair (test cell ``split_well_pair``)
+       passes signoff's drc, lvs, pex and lef, and the matching check holds
+       it (``test_split_well_dummy_removed``, ``test_split_well_unit_moved``
+       and ``test_split_well_wells_joined`` in the matching tests). The
+       project's row ``follower_gain`` (at least 0.99) runs the ``follower``
+       bench on the extracted split-well cell at the three corners; it read
+       0.9990, 0.9989 and 0.9990 at tt, ss_hot and ff_cold in the
+       ``signoff sim`` runs of this change. The gate followers of the
+       multiplier are not built yet.
    * - DR-3
      - Every mV of pair or follower mismatch costs 0.5% of full scale, every
        mV of V_P - V_N costs 1.3 to 1.6% and every mV of OTA offset about 1%.
@@ -167,8 +175,13 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        finds each member by its terminal nets as described, the drain for a
        mirror. A described member that is missing fails.
      - A mirror case with a moved unit that must fail.
-     - The matching check, the ratioed mirror and the moved-unit case are not
-       built yet.
+     - Closed for the primitives. ``test_mirror_input_moved_two_pitches``
+       swaps the mirror's input unit with the output unit two places away and
+       compares the reported offsets with a hand calculation, with and
+       without labels. ``test_unit_moved_0p3_um``, ``test_unit_mirrored``
+       and ``test_end_dummy_removed`` cover the three layout faults that
+       signoff's LVS passes. The blocks' unlabelled inner nets are named
+       through the reference netlist (``test_labels_removed_pass_by_reference``).
    * - DR-11
      - An isolated NMOS pair whose n-well wall is missing or has a 1 µm gap
        is DRC-clean and passes the LVS of signoff, because Magic treats any
@@ -181,9 +194,11 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        wherever a well sits on a signal node.
      - An isolated pair with a gap in its wall and one with no wall, both of
        which the ring check must fail.
-     - The ring check and both failing cases are not built yet. The isolated
-       triode pair test cell draws a closed wall, but nothing proves it
-       closed yet. The well diodes in the benches are not built yet.
+     - Partly closed. The ring check fails ``test_wall_with_gap`` (a 1 µm
+       gap) and ``test_no_wall``, and passes every built cell, the isolated
+       triode pair and ``mixed_groups`` among them. The planted fault
+       ``ring_segment_removed`` is caught by the ring check in signoff. The
+       well diodes in the benches are not built yet.
 
 Cases of the second review
 --------------------------

@@ -7,6 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .checks import latchup
 from .description import KIT, DescriptionError, load
 from .views.lef import write_lef
 from .views.spice import write_spice
@@ -61,6 +62,11 @@ def build(description, out="build", kit=KIT):
         for path in paths.values():
             path.parent.mkdir(parents=True, exist_ok=True)
         draw_layout(description, paths["gds"])
+
+        # refuse a layout that leaves N+ too far from its ties, because no strip can mend a tall finger
+        far = latchup.check(paths["gds"])
+        if far:
+            raise BuildError(f"LU.b is not held: {far[0]}")
         write_spice(cell, paths["spice"])
         write_lef(cell, paths["gds"], paths["lef"])
         write_symbol(cell, paths["sym"])

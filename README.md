@@ -2,7 +2,18 @@
 
 titmouse-cells is a Python library of analog layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). You describe a cell in YAML, and the library draws its layout with the kit's own PCells and writes a SPICE subcircuit, a LEF abstract and an xschem symbol for it. The primitives are meant for the four-quadrant multiplier and the memristor emulator of the reference paper (Four quadrant analog multiplier based memristor emulator using single active element), whose first building block is the isolated triode pair of the multiplier.
 
-The first release draws matched pairs. A group of devices is placed in a row, interdigitated (ABAB) or in common centroid (ABBA), with dummies at both ends and every unit in one orientation. The generator draws the gate straps, one ThickGateOx box over the group and a closed, contacted guard ring: a p+ substrate ring around NMOS, an n+ well ring inside the n-well of PMOS, and for an isolated NMOS group a p+ tie ring for its p-well, an n-well wall with nBuLay under it and the substrate ring outside. Ratioed mirrors, cap arrays, split-well pairs and tap rows are not built yet (see `signoff/pending`).
+The library draws these primitives:
+
+| Primitive | Pattern | Description key |
+|---|---|---|
+| device row | one orientation, dummies at both ends | `pattern: row` |
+| pair | ABAB or ABBA, with dummies | `pattern: interdigitated` or `common_centroid` |
+| ratioed mirror | 1:N from one unit size, centroids equal | `common_centroid` with a `ratio` and a shared gate |
+| split-well PMOS pair | each member in two n-wells on its own source, wells A B B A | `pattern: split_well` |
+| tap row | a contacted tap strip across a row every N unit places | `taps: N` |
+| unit cap array | unit `cmim` capacitors in common centroid, a ring of dummy units | `device: cap_cmim` |
+
+The generator draws the gate straps, one ThickGateOx box over each group and a closed, contacted guard ring: a p+ substrate ring around NMOS, an n+ well ring inside the n-well of PMOS, and for an isolated NMOS group a p+ tie ring for its p-well, an n-well wall with nBuLay under it and the substrate ring outside. Every cell has a substrate ring around all of its groups.
 
 ## What you need
 
@@ -23,8 +34,12 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 | Command | What it does |
 |---|---|
 | `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym` |
-| `make check` | builds, runs pytest, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` last |
+| `make -j` | the same, one cell per job |
+| `make benches` | netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches` |
+| `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
+| `make check` | builds, netlists the benches, runs pytest and the own checks, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` last |
 | `python -m titmouse build FILE.yaml` | builds one cell (with `PYTHONPATH=src`) |
+| `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` also needs `--description FILE.yaml` |
 
 `.ci/run` does what CI does: it makes a fresh virtual environment with the Python packages and runs `make check`. It passes with an empty HOME.
 
@@ -57,19 +72,37 @@ ports: [V1, GP, GN, P, N, VREF, VDD, VSS]
 |---|---|
 | `cell` | cell name, equal to the file name |
 | `kit` | `ihp-sg13g2`, the only kit supported |
-| `groups[].device` | `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim` (cap arrays are not drawn yet) |
+| `groups[].device` | `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim` |
 | `groups[].w`, `l` | width of one finger and channel length, with a unit (`2u`, `500n`) on the 5 nm grid |
 | `groups[].fingers` | fingers of one member unit (default 1) |
-| `groups[].members` | each member's terminal nets (`d`, `g`, `s`) |
+| `groups[].members` | each member's terminal nets (`d`, `g`, `s`, or `top`, `bottom` for a capacitor) |
 | `groups[].ratio` | units of each member, in member order (default all 1) |
-| `groups[].pattern` | `row`, `interdigitated` or `common_centroid` |
-| `groups[].dummies` | dummy units at each end (default 0), with every terminal on the group's body net |
+| `groups[].pattern` | `row`, `interdigitated`, `common_centroid`, or `split_well` for a PMOS pair |
+| `groups[].dummies` | dummy units at each end (default 0), with every terminal on the group's body net; at each end of each well for `split_well`; 0 or 1 ring of dummy units for `cap_cmim` |
+| `groups[].taps` | MOS rows only: a tap strip after every this many unit places, dummies counted (default none) |
 | `groups[].isolated` | NMOS only: the isolated p-well's net and the n-well wall's net |
-| `groups[].nwell` | PMOS only, and required: the n-well's net |
+| `groups[].nwell` | PMOS only, and required except for `split_well`: the n-well's net |
 | `ring` | the substrate guard ring's kind (`substrate`) and net |
 | `ports` | the cell's ports in order, as the SPICE view and the symbol list them |
 
-A member has `ratio` times `fingers` units, and each unit is one PCell with one finger of width `w`. The body of a plain NMOS group is the ring's net, of a PMOS group its `nwell` net, and of an isolated group its p-well net.
+A member has `ratio` times `fingers` units, and each unit is one PCell with one finger of width `w`, or one `cmim` capacitor of `w` by `l`. The body of a plain NMOS group is the ring's net, of a PMOS group its `nwell` net, of an isolated group its p-well net, and of each member of a split-well pair its own source.
+
+A ratioed mirror is a common-centroid group whose members share the gate and the source:
+
+```yaml
+  - name: mirror
+    device: sg13_hv_nmos
+    w: 2u
+    l: 2u
+    fingers: 2
+    members:
+      IN: {d: G, g: G, s: VSS}
+      OA: {d: OA, g: G, s: VSS}
+      OB: {d: OB, g: G, s: VSS}
+    ratio: [1, 2, 4]
+    pattern: common_centroid
+    dummies: 1
+```
 
 A bad description stops the build with one line naming the file, the key and the reason, and nothing is written for that cell. These are refused:
 
@@ -77,7 +110,12 @@ A bad description stops the build with one line naming the file, the key and the
 - a size off the 5 nm grid, without a unit, or under the kit's minimum (0.3 um a finger for MOS)
 - an sg13_hv_nmos shorter than 0.6 um or an sg13_hv_pmos shorter than 0.5 um, the shortest that the process specification rates for 3.3 V on the gate
 - a pattern that cannot hold the ratio (interdigitated needs equal unit counts, common centroid at most one member with an odd count)
+- a finger wider than 30 um, whose middle would lie more than 20 um from the ring (LU.b)
+- a split-well pair that is not two sg13_hv_pmos members of equal, even unit counts on two source nets, or that names an `nwell` or `taps`
+- a `taps` count that does not cut the row into equal runs
+- a cap array with fingers, more than one ring of dummies, members on different bottom nets, a top on the bottom net, or a unit over 5625 um2 (MIM.g)
 - a net that only one terminal touches, unless it is a port
+- a drawn layout that leaves a part of an N+ area more than 20 um from a substrate tie (LU.b), found by the `latchup` check after drawing
 - a port that no device touches, and a tie net (ring, well) that is not a port
 - a cell without a ring, a well on the ring's net, and an isolated group whose two wells share a net
 - two names or nets that differ only in case, which SPICE and LVS would merge
@@ -87,14 +125,35 @@ A bad description stops the build with one line naming the file, the key and the
 
 Units are spaced 0.6 um apart with the source on the left of each unit. Drains and sources run up to Metal2 tracks above the group, gates run down to Metal2 tracks below, and a net with tracks on both sides is joined by a Metal1 link at the left end. Every terminal on the group's body net, the dummies among them, is strapped in Metal1 straight to the group's own ring. Ports are labelled in the top cell as text on Metal2 (10/25) on their track, or on Metal1 (8/25) on their ring. A net that would join two groups needs routing between groups, which is not built yet, so such a cell is refused at layout.
 
-## Repository
+A tap strip is a contacted Activ and Metal1 column, p+ in an NMOS row and n+ in a PMOS row's well, that runs across the row from one side of the group's ring to the other. Because the number of unit places is a whole number of runs, the strips sit symmetrically and leave every centroid where it was.
 
-| Path | Contents |
+A split-well pair is drawn as four one-member rows side by side, A B B A, 1.8 um apart (NW.b1). Each row has its own n-well and n+ ring on its member's source, with its dummies at both ends. Metal2 risers at the same place in every well take the drain, the gate and the source (from the ring) to Metal3 buses above and below the wells, where the ports are labelled (30/25).
+
+A cap array places its units in one core row in the order of its pattern, 1.8 um apart, inside a ring of dummy units (a row above, a row below and one unit at each end). The members' bottom plates form one Metal5 plane under the core row, brought out on Metal4 at both ends and labelled there (50/25). The dummies have both plates on the ring's net, on a Metal5 frame of their own 0.6 um from the plane and tied through via stacks and Metal1 to the substrate ring, so that a member's top plate sees no bottom-plate net beside it. The end dummies stand 1.18 um further out than the pitch, so the end units see as much bare plane beside them as the inner units. Each member unit's top plate goes through TopVia2 to a 2 um TopMetal2 strap of the same length for every unit, up or down over the dummy row to its member's TopMetal1 bus, where the port is labelled (126/25).
+
+## Own layout checks
+
+`make checks` runs four checks of the layout that signoff does not make, on every built cell. Each prints one line a finding and exits non-zero on any finding, and an input that it cannot read (a missing or garbled GDS, a missing description) fails it.
+
+| Check | Fails when |
 |---|---|
-| `src/titmouse/description.py` | loading and validation of a cell description |
-| `src/titmouse/layout/` | drawing with klayout.db |
-| `src/titmouse/views/` | SPICE, LEF and xschem symbol writers |
-| `tests/cases/` | test cells, among them the seven cells that `signoff` checks |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `benches/review/` | study decks of two review cases, on cut-down circuits with ideal sources (`run.sh`) |
-| `doc/` | the review table and the block rules |
+| `matching` | a described member is not found among the devices extracted with klayout.db (LayoutToNetlist), or members of a group differ in unit size, orientation, centroid (beyond 5 nm) or dummy count |
+| `ring` | a device is outside a closed, contacted p+ substrate ring, an NMOS device outside a closed p+ ring of its own p-region, a PMOS device outside a closed n+ ring in its own n-well, a ring is not covered by Metal1, or an nBuLay is not enclosed by a closed n-well wall with its tap ring |
+| `latchup` | a part of an N+ area outside a well lies more than 20 um from a contacted p+ tie of the same p-region (the kit's LU.b, tested at every point) |
+| `widemetal` | the space beside a wide line is under 0.22 um on Metal1 (wider than 0.3 um) or 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, under 0.6 um where width and run pass 10 um, or under 5 um on TopMetal2 (wider than 5 um, run above 50 um) |
+
+A ring counts as contacted when its Activ, cut to the parts within 0.22 um of a contact, is still closed, and every outer corner has a contact within 0.35 um. The generator's widest gap between contacts is 0.37 um and one missing contact leaves 0.52 um.
+
+## Testbenches
+
+The benches in `benches/primitives/` are xschem schematics that place the cells' symbols from `build/sym`. `make benches` netlists them with the kit's xschemrc, and signoff runs the decks on the extracted netlists at each corner.
+
+| Bench | Cell | Prints |
+|---|---|---|
+| `mirror` | nmos_mirror, pmos_mirror | `ratio_error_pct` of each output against its drawn ratio, with 20 uA into the input and each output held at the input's drain voltage |
+| `caparray` | cap_array | `ratio_error_pct` of members CB and CC against CA, from each top plate's current at 1 MHz with the bottom plate driven |
+| `follower` | split_well_pair | `gain` of each follower at 1 kHz with 10 uA from VDD into its source |
+
+The mirror cells are extracted with wire resistance (`parasitics = "rc"`), so the source straps and the ring count.
+
+## Repository
