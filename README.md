@@ -34,7 +34,7 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 | Command | What it does |
 |---|---|
 | `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym` |
-| `make -j` | the same, one cell per job |
+| `make -j N` | the same, N cells at a time (each cell has its own temporary folder, so parallel builds are safe) |
 | `make benches` | netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches` |
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
 | `make check` | builds, netlists the benches, runs pytest and the own checks, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` last |
