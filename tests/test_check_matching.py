@@ -8,7 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+import yaml
 
+from titmouse.build import build
 from titmouse.checks import CheckError
 from titmouse.checks.matching import check, inspect
 from titmouse.description import load
@@ -175,7 +177,6 @@ def test_built_cell_passes(built, path):
     assert report.findings == []
 
 
-@pytest.mark.skipif(not MIRROR.exists(), reason="tests/cases/nmos_mirror.yaml is absent")
 def test_labels_removed_pass_by_reference(built):
     path = Edit(built / "nmos_mirror.gds", "nmos_mirror").strip_labels().save("no_labels")
     report = inspect(path, MIRROR)
@@ -191,7 +192,6 @@ def test_labels_removed_pass_by_reference(built):
 HAND = {("IN", "OA"): 3.280, ("IN", "OB"): 4.100, ("OA", "OB"): 0.820}
 
 
-@pytest.mark.skipif(not MIRROR.exists(), reason="tests/cases/nmos_mirror.yaml is absent")
 @pytest.mark.parametrize("labels", [True, False], ids=["labels", "reference"])
 def test_mirror_input_moved_two_pitches(built, labels):
     edit = Edit(built / "nmos_mirror.gds", "nmos_mirror")
@@ -256,7 +256,6 @@ def test_interdigitated_limit(built, move, offset):
 
 
 # MA of the NMOS row has three units with a tap strip among them, so 12 nm moves it 4 nm and 18 nm 6 nm.
-@pytest.mark.skipif(not TAPS.exists(), reason="tests/cases/tap_rows.yaml is absent")
 @pytest.mark.parametrize("move, offset", [(12, None), (18, 0.006)])
 def test_tap_row_limit(built, move, offset):
     edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
@@ -316,7 +315,6 @@ def test_labels_removed_same_findings(built, case):
 
 
 # two members moved by different amounts, then the amounts swapped between them
-@pytest.mark.skipif(not MIRROR.exists(), reason="tests/cases/nmos_mirror.yaml is absent")
 @pytest.mark.parametrize("moves, largest", [
     ({"IN": 12, "OA": 40}, ("OA", "OB", 0.010)),
     ({"IN": 20, "OA": 24}, ("IN", "OB", 0.010)),
@@ -343,7 +341,6 @@ def test_unequal_offsets_both_orders(built, moves, largest):
     assert (first, second, round(distance / 1000, 4)) == largest
 
 
-@pytest.mark.skipif(not CAPS.exists(), reason="tests/cases/cap_array.yaml is absent")
 def test_cap_unit_moved(built):
     edit = Edit(built / "cap_array.gds", "cap_array")
     findings = run(edit.move(edit.index("CA"), 12).save("cap_moved"), "cap_array")
@@ -351,7 +348,6 @@ def test_cap_unit_moved(built):
     assert figure(findings, r"centroids of CA and CC are ([0-9.]+) um apart") == pytest.approx(0.012)
 
 
-@pytest.mark.skipif(not CAPS.exists(), reason="tests/cases/cap_array.yaml is absent")
 def test_cap_mim_of_other_size(built):
     edit = Edit(built / "cap_array.gds", "cap_array")
     unit = edit.row()[edit.index("CC")]
@@ -363,7 +359,6 @@ def test_cap_mim_of_other_size(built):
     assert findings == ["caps: CC has 1 at 5.100 x 5.000 um of 4 MIMs, described 5.000 x 5.000 um"]
 
 
-@pytest.mark.skipif(not CAPS.exists(), reason="tests/cases/cap_array.yaml is absent")
 def test_cap_dummy_column_removed(built):
     edit = Edit(built / "cap_array.gds", "cap_array")
     first = edit.row()[0]
@@ -372,14 +367,28 @@ def test_cap_dummy_column_removed(built):
     assert any(line.startswith(f"caps: {edit.order[1]} has 1 unit on the array's outer edge") for line in findings)
 
 
-@pytest.mark.skipif(not SPLIT.exists(), reason="tests/cases/split_well_pair.yaml is absent")
+# one unit a member between end dummies that stand further out than the pitch
+def test_cap_pair_between_far_dummies(tmp_path):
+    data = {"cell": "cap_pair", "kit": "ihp-sg13g2",
+            "groups": [{"name": "caps", "device": "cap_cmim", "w": "5u", "l": "5u",
+                        "members": {"CA": {"top": "A", "bottom": "BOT"}, "CB": {"top": "B", "bottom": "BOT"}},
+                        "pattern": "interdigitated", "dummies": 1}],
+            "ring": {"kind": "substrate", "net": "VSS"}, "ports": ["A", "B", "BOT", "VSS"]}
+    path = tmp_path / "cap_pair.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    paths = build(path, tmp_path / "out")
+    report = inspect(paths["gds"], path)
+    print(report.findings or "pass", report.offsets)
+    assert report.findings == []
+    assert round(report.offsets["caps"][0]) == 6800      # one pitch, the 5 um unit and its 1.8 um gap
+
+
 def test_split_well_dummy_removed(built):
     edit = Edit(built / "split_well_pair.gds", "split_well_pair")
     findings = run(edit.remove(0).save("split_dummy_removed"), "split_well_pair")
     assert any(re.search(r"0 dummies at the left end of n-well 1 ", line) for line in findings), findings
 
 
-@pytest.mark.skipif(not SPLIT.exists(), reason="tests/cases/split_well_pair.yaml is absent")
 def test_split_well_unit_moved(built):
     group = load(SPLIT, "ihp-sg13g2").groups[0]
     edit = Edit(built / "split_well_pair.gds", "split_well_pair")
@@ -391,7 +400,6 @@ def test_split_well_unit_moved(built):
     assert figure(findings, r"centroids of \w+ and \w+ are ([0-9.]+) um apart") == pytest.approx(0.006)
 
 
-@pytest.mark.skipif(not SPLIT.exists(), reason="tests/cases/split_well_pair.yaml is absent")
 def test_split_well_wells_joined(built):
     edit = Edit(built / "split_well_pair.gds", "split_well_pair")
     wells = sorted((polygon.bbox() for polygon in edit.region(NWELL).each()), key=lambda box: box.left)

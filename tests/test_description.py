@@ -45,6 +45,8 @@ def as_device(data, device):
     group["device"] = device
     if device == "sg13_hv_pmos":
         group["nwell"] = "VDD"
+        for nets in group["members"].values():
+            nets["s"] = "VDD"
         data["ports"].append("VDD")
     if device == "cap_cmim":
         group.update(w="2u", l="2u", fingers=1, ratio=[2, 2])
@@ -517,3 +519,47 @@ def test_cap_array_largest_unit(tmp_path):
     data["groups"][0].update(w="75u", l="75u")
     group = accepted(write(tmp_path, data)).groups[0]
     assert group.w_nm * group.l_nm == 5625 * 10**6
+
+
+# terminals on a tie net that nothing joins them to
+
+@pytest.mark.parametrize("case, edit, key, net", [
+    ("pmos", lambda group: group["members"]["MA"].update(d="VSS"), "groups[0].members.MA.d", "the ring's net"),
+    ("pmos", lambda group: group["members"]["MB"].update(g="VSS"), "groups[0].members.MB.g", "the ring's net"),
+    ("triode_pair", lambda group: group["members"]["MP"].update(d="VSS"), "groups[0].members.MP.d", "the ring's net"),
+    ("triode_pair", lambda group: group["members"]["MN"].update(d="VDD"), "groups[0].members.MN.d",
+     "the n-well wall's net"),
+    ("split_well_pair", lambda group: group["members"]["MA"].update(d="VSS"), "groups[0].members.MA.d",
+     "the ring's net"),
+    ("cap", lambda group: [nets.update(bottom="VSS") for nets in group["members"].values()],
+     "groups[0].members.CA.bottom", "the ring's net"),
+])
+def test_terminal_on_unjoined_tie_net(tmp_path, case, edit, key, net):
+    if case in ("pmos", "cap"):
+        data = as_device(base(), "sg13_hv_pmos" if case == "pmos" else "cap_cmim")
+    else:
+        data = base(case)
+    edit(data["groups"][0])
+    refused(write(tmp_path, data), key, net)
+
+
+def test_terminal_on_body_net_is_joined(tmp_path):
+    data = base()          # plain NMOS, body on the ring's net
+    data["groups"][0]["members"]["MA"]["d"] = "VSS"
+    data["ports"].remove("DA")
+    assert accepted(write(tmp_path, data)).nets["VSS"][0] == "ring"
+
+
+@pytest.mark.parametrize("where, value, key, reason", [
+    ("groups", {"name": "pair"}, "groups", "is not a list of groups"),
+    ("groups", [], "groups", "needs at least one group"),
+    ("members", ["MA", "MB"], "groups[0].members", "is not a mapping of member names"),
+    ("members", {}, "groups[0].members", "needs at least one member"),
+])
+def test_wrong_container(tmp_path, where, value, key, reason):
+    data = base()
+    if where == "groups":
+        data["groups"] = value
+    else:
+        data["groups"][0]["members"] = value
+    refused(write(tmp_path, data), key, reason)

@@ -205,7 +205,9 @@ def _group(data, index, path):
     dummies = _count(data.get("dummies", 0), path, f"{key}.dummies", 0)
 
     members_data = data["members"]
-    if not isinstance(members_data, dict) or not members_data:
+    if not isinstance(members_data, dict):
+        raise DescriptionError(path, f"{key}.members", "is not a mapping of member names to their nets")
+    if not members_data:
         raise DescriptionError(path, f"{key}.members", "needs at least one member")
     ratio = data.get("ratio", [1] * len(members_data))
     if not isinstance(ratio, list) or len(ratio) != len(members_data):
@@ -228,7 +230,7 @@ def _group(data, index, path):
     units = [member.units for member in members]
     if not holds_ratio(pattern, units):
         raise DescriptionError(path, f"{key}.pattern",
-                               f"{pattern} cannot hold members of {units} fingers")
+                               f"{pattern} cannot hold members of {units} units")
 
     isolated = data.get("isolated")
     if isolated is not None:
@@ -303,6 +305,15 @@ def _cap_array(members, fingers, dummies, w_nm, l_nm, data, path, key):
             raise DescriptionError(path, f"{key}.members.{member.name}.top", "is the bottom plate's net")
 
 
+def _body(group, member, ring_net):
+    """Body net of a MOS member, None for a capacitor"""
+    if not group.is_mos:
+        return None
+    if group.split:
+        return member.nets["s"]
+    return group.bulk or ring_net
+
+
 def touches(cell):
     """Device terminals and ties on each net"""
     count = {}
@@ -341,7 +352,9 @@ def validate(data, path, kit):
         raise DescriptionError(path, "cell", f"{name} differs from the file's name {Path(path).stem}")
 
     groups_data = data["groups"]
-    if not isinstance(groups_data, list) or not groups_data:
+    if not isinstance(groups_data, list):
+        raise DescriptionError(path, "groups", "is not a list of groups")
+    if not groups_data:
         raise DescriptionError(path, "groups", "needs at least one group")
     groups = [_group(group, index, path) for index, group in enumerate(groups_data)]
 
@@ -381,6 +394,19 @@ def validate(data, path, kit):
         if group.isolated and group.isolated["pwell"] == group.isolated["nwell"]:
             raise DescriptionError(path, f"groups[{index}].isolated",
                                    "the p-well and the n-well wall need nets of their own")
+
+    # Refuse a terminal on a tie net other than its body, because nothing joins the two yet.
+    for index, group in enumerate(groups):
+        for member in group.members:
+            body = _body(group, member, ring["net"])
+            for terminal, net in member.nets.items():
+                key = f"groups[{index}].members.{member.name}.{terminal}"
+                if net == ring["net"] and net != body:
+                    raise DescriptionError(path, key, f"{net} is the ring's net, and only a terminal on its "
+                                           "group's body net is joined to a ring yet")
+                if group.isolated and net == group.isolated["nwell"]:
+                    raise DescriptionError(path, key, f"{net} is the n-well wall's net, which no terminal "
+                                           "is joined to yet")
 
     ports = data["ports"]
     if not isinstance(ports, list) or not ports:

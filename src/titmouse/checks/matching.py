@@ -261,13 +261,16 @@ def places(group):
 def grid(group, row):
     """Where the sequence puts each place, from the drawn pitch and tap strip width
 
-    The pitch is the median step between neighbours with no tap strip between them, and a
-    strip's extra width the median excess of the steps across one.
+    The pitch is the median step between member units with no tap strip between them, and a
+    strip's extra width the median excess of the steps across one. Steps out to a dummy count
+    only where no two units are neighbours, because a cap array's end dummies stand further out.
     """
     strips = [index // group.taps if group.taps else 0 for index in range(len(row))]
     xs = [device.centre[0] for device, _ in row]
     steps = [(xs[index + 1] - xs[index], strips[index + 1] != strips[index]) for index in range(len(xs) - 1)]
-    plain = [step for step, across in steps if not across]
+    inner = [step for index, (step, across) in enumerate(steps)
+             if not across and row[index][1] is not None and row[index + 1][1] is not None]
+    plain = inner or [step for step, across in steps if not across]
     pitch = statistics.median(plain) if plain else 0
     wider = [step - pitch for step, across in steps if across]
     extra = statistics.median(wider) if wider else 0

@@ -118,6 +118,7 @@ A bad description stops the build with one line naming the file, the key and the
 - a drawn layout that leaves a part of an N+ area more than 20 um from a substrate tie (LU.b), found by the `latchup` check after drawing
 - a port that no device touches, and a tie net (ring, well) that is not a port
 - a cell without a ring, a well on the ring's net, and an isolated group whose two wells share a net
+- a terminal on the ring's net that is not its group's body net (a PMOS drain or gate on VSS, a capacitor plate on VSS), and a terminal on an isolated group's n-well wall net, because nothing joins such a terminal to its ring yet
 - two names or nets that differ only in case, which SPICE and LVS would merge
 - any kit but ihp-sg13g2
 
@@ -129,7 +130,7 @@ A tap strip is a contacted Activ and Metal1 column, p+ in an NMOS row and n+ in 
 
 A split-well pair is drawn as four one-member rows side by side, A B B A, 1.8 um apart (NW.b1). Each row has its own n-well and n+ ring on its member's source, with its dummies at both ends. Metal2 risers at the same place in every well take the drain, the gate and the source (from the ring) to Metal3 buses above and below the wells, where the ports are labelled (30/25).
 
-A cap array places its units in one core row in the order of its pattern, 1.8 um apart, inside a ring of dummy units (a row above, a row below and one unit at each end). The members' bottom plates form one Metal5 plane under the core row, brought out on Metal4 at both ends and labelled there (50/25). The dummies have both plates on the ring's net, on a Metal5 frame of their own 0.6 um from the plane and tied through via stacks and Metal1 to the substrate ring, so that a member's top plate sees no bottom-plate net beside it. The end dummies stand 1.18 um further out than the pitch, so the end units see as much bare plane beside them as the inner units. Each member unit's top plate goes through TopVia2 to a 2 um TopMetal2 strap of the same length for every unit, up or down over the dummy row to its member's TopMetal1 bus, where the port is labelled (126/25).
+A cap array places its units in one core row in the order of its pattern, 1.8 um apart, inside a ring of dummy units (a row above, a row below and one unit at each end). The members' bottom plates form one Metal5 plane under the core row, brought out on Metal4 at both ends and labelled there (50/25). The dummies have both plates on the ring's net, on a Metal5 frame of their own 0.6 um from the plane and tied through via stacks and Metal1 to the substrate ring, so that a member's top plate sees no bottom-plate net beside it. The end dummies stand further out than the pitch (1.18 um for 5 um units), so that the end units see as much bare plane beside them as the inner units. Each member unit's top plate goes through TopVia2 to a 2 um TopMetal2 strap of the same length for every unit, up or down over the dummy row to its member's TopMetal1 bus, where the port is labelled (126/25).
 
 ## Own layout checks
 
