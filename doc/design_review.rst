@@ -70,8 +70,8 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        and ``test_split_well_wells_joined`` in the matching tests). The
        project's row ``follower_gain`` (at least 0.99) runs the ``follower``
        bench on the extracted split-well cell at the three corners; it read
-       0.9990, 0.9989 and 0.9990 at tt, ss_hot and ff_cold in the
-       ``signoff sim`` runs of this change. The gate followers of the
+       0.99896, 0.99885 and 0.99902 at tt, ss_hot and ff_cold in the
+       ``make check`` of this change (Primitive datasheet). The gate followers of the
        multiplier are not built yet.
    * - DR-3
      - Every mV of pair or follower mismatch costs 0.5% of full scale, every

@@ -158,3 +158,16 @@ The benches in `benches/primitives/` are xschem schematics that place the cells'
 The mirror cells are extracted with wire resistance (`parasitics = "rc"`), so the source straps and the ring count.
 
 ## Repository
+
+| Path | Contents |
+|---|---|
+| `src/titmouse/description.py` | loading and validation of a cell description |
+| `src/titmouse/layout/` | drawing with klayout.db |
+| `src/titmouse/views/` | SPICE, LEF and xschem symbol writers |
+| `src/titmouse/checks/` | the own layout checks |
+| `tests/cases/` | the test cells that `signoff` checks; the checks' tests write their layouts into `tests/cases/checks/`, which is not committed |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `benches/primitives/` | the primitives' testbenches |
+| `benches/review/` | study decks of two review cases, on cut-down circuits with ideal sources (`run.sh`) |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `doc/` | the review table, the block rules and the primitives' datasheet |
