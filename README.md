@@ -21,7 +21,7 @@ The generator draws the gate straps, one ThickGateOx box over each group and a c
 |---|---|
 | Python 3.11 with PyYAML, klayout and pytest | the library and its tests |
 | KLayout 0.30 | drawing with the kit's PCells (`klayout -zz -r`) |
-| xschem | the symbol test netlists a testbench |
+| xschem | netlisting the testbenches, and the symbol test |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | PCells, models and xschem set-up |
 | `signoff` | sign-off of every layout, netlist and figure |
 
@@ -115,12 +115,12 @@ A bad description stops the build with one line naming the file, the key and the
 - a `taps` count that does not cut the row into equal runs
 - a cap array with fingers, more than one ring of dummies, members on different bottom nets, a top on the bottom net, or a unit over 5625 um2 (MIM.g)
 - a net that only one terminal touches, unless it is a port
-- a drawn layout that leaves a part of an N+ area more than 20 um from a substrate tie (LU.b), found by the `latchup` check after drawing
 - a port that no device touches, and a tie net (ring, well) that is not a port
 - a cell without a ring, a well on the ring's net, and an isolated group whose two wells share a net
 - a terminal on the ring's net that is not its group's body net (a PMOS drain or gate on VSS, a capacitor plate on VSS), and a terminal on an isolated group's n-well wall net, because nothing joins such a terminal to its ring yet
 - two names or nets that differ only in case, which SPICE and LVS would merge
 - any kit but ihp-sg13g2
+- and, after drawing, a layout that leaves a part of an N+ area more than 20 um from a substrate tie (LU.b), as the `latchup` check finds it
 
 ## Layout conventions
 
@@ -143,7 +143,7 @@ A cap array places its units in one core row in the order of its pattern, 1.8 um
 | `latchup` | a part of an N+ area outside a well lies more than 20 um from a contacted p+ tie of the same p-region (the kit's LU.b, tested at every point) |
 | `widemetal` | the space beside a wide line is under 0.22 um on Metal1 (wider than 0.3 um) or 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, under 0.6 um where width and run pass 10 um, or under 5 um on TopMetal2 (wider than 5 um, run above 50 um) |
 
-A ring counts as contacted when its Activ, cut to the parts within 0.22 um of a contact, is still closed, and every outer corner has a contact within 0.35 um. The generator's widest gap between contacts is 0.37 um and one missing contact leaves 0.52 um.
+A ring counts as contacted when its Activ, cut to the parts within 0.22 um of a contact, is still closed, and every outer corner has a contact within 0.35 um. The generator's widest gap between contacts is 0.37 um and one missing contact leaves 0.52 um. A contact missing where a tap strip meets a ring is not found, because the strip's own contacts lie within reach; that case is a listed miss in `signoff/pending`.
 
 ## Testbenches
 
