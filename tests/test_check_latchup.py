@@ -1,34 +1,16 @@
 """Latch-up tie distance check"""
 
-from pathlib import Path
-
-import klayout.db as db
 import pytest
 
 from titmouse.checks.latchup import check
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "checks"
+from gds_cases import findings_of, write_case
+
 ACTIV, PSD, CONT, NWELL, NBULAY = (1, 0), (14, 0), (6, 0), (31, 0), (32, 0)
 
 
-def write_case(name, shapes):
-    """Write boxes in um, as (layer, box) pairs, into one top cell"""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for spec, box in shapes:
-        top.shapes(layout.layer(*spec)).insert(db.DBox(*box))
-    CASES.mkdir(parents=True, exist_ok=True)
-    path = CASES / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
-
 def run(path):
-    findings = check(path)
-    print(path.name, findings or "pass")
-    return findings
+    return findings_of(check, path)
 
 
 def tie(left, bottom, right, top):

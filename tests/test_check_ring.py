@@ -8,9 +8,10 @@ import pytest
 from titmouse.checks.geometry import box_text, point_text
 from titmouse.checks.ring import check
 
+from gds_cases import CASES, findings_of, save, write_case
+
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTIONS = sorted((ROOT / "tests" / "cases").glob("*.yaml"))
-CASES = ROOT / "tests" / "cases" / "checks"
 ACTIV, GATPOLY, CONT, METAL1, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0)
 NWELL, NBULAY, MIM = (31, 0), (32, 0), (36, 0)
 
@@ -33,16 +34,8 @@ def replace(layout, top, spec, region):
     target.insert(region)
 
 
-def save(layout, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
-
-
 def run(path):
-    findings = check(path)
-    print(path.name, findings or "pass")
-    return findings
+    return findings_of(check, path)
 
 
 def rings(layout, top):
@@ -233,15 +226,6 @@ def test_device_outside_ring(built, device):
 
 
 # cells that leave nothing to check
-def write_case(name, boxes):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for spec, box in boxes:
-        top.shapes(layout.layer(*spec)).insert(db.DBox(*box))
-    return save(layout, CASES / f"{name}.gds")
-
-
 def test_gate_without_any_ring():
     findings = run(write_case("ring_bare_gate", [(ACTIV, (0, 0, 1, 2)), (GATPOLY, (0.25, -0.5, 0.75, 2.5))]))
     assert "substrate ring: no p+ tie Activ in the substrate" in findings
