@@ -305,15 +305,6 @@ def _cap_array(members, fingers, dummies, w_nm, l_nm, data, path, key):
             raise DescriptionError(path, f"{key}.members.{member.name}.top", "is the bottom plate's net")
 
 
-def _body(group, member, ring_net):
-    """Body net of a MOS member, None for a capacitor"""
-    if not group.is_mos:
-        return None
-    if group.split:
-        return member.nets["s"]
-    return group.bulk or ring_net
-
-
 def touches(cell):
     """Device terminals and ties on each net"""
     count = {}
@@ -395,19 +386,6 @@ def validate(data, path, kit):
             raise DescriptionError(path, f"groups[{index}].isolated",
                                    "the p-well and the n-well wall need nets of their own")
 
-    # Refuse a terminal on a tie net other than its body, because nothing joins the two yet.
-    for index, group in enumerate(groups):
-        for member in group.members:
-            body = _body(group, member, ring["net"])
-            for terminal, net in member.nets.items():
-                key = f"groups[{index}].members.{member.name}.{terminal}"
-                if net == ring["net"] and net != body:
-                    raise DescriptionError(path, key, f"{net} is the ring's net, and only a terminal on its "
-                                           "group's body net is joined to a ring yet")
-                if group.isolated and net == group.isolated["nwell"]:
-                    raise DescriptionError(path, key, f"{net} is the n-well wall's net, which no terminal "
-                                           "is joined to yet")
-
     ports = data["ports"]
     if not isinstance(ports, list) or not ports:
         raise DescriptionError(path, "ports", "needs at least one port")
@@ -417,6 +395,19 @@ def validate(data, path, kit):
 
     cell = Cell(name, str(path), groups, ring, ports, KIT)
     cell.nets = touches(cell)
+
+    # Refuse a terminal on a tie net other than its body, because nothing joins the two yet.
+    for index, group in enumerate(groups):
+        for member in group.members:
+            body = cell.bulk(group, member) if group.is_mos else None
+            for terminal, net in member.nets.items():
+                key = f"groups[{index}].members.{member.name}.{terminal}"
+                if net == ring["net"] and net != body:
+                    raise DescriptionError(path, key, f"{net} is the ring's net, and only a terminal on its "
+                                           "group's body net is joined to a ring yet")
+                if group.isolated and net == group.isolated["nwell"]:
+                    raise DescriptionError(path, key, f"{net} is the n-well wall's net, which no terminal "
+                                           "is joined to yet")
     for port in ports:
         if port not in cell.nets:
             raise DescriptionError(path, "ports", f"port {port} touches no device")
