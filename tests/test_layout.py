@@ -96,9 +96,9 @@ def region(layout, cell, spec):
 
 
 @pytest.mark.parametrize("case", MOS_CASES, ids=[case.stem for case in MOS_CASES])
-def test_built_layout(case):
-    gds = ROOT / "build" / "gds" / f"{case.stem}.gds"
-    assert gds.exists(), f"{gds} is missing; run make first"
+def test_built_layout(built, case):
+    gds = built / f"{case.stem}.gds"
+    assert gds.exists(), f"{case.name} did not build"
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -132,13 +132,10 @@ def test_built_layout(case):
 
 # cap_cmim array
 @pytest.fixture(scope="session")
-def cap_layout(tmp_path_factory):
-    """Build the cap test cell once and read its GDS"""
-    out = tmp_path_factory.mktemp("cap")
-    paths = build(CAP_CASE, out)
+def cap_layout(built):
+    """Read the cap test cell's GDS once"""
     layout = db.Layout()
-    layout.read(str(paths["gds"]))
-    print("built", paths["gds"])
+    layout.read(str(built / f"{CAP_CASE.stem}.gds"))
     return layout, layout.top_cell(), load(CAP_CASE, "ihp-sg13g2")
 
 
@@ -245,10 +242,9 @@ def test_cap_bottom_plate_apart_from_dummies(cap_layout):
 
 # tap strips and split wells
 
-def test_tap_strips_cut_each_ring(tmp_path):
-    paths = build(ROOT / "tests" / "cases" / "tap_rows.yaml", tmp_path)
+def test_tap_strips_cut_each_ring(built):
     layout = db.Layout()
-    layout.read(str(paths["gds"]))
+    layout.read(str(built / "tap_rows.gds"))
     top = layout.top_cell()
     activ, psd, nwell = (region(layout, top, spec) for spec in (layers.ACTIV, layers.PSD, layers.NWELL))
 
@@ -260,10 +256,9 @@ def test_tap_strips_cut_each_ring(tmp_path):
     assert [p.holes() for p in pmos_ring] == [2]
 
 
-def test_split_wells_apart(tmp_path):
-    paths = build(ROOT / "tests" / "cases" / "split_well_pair.yaml", tmp_path)
+def test_split_wells_apart(built):
     layout = db.Layout()
-    layout.read(str(paths["gds"]))
+    layout.read(str(built / "split_well_pair.gds"))
     top = layout.top_cell()
     wells = region(layout, top, layers.NWELL)
     boxes = sorted((polygon.bbox() for polygon in wells.each()), key=lambda box: box.left)

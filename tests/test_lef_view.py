@@ -9,7 +9,6 @@ import klayout.db as db
 import pytest
 
 from titmouse import description
-from titmouse.build import build
 from titmouse.views.lef import LefError, write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,12 +219,12 @@ def test_probe_faults(tmp_path, skip, extra, port):
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
-def test_built_cell(case):
+def test_built_cell(built, case):
     cell = description.load(case, description.KIT)
-    gds = ROOT / "build" / "gds" / f"{cell.name}.gds"
-    lef = ROOT / "build" / "lef" / f"{cell.name}.lef"
-    assert gds.is_file(), f"{gds} is missing; build the cells first"
-    assert lef.is_file(), f"{lef} is missing; build the cells first"
+    gds = built / f"{cell.name}.gds"
+    lef = built.parent / "lef" / f"{cell.name}.lef"
+    assert gds.is_file(), f"{case.name} did not build"
+    assert lef.is_file(), f"{case.name} did not build"
 
     # compare the macro with the GDS box
     layout = db.Layout()
@@ -241,11 +240,9 @@ def test_built_cell(case):
 
 
 @pytest.fixture(scope="session")
-def cap_macro(tmp_path_factory):
-    """Build the cap test cell once and read its LEF"""
-    paths = build(ROOT / "tests" / "cases" / "cap_array.yaml", tmp_path_factory.mktemp("cap_lef"))
-    print("built", paths["lef"])
-    return read_lef(paths["lef"])
+def cap_macro(built):
+    """Read the cap test cell's LEF once"""
+    return read_lef(built.parent / "lef" / "cap_array.lef")
 
 
 def test_cap_pins_on_top_metals(cap_macro):
