@@ -9,23 +9,45 @@ NAMES := $(basename $(notdir $(CASES)))
 SOURCES := $(shell find src/titmouse -name '*.py')
 VIEWS = build/gds/$(1).gds build/spice/$(1).spice build/lef/$(1).lef build/sym/$(1).sym
 BENCHES := $(wildcard benches/primitives/*.sch)
+FQAM_BENCHES := $(wildcard benches/fqam/*.sch)
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all benches checks check-ring check-latchup check-widemetal check-matching check clean
+.PHONY: all kit analysis benches cace-templates checks check-ring check-latchup check-widemetal check-matching check clean
 
 all: $(foreach name,$(NAMES),$(call VIEWS,$(name)))
 
 build/gds/%.gds build/spice/%.spice build/lef/%.lef build/sym/%.sym &: tests/cases/%.yaml $(SOURCES)
 	$(PYTHON) -m titmouse build $<
 
+# regenerate the kit parameter table from the models and the intended sizes
+kit:
+	$(PYTHON) -m titmouse.kit
+
+# print the hand analysis of the multiplier
+analysis:
+	$(PYTHON) -m titmouse.analysis
+
 # netlist each testbench to a plain ngspice deck
-benches: $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES))
+benches: $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES)) \
+         $(patsubst benches/fqam/%.sch,build/benches/fqam/%.spice,$(FQAM_BENCHES))
 
 build/benches/%.spice: benches/primitives/%.sch $(foreach name,$(NAMES),build/sym/$(name).sym)
 	@mkdir -p build/benches/home/.xschem
 	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/sym \
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches $(<F)
 	@if grep -q "IS MISSING" $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+build/benches/fqam/%.spice: benches/fqam/%.sch xschem/fqam.sym
+	@mkdir -p build/benches/home/.xschem build/benches/fqam
+	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem:$(CURDIR)/build/sym \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches/fqam $(<F)
+	@if grep -q "IS MISSING" $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+# write the CACE template of each multiplier bench
+cace-templates: $(patsubst benches/fqam/%.sch,build/cace/fqam/%.spice,$(FQAM_BENCHES))
+
+build/cace/fqam/%.spice: build/benches/fqam/%.spice benches/cace_template.py
+	$(PYTHON) benches/cace_template.py $< -o $@
 
 # run the own layout checks on every built cell
 checks: check-ring check-latchup check-widemetal check-matching
@@ -43,9 +65,10 @@ check-matching: all
 	exit $$status
 
 # run every stage, then print the open items last
-check: all benches
+check: all benches cace-templates
 	@status=0; \
 	$(PYTHON) -m pytest || status=1; \
+	$(PYTHON) -m titmouse.analysis || status=1; \
 	$(MAKE) --no-print-directory checks PYTHON=$(PYTHON) || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
