@@ -1,0 +1,198 @@
+Hand analysis of the multiplier
+===============================
+
+The multiplier is sized against a hand analysis that reads the kit's models at
+each device's own operating point. ``python -m titmouse.kit`` runs the
+single-device decks and writes ``design/kit_parameters.csv``, and
+``python -m titmouse.analysis`` turns that table and the intended sizes in
+``design/fqam.yaml`` and ``design/memristor.yaml`` into the figures below. No
+figure is read from a layout, so a planted layout fault cannot move the hand
+value of the constant that the dc bench is judged against.
+
+The figures on this page come from ``python -m titmouse.analysis`` on the
+committed table, in the change that added the analysis. Run ``make analysis``
+to print them with the source of every parameter.
+
+First sizing
+------------
+
+The sizes are a first cut that the schematic study of the multiplier will
+change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size and current at tt
+     - Reason
+   * - Triode pair MP, MN (isolated p-well on VREF)
+     - 12u/5u each (60 um²)
+     - the offset budget asks for about 60 um² of gate
+   * - Gate followers (split wells)
+     - 9u/5.5u, 8 uA each
+     - VG = V_SG is 1.26 V at tt
+   * - OTA input pair, PMOS load
+     - 40u/4u, 20u/8u, 36 uA tail
+     - gm of 94 uS at ss_hot for 20 MHz into 0.5 pF and 0.2 pF on Z
+   * - CDU servo pair, copy devices
+     - 36u/8u, 40u/8u
+     - sigma(V_P - V_N) under 0.6 mV, copy mismatch near 0.2 %
+   * - CDU input resistance
+     - 150 ohm (intended)
+     - the followers are not designed yet
+
+Figures at the corners
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold_3v0
+     - ff_hot_3v0
+   * - gm, eq. (3) with slope factor (uS)
+     - 161.4
+     - 94.3
+     - 244.2
+     - 212.1
+     - 106.9
+   * - eq. (3) with the triode K_N, over gm
+     - 1.51
+     - 1.50
+     - 1.60
+     - 1.60
+     - 1.49
+   * - follower loss
+     - 0.934
+     - 0.963
+     - 0.897
+     - 0.909
+     - 0.959
+   * - k against the hand value 2.296 /V (%)
+     - 0
+     - +2.2
+     - +1.8
+     - +2.9
+     - +1.2
+   * - bandwidth, gm over 0.7 pF (MHz)
+     - 36.7
+     - 21.5
+     - 55.5
+     - 48.2
+     - 24.3
+   * - gate headroom, VDD - (VREF + VG + 0.1 V) (V)
+     - 0.292
+     - 0.266
+     - 0.220
+     - -0.014
+     - 0.352
+   * - offset, 3 sigma of all terms (% FS)
+     - 4.94
+     - 4.80
+     - 4.91
+     - 4.91
+     - 4.80
+   * - supply with the pair at its peak (uA)
+     - 398
+     - 227
+     - 643
+     - 559
+     - 254
+   * - lowest pinched frequency, eq. (25) (kHz)
+     - 1.24
+     - 0.91
+     - 1.61
+     - 1.58
+     - 0.93
+
+The offset terms at tt, each at 3 sigma in percent of full scale, are 1.92
+for the pair's threshold (eq. (26)), 0.77 for its W/L (eq. (30)), 1.40 for the
+gate followers, 2.54 for V_P - V_N, 2.62 for the OTA input offset and 2.20 for
+the CDU copies. The total is their root sum of squares and leaves out any mean
+offset, which only the schematic Monte Carlo can give.
+
+What does not close
+-------------------
+
+These are the inputs of the multiplier's schematic study. None of them is a
+fault of the analysis.
+
+Supply at ff_cold
+   643 uA against 400 uA, and 559 uA at the ss cold crossing. At tt the
+   pair's signal current alone is 260 uA (two copies of both devices at their
+   65 uA peak), so the pair's W/L or VG must come down, or the CDU must not
+   draw the common-mode current from VDD twice. This is finding DR-7 of the
+   review.
+
+Offset
+   4.94% at 3 sigma against 5%, before any mean. The OTA offset, V_P - V_N and
+   the CDU copies are the largest terms, so the OTA and servo pairs need more
+   area or the full scale must rise.
+
+Gate headroom at the ss cold crossing
+   VG is 1.41 V at ss, -40 C and 3.0 V, so the peak gate lies 14 mV above VDD.
+   The followers' current tracks K_N, which rises there while the PMOS
+   threshold rises too.
+
+Follower input resistance
+   The pair's source resistance is 29 times the intended 150 ohm at tt and 18
+   times at ff_cold, under the ratio of 40 in the plan. The loss is carried in
+   the hand value, so k stays within 3% of it over the corners, but the
+   followers must reach about 67 ohm at ff_cold (110 ohm at tt) to meet the
+   plan.
+
+Linearity of the pair at ff_cold
+   With the antiphase drive and ideal sources the 12u/5u pair leaves 2.15% of
+   full scale at ff_cold (VG = 1.33 V), 1.45% at tt and 1.41% at ss_hot. The
+   fixed-gate drive of the reference paper leaves 3.86%, 4.00% and 5.00%. The
+   case is kept as a listed miss (``miss:drive:antiphase_ff_cold``).
+
+Lowest pinched frequency
+   A 10 nA tail gives 1.24 kHz at tt and 1.61 kHz at ff_cold, so the 1 kHz
+   setting of the memristor needs about 6 nA.
+
+Checks against second simulations
+---------------------------------
+
+Each kind of figure was compared at tt with a circuit in ngspice that the
+analysis does not use (``tests/test_analysis.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Second simulation
+     - Tolerance
+   * - gm of the OTA, a differential pair on its tail
+     - 161.38 uS
+     - 161.38 uS
+     - 5%
+   * - K_N W/L of the pair, fit over the 9 x 9 grid with ideal sources
+     - 396.7 uA/V²
+     - 391.8 uA/V²
+     - 5%
+   * - loss behind 2 kohm at each source
+     - 0.4686
+     - 0.4664
+     - 5%
+   * - offset per mV of V_P - V_N at v1 = +200 mV
+     - 1.452% FS
+     - 1.454% FS
+     - 10%
+
+The gm agreement is close because ``ota_ksat`` is defined from the same
+device's gm at the same bias. The check still catches a wrong tail share,
+W/L or slope factor. The loss check found that a source resistance lowers
+both V_DS and V_GS of a triode device, so the product term loses the divider
+R_s / (R_s + R_in) twice. The first version of the analysis used it once and
+read 0.685 against a simulated 0.466.
+
+The gm of eq. (3) read with the triode K_N is 1.5 to 1.6 times the gm of the
+OTA device's own saturation parameter and slope factor, as finding DR-6 of the
+review expects. The kit's mismatch coefficients are read from its mismatch
+library, and a 100-sample Monte Carlo of one device gives A_vt 6% higher for
+the NMOS and 3% higher for the PMOS.

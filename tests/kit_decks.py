@@ -1,0 +1,89 @@
+"""Small ngspice circuits that check the hand analysis"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+PROCESS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", -40, 3.3)}
+
+
+def header(corner):
+    process, temp, vdd = PROCESS[corner]
+    return (f"* {corner}\n.lib {KIT}/models/cornerMOShv.lib mos_{process}\n.temp {temp}\n"
+            f".param vdd={vdd} vref={vdd / 2}\n"), vdd
+
+
+def run(deck, folder, outputs):
+    """run one deck in its own folder and read each wrdata file it writes"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    (folder / "deck.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
+        raise RuntimeError(f"ngspice failed in {folder}, see deck.log")
+    data = {}
+    for name in outputs:
+        lines = (folder / name).read_text().splitlines()
+        names = lines[0].split()
+        rows = np.array([[float(cell) for cell in line.split()] for line in lines[1:]])
+        if rows.ndim != 2 or rows.shape[1] != len(names):
+            raise RuntimeError(f"{folder / name}: cannot be read")
+        data[name] = {vector: rows[:, index] for index, vector in enumerate(names)}
+    return data
+
+
+def control(body):
+    return (f".control\npre_osdi {KIT}/osdi/psp103.osdi\nset num_threads=1\nset wr_singlescale\n"
+            f"set wr_vecnames\n{body}\n.endc\n.end\n")
+
+
+def triode_pair(corner, w, l, vg, drive="antiphase", source_offset=0.0, source_resistance=0.0):
+    """MP and MN with ideal sources, P and N at VREF (or offset, or behind a resistance)"""
+    text, _ = header(corner)
+    if drive == "antiphase":
+        gates = ("egp gp 0 vol='vref + {vg} + 0.5 * v(v2)'\negn gn 0 vol='vref + {vg} - 0.5 * v(v2)'\n")
+    else:
+        gates = "egp gp 0 vol='vref + {vg} + v(v2)'\nvgn gn 0 {{vref + {vg}}}\n"
+    text += gates.format(vg=vg)
+    text += (
+        "v1 v1 0 0\nv2 v2 0 0\nvref vref 0 {vref}\n"
+        "ed d 0 vol='vref + v(v1)'\n"
+        f"vsp sp 0 {{vref + {source_offset / 2}}}\nvsn sn 0 {{vref - {source_offset / 2}}}\n"
+        f"rp sp p {max(source_resistance, 1e-3)}\nrn sn n {max(source_resistance, 1e-3)}\n"
+        f"xmp d gp p vref sg13_hv_nmos w={w} l={l} ng=1\n"
+        f"xmn d gn n vref sg13_hv_nmos w={w} l={l} ng=1\n")
+    text += control(
+        "dc v2 -0.2 0.2 0.05 v1 -0.2 0.2 0.05\n"
+        "let difference = i(vsp) - i(vsn)\nlet v1 = v(v1)\n"
+        "wrdata pair.txt v1 difference")
+    return text
+
+
+def differential_pair(corner, w, l, tail, load_drop, step=1e-3):
+    """two OTA input devices on one tail, drains on ideal sources"""
+    text, vdd = header(corner)
+    text += (
+        f"vd d 0 {vdd - load_drop}\nvdp dp d 0\nvdn dn d 0\n"
+        "vid id 0 0\nvref vref 0 {vref}\n"
+        "egp gp 0 vol='vref + 0.5 * v(id)'\negn gn 0 vol='vref - 0.5 * v(id)'\n"
+        f"xmp dp gp s 0 sg13_hv_nmos w={w} l={l} ng=1\n"
+        f"xmn dn gn s 0 sg13_hv_nmos w={w} l={l} ng=1\n"
+        f"itail s 0 {tail}\n")
+    text += control(
+        f"dc vid {-step} {step} {step}\n"
+        "let difference = i(vdn) - i(vdp)\n"
+        "wrdata pair.txt difference")
+    return text
+
+
+def bilinear(data):
+    """least-squares fit of the pair's difference current to K v1 v2 + a v1 + b v2 + c"""
+    v2, v1, current = data["v-sweep"], data["v1"], data["difference"]
+    basis = np.column_stack([v1 * v2, v1, v2, np.ones_like(v1)])
+    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    return coefficients, current - basis @ coefficients
