@@ -16,9 +16,11 @@ applies. Their twelve test cells pass the drc, lvs, pex and lef checks of the
 ``signoff`` command in ``make check``, together with the mirror, cap-array
 and follower-gain rows and the planted fault that removes one ring segment.
 The own checks for matching, rings, latch-up and wide metal run on every
-built cell. Not built yet are the hand analysis, the multiplier's benches,
-the blocks, the other planted faults, the Verilog-A models and the corner
-crossings.
+built cell. The hand analysis of the multiplier reads a table of kit
+parameters made by single-device decks, and the multiplier's benches with
+their post steps run end to end on a behavioural stand-in in the tests. Not
+built yet are the blocks, the other planted faults, the Verilog-A models and
+the corner crossings.
 
 Findings of the first review
 ----------------------------
@@ -52,7 +54,15 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        up and why.
      - The fqam dc bench at the three corners and at the ss cold crossing,
        and a pair-only case with the fixed gate that must show the fault.
-     - The dc bench and the fixed-gate case are not built yet.
+     - Partly closed. ``test_pair_alone_nonlinearity`` in
+       ``tests/test_triode_drive.py`` keeps the pair alone with ideal sources
+       and VG from the kit table. The fixed-gate drive leaves 3.86, 4.00 and
+       5.00% of full scale at tt, ss_hot and ff_cold and must stay above 2%.
+       The antiphase drive leaves 1.45 and 1.41% at tt and ss_hot, but 2.15%
+       at ff_cold with the first sizing (12u/5u, VG 1.33 V), a strict xfail
+       listed as ``miss:drive:antiphase_ff_cold``. The dc bench
+       (``benches/fqam/dc.sch``) is built and runs on the stand-in; the
+       multiplier schematic it will judge is not built yet.
    * - DR-2
      - A PMOS gate follower with its n-well on VDD has a gain of 0.68 to 0.72.
        The gate difference is then 0.7 v2 and k lands 28 to 32% under the
@@ -89,7 +99,13 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
      - Each budget coefficient checked against a second simulation at one
        point, and a 40-sample schematic Monte Carlo at the three corners
        before layout.
-     - The offset analysis and the Monte Carlo bench are not built yet.
+     - Partly closed. ``titmouse.analysis`` keeps every term (Hand analysis
+       of the multiplier). The coefficient per mV of V_P - V_N is held within
+       10% of a second simulation
+       (``test_offset_per_mv_of_source_difference_matches_the_pair``, 1.452
+       against 1.454% FS). With the first sizing the terms add to 4.94% at 3
+       sigma at tt before any mean. The schematic Monte Carlo is not run
+       yet.
    * - DR-4
      - The first offset figure was the signed largest magnitude of the fitted
        a v1 + b v2 + c. Its sign came from round-off and it folded a
@@ -102,8 +118,13 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        samples at every corner.
      - Unit tests of the offset measurement with both signs and a missing
        point that must fail, and the halved-width fault.
-     - The measurement code, its tests and the halved-width fault are not
-       built yet.
+     - Partly closed. ``titmouse.measure`` reads both offsets at the fixed
+       grid points, signed. ``test_offsets_keep_their_signs`` (both orders of
+       unequal a and b), ``test_dc_command_fails_on_a_bad_grid`` (a missing
+       and a repeated point) and ``test_plateau_counts_only_after_the_hold``
+       cover it, and the stand-in run of ``tests/test_fqam_benches.py`` reads
+       +5.04 and -1.01% FS as its parameters predict. The halved-width fault
+       is not built yet.
    * - DR-5
      - With the gate and drain voltages of the bias replica taken from a VDD
        divider, k / k_tt reaches +32 to +58% at ss, -40 C and 3.0 V and
@@ -127,7 +148,15 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        The Verilog-A models take their parameters from it.
      - An analysis test that holds gm and k within 5% of a second simulation
        at one point.
-     - The hand analysis, its test and the models are not built yet.
+     - Partly closed. ``test_ota_gm_matches_a_differential_pair`` holds gm
+       of eq. (3) with the OTA device's own saturation parameter and slope
+       factor within 5% of a differential pair on its tail, and
+       ``test_pair_constant_matches_the_pair_with_ideal_virtual_grounds``
+       holds K_N W/L within 5% of the pair's fit (396.7 against 391.8
+       µA/V²). ``test_follower_loss_matches_a_pair_behind_its_input_resistance``
+       holds the loss factor within 5%. The analysis reads eq. (3) with the
+       triode K_N as 1.49 to 1.60 times the gm it uses. The Verilog-A models
+       are not built yet.
    * - DR-7
      - Driving 0.5 pF at 20 MHz at ss_hot needs at least 63 µS of gm. With
        K_N tracking, every bias current is 2.6 times larger at ff_cold, so
@@ -139,7 +168,11 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        and an OTA at 1 to 3 µA per square once DR-6 is fixed. The supply
        bench reads the worst input state (IS-5).
      - The supply rows at ff_cold at schematic level before layout.
-     - The supply budget and the supply bench are not built yet.
+     - Open. The supply budget of ``titmouse.analysis`` gives 643 µA at
+       ff_cold with the first sizing, 260 µA of it the pair's signal current
+       at tt, so the budget does not close (Hand analysis of the
+       multiplier). The supply bench reads the largest current over the
+       square and is built. The schematic is not built yet.
    * - DR-8
      - The two-NMOS inverting buffer of the memristor has no bias current for
        PD to gate and draws 14 to 837 µA with PD asserted. At the paper's

@@ -19,9 +19,10 @@ The generator draws the gate straps, one ThickGateOx box over each group and a c
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with PyYAML, klayout and pytest | the library and its tests |
+| Python 3.11 with PyYAML, klayout, NumPy and pytest | the library, the hand analysis, the bench post steps and the tests |
 | KLayout 0.30 | drawing with the kit's PCells (`klayout -zz -r`) |
 | xschem | netlisting the testbenches, and the symbol test |
+| ngspice 45 | the kit characterisation, the bench tests and the second simulations of the hand analysis |
 | IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` | PCells, models and xschem set-up |
 | `signoff` | sign-off of every layout, netlist and figure |
 
@@ -35,11 +36,15 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 |---|---|
 | `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym` |
 | `make -j N` | the same, N cells at a time (each cell has its own temporary folder, so parallel builds are safe) |
-| `make benches` | netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches` |
+| `make benches` | netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches`, and those of `benches/fqam/` into `build/benches/fqam` |
+| `make cace-templates` | turns each multiplier deck into a CACE template in `build/cace/fqam` |
+| `make kit` | runs the kit characterisation and rewrites `design/kit_parameters.csv` |
+| `make analysis` | prints the hand analysis of the multiplier at every corner |
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
-| `make check` | builds, netlists the benches, runs pytest and the own checks, runs `signoff run signoff/primitives.toml` and prints `signoff/pending` last |
+| `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks and `signoff run signoff/primitives.toml`, and prints `signoff/pending` last |
 | `python -m titmouse build FILE.yaml` | builds one cell (with `PYTHONPATH=src`) |
 | `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` also needs `--description FILE.yaml` |
+| `python -m titmouse.measure BENCH --dir DIR` | forms one multiplier bench's figures from the data files in a run folder |
 
 `.ci/run` does what CI does: it makes a fresh virtual environment with the Python packages and runs `make check`. It passes with an empty HOME.
 
@@ -157,6 +162,49 @@ The benches in `benches/primitives/` are xschem schematics that place the cells'
 
 The mirror cells are extracted with wire resistance (`parasitics = "rc"`), so the source straps and the ring count.
 
+## Hand analysis
+
+The multiplier is designed against a hand analysis that reads the kit's models, never a layout, so a planted layout fault cannot move the value it is judged against. It has two parts.
+
+`python -m titmouse.kit` runs single-device ngspice decks (in `src/titmouse/kit/decks`) at each device's own operating point and writes `design/kit_parameters.csv`. The operating points come from the intended sizes and currents in `design/fqam.yaml` and `design/memristor.yaml`. It covers the three corners of the specification and the crossings ss at -40 C and 3.0 V (`ss_cold_3v0`) and ff at 125 C and 3.0 V (`ff_hot_3v0`). Bias currents marked `tracks: kn` are scaled with the triode K_N of the pair, as the bias block will scale them. Edit the YAML files, not the table, and run `make kit` again. A test regenerates the table and fails if it differs from the committed one.
+
+| Row | Measured as |
+|---|---|
+| `follower_vsg`, `follower_vt` | source-gate voltage of one gate follower at its current with the well on its source (this is VG), and its threshold |
+| `triode_kn` | K_N of one triode device at MP's bias (gate at VREF + VG, source and p-well at VREF), d²I/dV_G dV_D × L/W |
+| `triode_gsource` | its source conductance at v1 = 0 |
+| `triode_vt0`, `triode_vt_body` | its threshold by the steepest tangent at Vds = 0.1 V, with Vsb = 0 and Vsb = VREF |
+| `triode_peak_current` | the largest current of one triode device over the input square |
+| `ota_gm`, `ota_n`, `ota_ksat` | gm, slope factor 1 + gmb/gm and saturation parameter n gm² / (2 I_D W/L) of one OTA input device at half the tail, its source finding its own level |
+| `ota_load_gm_over_id`, `copy_gm_over_id` | gm/I_D of the OTA load and of a CDU copy device, diode connected |
+| `memristor_ota_gm` | gm of the memristor's OTA input device at its own nanoampere bias |
+| `avt_*`, `abeta_*` | the kit's mismatch coefficients for one device (sigma = A / sqrt(W L)), with a 100-sample Monte Carlo check |
+
+`python -m titmouse.analysis` reads only that table and the YAML files and prints every figure with its corner and the source of each parameter. The figures are gm from eq. (3) with the OTA device's own saturation parameter and slope factor, the multiplication constant of eqs. (7)-(8) with the loss of the followers' input resistance, the offset terms of eqs. (26)-(31) with the further terms of the offset budget as 3-sigma figures in percent of full scale, the supply budget, the bandwidth, the gate headroom and the lowest frequency of a pinched loop from eq. (25). The hand value of k is the one at tt, and every corner is held to it. `doc/analysis.rst` gives the figures of the first sizing and what they mean for the next design step.
+
+## Multiplier testbenches
+
+The benches in `benches/fqam/` place the block's symbol `xschem/fqam.sym` (ports VDD, VSS, VREF, PD, V1, V2P, V2N, VO, IO) with ideal sources: VREF at VDD/2, V1 = VREF + v1, V2P and V2N at VREF ± v2/2 from one differential source, PD active high, VO into 0.5 pF and IO held at VREF. Each deck writes its waveforms with `wrdata` into its run folder, and its post step, `python -m titmouse.measure BENCH`, forms the figures from those files and prints them as `name = number`. signoff runs the post step from the project root with `$SIGNOFF_DIR` naming the run folder. You can run it by hand on a folder with `--dir DIR`, and `--hand-constant K` replaces the hand value of k (1/V). FS is the full scale, |k| × 0.2 V × 0.2 V, with k fitted.
+
+| Bench | Prints | How it is formed |
+|---|---|---|
+| `dc` | `constant_error_pct` | 100 (k / k_hand − 1), with k from the least-squares fit VO = k v1 v2 + a v1 + b v2 + c over the 81 grid points of the ±200 mV square |
+| | `nonlinearity_pct_fs` | largest residual of the fit, of either sign, in % of FS |
+| | `offset_pct_fs` | VO at v1 = +200 mV and v2 = 0, signed, in % of FS |
+| | `offset_v2_pct_fs` | VO at v1 = 0 and v2 = +200 mV, signed, in % of FS |
+| | `constant_per_v` | the fitted k, for the datasheet |
+| `ac` | `bandwidth_mhz` | the lower of `bandwidth_v1_mhz` (AC on v1, v2 at +200 mV) and `bandwidth_v2_mhz` (AC on v2, v1 at +200 mV), each the first frequency where the gain falls below 1/√2 of its value at 10 kHz |
+| `thd` | `thd_pct`, first for v1, then for v2 | harmonics 2 to 10 against the fundamental, from an FFT of the last four periods of a 100 mV, 1 MHz sine (2 µs to 6 µs) with the other input at +200 mV |
+| `supply` | `idd_active_ua`, `idd_pd_ua` | largest current drawn from VDD over the 81 points of the square, with PD released and with PD asserted |
+| `settle` | `settling_us` | time from the PD release until VO stays within 1 % of its final value (the mean over the last 1 µs), with both inputs at +200 mV |
+| `twotone` | `imd_suppression_db` | the smaller of the products at 29 kHz and 31 kHz against the largest product at p × 30 kHz ± q × 1 kHz (p and q from 1 to 3, except both 1), from an FFT of the last 1 ms, with 100 mV at 1 kHz on v1 and at 30 kHz on v2 |
+
+The dc bench releases PD at 0.5 µs and holds both inputs at zero for 10 ms before it steps them over the grid, so that the offset is read after an active hold of at least 10 ms. Each grid point is the last time point of its plateau, the run of time points on which both inputs stay within 0.5 mV of the point. A plateau counts only if it starts at least 10 ms after the PD release and lasts at least 1 µs, and each of the 81 points must be found exactly once. The 1 µs floor drops a time point that lands on a grid point while both inputs ramp together.
+
+A post step fails when it cannot form a figure: a missing file or vector, a garbled, short or non-finite record, a missing or repeated grid point, no PD release or no -3 dB point. It then prints the file and the reason on stderr, prints no figure, and exits 1. The settle bench also fails when the final value is under 10 % of the hand full scale, because a dead output would otherwise read as settled. Figures are printed with six significant digits, so a power-down current of a few picoamperes prints as `5e-06` µA. Such a figure needs `as_printed` in the bench's signoff entry.
+
+The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqam_standin.spice`, whose parameters predict each figure. The stand-in is written for the tests only and is never part of a signed-off block. `benches/cace_template.py` turns a netlisted deck into a CACE template (the `CACE{name}` fields of the CACE reference manual, section Template Format). CACE's own ngspice tool takes an xschem schematic as its template and stops on a netlist template with "TODO: Implement substitution for spice templates!" (read in its source, version 2.x), so the datasheet that uses these templates needs either that branch or a template made from the schematic. The CACE datasheets are not built yet.
+
 ## Repository
 
 | Path | Contents |
@@ -165,9 +213,15 @@ The mirror cells are extracted with wire resistance (`parasitics = "rc"`), so th
 | `src/titmouse/layout/` | drawing with klayout.db |
 | `src/titmouse/views/` | SPICE, LEF and xschem symbol writers |
 | `src/titmouse/checks/` | the own layout checks |
+| `src/titmouse/kit/` | the kit characterisation and its single-device decks |
+| `src/titmouse/analysis.py` | the hand analysis of the multiplier |
+| `src/titmouse/measure/` | the post steps of the multiplier benches |
+| `design/` | intended sizes and currents of the blocks, and the generated kit parameter table |
+| `xschem/` | block symbols (the multiplier's, so far) |
 | `tests/cases/` | the test cells that `signoff` checks; the checks' tests write their layouts into `tests/cases/checks/`, which is not committed |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `benches/primitives/` | the primitives' testbenches |
+| `benches/fqam/` | the multiplier's testbenches, and `benches/cace_template.py` |
 | `benches/review/` | study decks of two review cases, on cut-down circuits with ideal sources (`run.sh`) |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `doc/` | the review table, the block rules and the primitives' datasheet |
+| `doc/` | the review table, the block rules, the primitives' datasheet and the hand analysis |
