@@ -90,11 +90,11 @@ Figures at the corners
      - -0.014
      - 0.352
    * - offset, 3 sigma of all terms (% FS)
-     - 4.94
-     - 4.80
-     - 4.91
-     - 4.91
-     - 4.80
+     - 4.92
+     - 4.78
+     - 4.89
+     - 4.89
+     - 4.78
    * - supply with the pair at its peak (uA)
      - 398
      - 227
@@ -109,7 +109,7 @@ Figures at the corners
      - 0.93
 
 The offset terms at tt, each at 3 sigma in percent of full scale, are 1.92
-for the pair's threshold (eq. (26)), 0.77 for its W/L (eq. (30)), 1.40 for the
+for the pair's threshold (eq. (26)), 0.64 for its W/L (eq. (30)), 1.40 for the
 gate followers, 2.54 for V_P - V_N, 2.62 for the OTA input offset and 2.20 for
 the CDU copies. The total is their root sum of squares and leaves out any mean
 offset, which only the schematic Monte Carlo can give.
@@ -128,7 +128,7 @@ Supply at ff_cold
    review.
 
 Offset
-   4.94% at 3 sigma against 5%, before any mean. The OTA offset, V_P - V_N and
+   4.92% at 3 sigma against 5%, before any mean. The OTA offset, V_P - V_N and
    the CDU copies are the largest terms, so the OTA and servo pairs need more
    area or the full scale must rise.
 
@@ -183,13 +183,24 @@ analysis does not use (``tests/test_analysis.py``).
      - 1.452% FS
      - 1.454% FS
      - 10%
+   * - offset per mV at MP's gate, eq. (26)
+     - 0.500% FS
+     - 0.491% FS
+     - 10%
+   * - offset per 1% of MP's width, eq. (30)
+     - 2.322% FS
+     - 2.299% FS
+     - 10%
 
 The gm agreement is close because ``ota_ksat`` is defined from the same
 device's gm at the same bias. The check still catches a wrong tail share,
 W/L or slope factor. The loss check found that a source resistance lowers
 both V_DS and V_GS of a triode device, so the product term loses the divider
 R_s / (R_s + R_in) twice. The first version of the analysis used it once and
-read 0.685 against a simulated 0.466.
+read 0.685 against a simulated 0.466. The width check found that eq. (30)
+drops the V_DS²/2 term of eq. (4), which at v1 = 200 mV lowers the
+coefficient from (V_G - V_t) to (V_G - V_t - v1/2). The first version read
+2.82% against a simulated 2.30% for 1% of width.
 
 The gm of eq. (3) read with the triode K_N is 1.5 to 1.6 times the gm of the
 OTA device's own saturation parameter and slope factor, as finding DR-6 of the

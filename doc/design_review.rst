@@ -103,9 +103,11 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        of the multiplier). The coefficient per mV of V_P - V_N is held within
        10% of a second simulation
        (``test_offset_per_mv_of_source_difference_matches_the_pair``, 1.452
-       against 1.454% FS). With the first sizing the terms add to 4.94% at 3
-       sigma at tt before any mean. The schematic Monte Carlo is not run
-       yet.
+       against 1.454% FS), and so are the coefficients per mV at MP's gate
+       and per percent of its width (``test_offset_per_mv_at_the_gate_matches_the_pair``,
+       ``test_offset_per_percent_of_width_matches_the_pair``). With the first
+       sizing the terms add to 4.92% at 3 sigma at tt before any mean. The
+       schematic Monte Carlo is not run yet.
    * - DR-4
      - The first offset figure was the signed largest magnitude of the fitted
        a v1 + b v2 + c. Its sign came from round-off and it folded a

@@ -42,20 +42,22 @@ def control(body):
             f"set wr_vecnames\n{body}\n.endc\n.end\n")
 
 
-def triode_pair(corner, w, l, vg, drive="antiphase", source_offset=0.0, source_resistance=0.0):
+def triode_pair(corner, w, l, vg, drive="antiphase", source_offset=0.0, source_resistance=0.0,
+                gate_offset=0.0, mp_width=None):
     """MP and MN with ideal sources, P and N at VREF (or offset, or behind a resistance)"""
     text, _ = header(corner)
     if drive == "antiphase":
-        gates = ("egp gp 0 vol='vref + {vg} + 0.5 * v(v2)'\negn gn 0 vol='vref + {vg} - 0.5 * v(v2)'\n")
+        gates = ("egp gp 0 vol='vref + {vg} + {offset} + 0.5 * v(v2)'\n"
+                 "egn gn 0 vol='vref + {vg} - 0.5 * v(v2)'\n")
     else:
-        gates = "egp gp 0 vol='vref + {vg} + v(v2)'\nvgn gn 0 {{vref + {vg}}}\n"
-    text += gates.format(vg=vg)
+        gates = "egp gp 0 vol='vref + {vg} + {offset} + v(v2)'\nvgn gn 0 {{vref + {vg}}}\n"
+    text += gates.format(vg=vg, offset=gate_offset)
     text += (
         "v1 v1 0 0\nv2 v2 0 0\nvref vref 0 {vref}\n"
         "ed d 0 vol='vref + v(v1)'\n"
         f"vsp sp 0 {{vref + {source_offset / 2}}}\nvsn sn 0 {{vref - {source_offset / 2}}}\n"
         f"rp sp p {max(source_resistance, 1e-3)}\nrn sn n {max(source_resistance, 1e-3)}\n"
-        f"xmp d gp p vref sg13_hv_nmos w={w} l={l} ng=1\n"
+        f"xmp d gp p vref sg13_hv_nmos w={mp_width or w} l={l} ng=1\n"
         f"xmn d gn n vref sg13_hv_nmos w={w} l={l} ng=1\n")
     text += control(
         "dc v2 -0.2 0.2 0.05 v1 -0.2 0.2 0.05\n"

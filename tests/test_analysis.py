@@ -74,24 +74,44 @@ def test_follower_loss_matches_a_pair_behind_its_input_resistance(kit, intent, t
     assert hand == pytest.approx(simulated, rel=0.05)
 
 
-def test_offset_per_mv_of_source_difference_matches_the_pair(kit, intent, tmp_path):
+def offset_shift(kit, intent, folder, **change):
+    """offset at v1 = +200 mV, v2 = 0 that one change to the pair gives, % FS"""
     w, l, _ = size(intent, "triode")
     gate = kit.get("tt", "follower_vsg").value
-    step = 1e-3
-    base = kit_decks.run(kit_decks.triode_pair("tt", w, l, gate), tmp_path / "base", ["pair.txt"])
-    moved = kit_decks.run(kit_decks.triode_pair("tt", w, l, gate, source_offset=step),
-                          tmp_path / "moved", ["pair.txt"])
+    base = kit_decks.run(kit_decks.triode_pair("tt", w, l, gate), folder / "base", ["pair.txt"])
+    moved = kit_decks.run(kit_decks.triode_pair("tt", w, l, gate, **change), folder / "moved",
+                          ["pair.txt"])
     full_scale = kit_decks.bilinear(base["pair.txt"])[0][0] * 0.2 * 0.2
 
-    def at_corner(data):
+    def at_point(data):
         pick = (np.abs(data["v1"] - 0.2) < 1e-9) & (np.abs(data["v-sweep"]) < 1e-9)
         assert pick.sum() == 1
         return data["difference"][pick][0]
 
-    shift = at_corner(moved["pair.txt"]) - at_corner(base["pair.txt"])
-    simulated = abs(100 * shift / full_scale)
+    return 100 * (at_point(moved["pair.txt"]) - at_point(base["pair.txt"])) / full_scale
+
+
+def test_offset_per_mv_of_source_difference_matches_the_pair(kit, intent, tmp_path):
+    simulated = abs(offset_shift(kit, intent, tmp_path, source_offset=1e-3))
     hand = analysis.offset_coefficients(kit, intent, "tt")["source"]
     print(f"offset per mV of V_P - V_N: hand {hand:.3f} % FS, simulated {simulated:.3f} % FS")
+    assert hand == pytest.approx(simulated, rel=0.10)
+
+
+def test_offset_per_mv_at_the_gate_matches_the_pair(kit, intent, tmp_path):
+    simulated = offset_shift(kit, intent, tmp_path, gate_offset=1e-3)
+    hand = analysis.offset_coefficients(kit, intent, "tt")["gate"]
+    print(f"offset per mV at MP's gate, eq. (26): hand {hand:.3f} % FS, simulated {simulated:.3f} % FS")
+    assert simulated > 0
+    assert hand == pytest.approx(simulated, rel=0.10)
+
+
+def test_offset_per_percent_of_width_matches_the_pair(kit, intent, tmp_path):
+    w, _ = intent.aspect("triode")
+    simulated = offset_shift(kit, intent, tmp_path, mp_width=f"{w * 1.01 * 1e6:.6g}u")
+    hand = analysis.offset_coefficients(kit, intent, "tt")["beta"] * 0.01
+    print(f"offset per % of MP's W, eq. (30): hand {hand:.3f} % FS, simulated {simulated:.3f} % FS")
+    assert simulated > 0
     assert hand == pytest.approx(simulated, rel=0.10)
 
 
@@ -140,6 +160,25 @@ def test_supply_budget_by_hand(tmp_path):
     # 150 + 10 + 2 x 2 x 40 = 320 uA
     print(f"supply {figure.value:.3f} uA")
     assert figure.value == pytest.approx(320.0, rel=1e-9)
+
+
+def test_bandwidth_and_headroom_by_hand(tmp_path):
+    sizes = tmp_path / "sizes.yaml"
+    sizes.write_text("ota:\n  input: {w: 10u, l: 1u}\n  tail: 20u\nload: 0.5p\nz_capacitance: 0.2p\n"
+                     "inputs: {v1: 0.2, v2: 0.2}\n")
+    table = write_table(tmp_path / "kit.csv", [
+        ("tt", "ota_ksat", 2e-4), ("tt", "ota_n", 1.25), ("tt", "kn_ratio", 1.0), ("tt", "vdd", 3.3),
+        ("tt", "follower_vsg", 1.2), ("tt", "triode_vt0", 0.7)])
+    kit, intent = KitTable(table), Intent(sizes)
+
+    # 178.885 uS / (2 pi 0.7 pF) = 40.672 MHz
+    assert analysis.bandwidth(kit, intent, "tt").value == pytest.approx(40.672, rel=1e-4)
+
+    # 3.3 - (1.65 + 1.2 + 0.1) = 0.35 V; 1.2 - 0.1 - 0.7 - 0.2 = 0.2 V
+    gate, triode = analysis.headroom(kit, intent, "tt")
+    print(f"gate headroom {gate.value:.4f} V, triode margin {triode.value:.4f} V")
+    assert gate.value == pytest.approx(0.35, abs=1e-9)
+    assert triode.value == pytest.approx(0.2, abs=1e-9)
 
 
 # the budget over the committed table

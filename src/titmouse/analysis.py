@@ -257,9 +257,11 @@ def offset_coefficients(kit, intent, corner):
     vt = kit.get(corner, "triode_vt0")
     source = kit.get(corner, "triode_gsource")
     overdrive = gate.value - vt.value
+
+    # Eq. (30) drops the V_DS^2 / 2 term of eq. (4); at v1 = full scale it is not small.
     return {
         "gate": 100 * v1 / (v1 * v2) * 1e-3,
-        "beta": 100 * overdrive * v1 / (v1 * v2),
+        "beta": 100 * (overdrive - v1 / 2) * v1 / (v1 * v2),
         "source": 100 * source.value / (beta * v1 * v2) * 1e-3,
         "overdrive": overdrive,
         "sources": [gate, vt, source, kn],
@@ -287,7 +289,8 @@ def offset_budget(kit, intent, corner):
 
     # pair W/L, eq. (30)
     terms.append(term("pair_beta", coefficients["beta"] * sigma_beta, [
-        f"eq. (30): (V_G - V_t) {coefficients['overdrive']:.3g} V x v1 / (v1 v2) x sigma(dbeta/beta) "
+        f"eq. (30) with eq. (4)'s V_DS^2 term: (V_G - V_t - v1/2) "
+        f"{coefficients['overdrive'] - v1 / 2:.3g} V x v1 / (v1 v2) x sigma(dbeta/beta) "
         f"{sigma_beta * 100:.3g} %",
         f"A_beta {abeta.text()}"]))
 
