@@ -208,11 +208,13 @@ def test_cli_prints_each_corner_and_its_sources():
 
 # missing or garbled input
 @pytest.mark.parametrize("text, reason", [
-    ("corner,name,value,unit,device,bias,source\ntt,kn_ratio,1,,,,x\n", "generated"),
+    ("corner,name,value,unit,device,bias,source\ntt,kn_ratio,1,,,,x\n", "comment line"),
+    ("# a table\ncorner,name,value,unit,device,bias,source\ntt,kn_ratio,1,,,,x\n", "generated"),
     (TABLE_HEAD + "tt,kn_ratio,one,,,,x\n", "not a number"),
-    (TABLE_HEAD + "tt,kn_ratio,nan,,,,x\n", "not finite"),
-    (TABLE_HEAD + "tt,kn_ratio,1,,,\n", "wrong number"),
+    (TABLE_HEAD + "tt,kn_ratio,nan,,,,x\n", "not a number"),
+    (TABLE_HEAD + "tt,kn_ratio,1,,,\n", "expected 7 fields"),
     (TABLE_HEAD + "tt,kn_ratio,1,,,,x\ntt,kn_ratio,1,,,,x\n", "twice"),
+    ("", "comment line"),
     (TABLE_HEAD, "no rows"),
     ("# generated\ncorner,name,value\ntt,kn_ratio,1\n", "header"),
 ])
@@ -230,9 +232,9 @@ def test_missing_row_fails(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    with pytest.raises(AnalysisError, match="cannot be read"):
+    with pytest.raises(AnalysisError, match="cannot read"):
         KitTable(tmp_path / "absent.csv")
-    with pytest.raises(AnalysisError, match="cannot be read"):
+    with pytest.raises(AnalysisError, match="cannot read"):
         Intent(tmp_path / "absent.yaml")
     result = subprocess.run([sys.executable, "-m", "titmouse.analysis", "--table",
                              str(tmp_path / "absent.csv")], cwd=ROOT, capture_output=True, text=True)
@@ -245,7 +247,7 @@ def test_missing_files_fail(tmp_path):
     ("ota: {input: {w: -10u, l: 1u}, tail: 20u}\n", "not positive"),
     ("supply:\n  - {name: a, current: 1u, tracks: vdd}\n", "not kn or none"),
     ("supply: []\n", "not a list"),
-    ("- a\n", "not a mapping"),
+    ("- a\n", "does not hold a mapping"),
 ])
 def test_garbled_sizes_fail(tmp_path, text, reason):
     sizes = tmp_path / "sizes.yaml"

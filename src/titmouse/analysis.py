@@ -1,14 +1,12 @@
 """Hand analysis of the multiplier"""
 
 import argparse
-import csv
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
+from .kit import KitError, load_yaml, quantity, read_table
 
 SIZES = Path("design/fqam.yaml")
 MEMRISTOR = Path("design/memristor.yaml")
@@ -20,8 +18,6 @@ OFFSET_LIMIT_PCT = 5.0
 SUPPLY_LIMIT_UA = 400.0
 NONLINEAR_LIMIT_PCT = 2.0
 
-PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
-NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk]?)$")
 
 
 class AnalysisError(Exception):
@@ -29,14 +25,10 @@ class AnalysisError(Exception):
 
 
 def si(value, where):
-    if isinstance(value, bool):
-        raise AnalysisError(f"{where}: {value!r} is not a number")
-    if isinstance(value, (int, float)):
-        return float(value)
-    match = NUMBER.match(str(value).strip())
-    if not match:
-        raise AnalysisError(f"{where}: {value!r} is not a number with an SI prefix")
-    return float(match.group(1)) * PREFIX[match.group(2)]
+    try:
+        return quantity(value, where)
+    except KitError as error:
+        raise AnalysisError(str(error)) from None
 
 
 @dataclass
@@ -68,31 +60,13 @@ class Figure:
 class KitTable:
     def __init__(self, path):
         self.path = Path(path)
-        self.rows = {}
         try:
-            text = self.path.read_text()
-        except OSError as error:
-            raise AnalysisError(f"{self.path}: cannot be read ({error.strerror})") from None
-        lines = text.splitlines()
-        if not lines or not lines[0].startswith("#") or "generated" not in lines[0].lower():
+            self.rows = read_table(self.path)
+        except KitError as error:
+            raise AnalysisError(str(error)) from None
+        first = self.path.read_text().splitlines()[0]
+        if "generated" not in first.lower():
             raise AnalysisError(f"{self.path}: the first line does not say that the table is generated")
-        reader = csv.DictReader(lines[1:])
-        wanted = ["corner", "name", "value", "unit", "device", "bias", "source"]
-        if reader.fieldnames != wanted:
-            raise AnalysisError(f"{self.path}: header is {reader.fieldnames}, not {wanted}")
-        for number, row in enumerate(reader, start=3):
-            if None in row or any(row[key] is None for key in wanted):
-                raise AnalysisError(f"{self.path}:{number}: row has the wrong number of fields")
-            try:
-                value = float(row["value"])
-            except ValueError:
-                raise AnalysisError(f"{self.path}:{number}: value {row['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise AnalysisError(f"{self.path}:{number}: value {row['value']!r} is not finite")
-            key = (row["corner"], row["name"])
-            if key in self.rows:
-                raise AnalysisError(f"{self.path}:{number}: {row['name']} at {row['corner']} is given twice")
-            self.rows[key] = row | {"value": value}
         if not self.rows:
             raise AnalysisError(f"{self.path}: holds no rows")
 
@@ -100,9 +74,9 @@ class KitTable:
         row = self.rows.get((corner, name))
         if row is None:
             raise AnalysisError(f"{self.path}: no row {name} at corner {corner}")
-        where = ", ".join(part for part in (row["device"], row["bias"]) if part)
-        source = f"{name} {row['source']}" + (f", {where}" if where else "")
-        return Parameter(row["value"], row["unit"], source)
+        where = ", ".join(part for part in (row.device, row.bias) if part)
+        source = f"{name} {row.source}" + (f", {where}" if where else "")
+        return Parameter(row.value, row.unit, source)
 
     def corners(self):
         present = {corner for corner, _ in self.rows}
@@ -112,14 +86,9 @@ class KitTable:
 # intended sizes
 def _load_yaml(path):
     try:
-        data = yaml.safe_load(Path(path).read_text())
-    except OSError as error:
-        raise AnalysisError(f"{path}: cannot be read ({error.strerror})") from None
-    except yaml.YAMLError as error:
-        raise AnalysisError(f"{path}: not YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise AnalysisError(f"{path}: is not a mapping")
-    return data
+        return load_yaml(path)
+    except KitError as error:
+        raise AnalysisError(str(error)) from None
 
 
 def _take(data, dotted, path):
