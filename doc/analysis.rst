@@ -158,7 +158,10 @@ Checks against second simulations
 ---------------------------------
 
 Each kind of figure was compared at tt with a circuit in ngspice that the
-analysis does not use (``tests/test_analysis.py``).
+analysis does not use (``tests/test_analysis.py``). The figures below are
+those of the test run in the change that added them. The supply budget, the
+bandwidth, the headroom and eq. (25) are checked against hand calculations in
+the same file.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +194,10 @@ analysis does not use (``tests/test_analysis.py``).
      - 2.322% FS
      - 2.299% FS
      - 10%
+   * - sigma(dI/I) of one CDU copy mirror at 65 uA, 100-sample Monte Carlo
+     - 0.224%
+     - 0.234%
+     - 25%
 
 The gm agreement is close because ``ota_ksat`` is defined from the same
 device's gm at the same bias. The check still catches a wrong tail share,

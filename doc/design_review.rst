@@ -105,7 +105,10 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        (``test_offset_per_mv_of_source_difference_matches_the_pair``, 1.452
        against 1.454% FS), and so are the coefficients per mV at MP's gate
        and per percent of its width (``test_offset_per_mv_at_the_gate_matches_the_pair``,
-       ``test_offset_per_percent_of_width_matches_the_pair``). With the first
+       ``test_offset_per_percent_of_width_matches_the_pair``), and the copy
+       mismatch is held within 25% of a 100-sample Monte Carlo of the copy
+       mirror (``test_copy_mismatch_matches_a_monte_carlo_of_the_mirror``,
+       0.224 against 0.234%). With the first
        sizing the terms add to 4.92% at 3 sigma at tt before any mean. The
        schematic Monte Carlo is not run yet.
    * - DR-4

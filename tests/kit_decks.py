@@ -10,13 +10,13 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 PROCESS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", -40, 3.3)}
 
 
-def header(corner):
+def header(corner, section=""):
     process, temp, vdd = PROCESS[corner]
-    return (f"* {corner}\n.lib {KIT}/models/cornerMOShv.lib mos_{process}\n.temp {temp}\n"
+    return (f"* {corner}\n.lib {KIT}/models/cornerMOShv.lib mos_{process}{section}\n.temp {temp}\n"
             f".param vdd={vdd} vref={vdd / 2}\n"), vdd
 
 
-def run(deck, folder, outputs):
+def run(deck, folder, outputs, log=None):
     """run one deck in its own folder and read each wrdata file it writes"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -26,6 +26,8 @@ def run(deck, folder, outputs):
     (folder / "deck.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower().replace("errors: 0", ""):
         raise RuntimeError(f"ngspice failed in {folder}, see deck.log")
+    if log is not None:
+        log.append(result.stdout)
     data = {}
     for name in outputs:
         lines = (folder / name).read_text().splitlines()
@@ -89,3 +91,20 @@ def bilinear(data):
     basis = np.column_stack([v1 * v2, v1, v2, np.ones_like(v1)])
     coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
     return coefficients, current - basis @ coefficients
+
+
+def mirror_montecarlo(w, l, current, samples, seed=1):
+    """one NMOS mirror with its output drain following the input, over mismatch samples"""
+    text, _ = header("tt", "_mismatch")
+    text += (
+        f"iin 0 d1 dc {current}\n"
+        f"xm1 d1 d1 0 0 sg13_hv_nmos w={w} l={l} ng=1\n"
+        "eout d2 0 d1 0 1\n"
+        f"xm2 d2 d1 0 0 sg13_hv_nmos w={w} l={l} ng=1\n")
+
+    # Reseed once and reset before each sample, because .option seed reseeds at every parse.
+    text += control(
+        f"set numdgt=12\nsetseed {seed}\nlet sample = 0\nwhile sample < {samples}\n  reset\n  op\n"
+        f"  let mirror_ratio = -i(eout) / {current}\n  print mirror_ratio\n"
+        "  let sample = sample + 1\nend")
+    return text

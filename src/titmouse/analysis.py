@@ -237,6 +237,14 @@ def offset_coefficients(kit, intent, corner):
     }
 
 
+def copy_mismatch(kit, intent, corner):
+    """sigma of the current ratio of one CDU copy mirror at the pair's peak current"""
+    w, l = intent.aspect("cdu.copy")
+    sigma_vt, sigma_beta, _, _ = _mismatch(kit, "nmos", w, l)
+    gm_over_id = kit.get(corner, "copy_gm_over_id")
+    return math.hypot(gm_over_id.value * sigma_vt, sigma_beta), gm_over_id
+
+
 def offset_budget(kit, intent, corner):
     """3-sigma offset terms of eqs. (26)-(31) and the further terms, % of full scale"""
     v1, v2 = full_scale_inputs(intent)
@@ -305,9 +313,7 @@ def offset_budget(kit, intent, corner):
 
     # CDU copies of the common-mode current
     cw, cl = intent.aspect("cdu.copy")
-    sigma_copy_vt, sigma_copy_beta, _, _ = _mismatch(kit, "nmos", cw, cl)
-    copy_gm_over_id = kit.get(corner, "copy_gm_over_id")
-    epsilon = math.hypot(copy_gm_over_id.value * sigma_copy_vt, sigma_copy_beta)
+    epsilon, copy_gm_over_id = copy_mismatch(kit, intent, corner)
     overdrive = coefficients["overdrive"]
     common = overdrive * v1 - v1 ** 2 / 2
     per_epsilon = 100 * math.sqrt(2) * common / (v1 * v2)
