@@ -530,13 +530,14 @@ def test_settling_is_zero_when_never_outside():
     assert found == 0.0
 
 
-@pytest.mark.parametrize("share, passes", [(0.099, False), (0.101, True), (-0.5, False)])
-def test_settling_needs_a_product(share, passes):
+@pytest.mark.parametrize("share, passes, reason", [
+    (0.099, False, "under 10%"), (0.101, True, ""), (-0.5, False, "opposite sign")])
+def test_settling_needs_a_product(share, passes, reason):
     record = settle_record(share * FULL_SCALE, 0.2e-6)
     if passes:
         print("final", share, "of hand full scale, settling", settling(*record, K * 0.04))
     else:
-        with pytest.raises(MeasureError, match="no product to settle to") as error:
+        with pytest.raises(MeasureError, match=reason) as error:
             settling(*record, K * 0.04)
         print("final", share, "->", error.value)
 

@@ -23,6 +23,9 @@ def settling(time, pd, vout, hand_full_scale, band=0.01, window=1e-6, least=0.1,
     stretch = np.concatenate(([end - window], time[inside]))
     values = np.concatenate(([start_value], vout[inside]))
     final = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(stretch)) / window)
+    if final * np.sign(hand_full_scale) < 0:
+        raise MeasureError(f"final output {final * 1e3:.4g} mV has the opposite sign of the hand "
+                           f"full scale {hand_full_scale * 1e3:.4g} mV, so there is no product to settle to")
     if final * np.sign(hand_full_scale) < least * abs(hand_full_scale):
         raise MeasureError(f"final output {final * 1e3:.4g} mV is under {least:.0%} of the hand "
                            f"full scale {hand_full_scale * 1e3:.4g} mV, so there is no product to settle to")

@@ -201,7 +201,7 @@ The benches in `benches/fqam/` place the block's symbol `xschem/fqam.sym` (ports
 
 The dc bench releases PD at 0.5 µs and holds both inputs at zero for 10 ms before it steps them over the grid, so that the offset is read after an active hold of at least 10 ms. Each grid point is the last time point of its plateau, the run of time points on which both inputs stay within 0.5 mV of the point. A plateau counts only if it starts at least 10 ms after the PD release and lasts at least 1 µs, and each of the 81 points must be found exactly once. The 1 µs floor drops a time point that lands on a grid point while both inputs ramp together.
 
-A post step fails when it cannot form a figure: a missing file or vector, a garbled, short or non-finite record, a missing or repeated grid point, no PD release or no -3 dB point. It then prints the file and the reason on stderr, prints no figure, and exits 1. The settle bench also fails when the final value is under 10 % of the hand full scale, because a dead output would otherwise read as settled. Figures are printed with six significant digits, so a power-down current of a few picoamperes prints as `5e-06` µA. Such a figure needs `as_printed` in the bench's signoff entry.
+A post step fails when it cannot form a figure: a missing file or vector, a garbled, short or non-finite record, a missing or repeated grid point, no PD release or no -3 dB point. It then prints the file and the reason on stderr, prints no figure, and exits 1. The settle bench also fails when the final value has the opposite sign of the hand full scale or is under 10 % of it, because a dead or inverted output would otherwise read as settled. It fails, too, when VO is still outside the band at the end of the run. The settling time is interpolated to where VO re-enters the band, and the final value is the time-weighted mean over the last 1 µs. Figures are printed with six significant digits, so a power-down current of a few picoamperes prints as `5e-06` µA. Such a figure needs `as_printed` in the bench's signoff entry.
 
 The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqam_standin.spice`, whose parameters predict each figure. The stand-in is written for the tests only and is never part of a signed-off block. `benches/cace_template.py` turns a netlisted deck into a CACE template (the `CACE{name}` fields of the CACE reference manual, section Template Format). CACE's own ngspice tool takes an xschem schematic as its template and stops on a netlist template with "TODO: Implement substitution for spice templates!" (read in its source, version 2.x), so the datasheet that uses these templates needs either that branch or a template made from the schematic. The CACE datasheets are not built yet.
 
