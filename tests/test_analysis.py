@@ -147,7 +147,7 @@ def test_constant_by_hand(tmp_path):
     sizes.write_text("ota:\n  input: {w: 10u, l: 1u}\n  tail: 20u\ntriode: {w: 4u, l: 2u}\n"
                      "cdu: {input_resistance: 100}\n")
     table = write_table(tmp_path / "kit.csv", [
-        ("tt", "ota_ksat", 2e-4), ("tt", "ota_n", 1.25), ("tt", "kn_ratio", 1.0),
+        ("tt", "ota_ksat", 2e-4), ("tt", "ota_n", 1.25), ("tt", "ota_current", 10e-6),
         ("tt", "triode_kn", 1.5e-4), ("tt", "triode_gsource", 1e-4)])
     # gm = sqrt(2e-4 x 10 x 20e-6 / 1.25) = 178.885 uS; loss = 1 / 1.01^2; k = 1.5e-4 x 2 x loss / gm
     expected = 1.5e-4 * 2 / 1.01 ** 2 / math.sqrt(2e-4 * 10 * 20e-6 / 1.25)
@@ -183,7 +183,7 @@ def test_bandwidth_and_headroom_by_hand(tmp_path):
     sizes.write_text("ota:\n  input: {w: 10u, l: 1u}\n  tail: 20u\nload: 0.5p\nz_capacitance: 0.2p\n"
                      "inputs: {v1: 0.2, v2: 0.2}\n")
     table = write_table(tmp_path / "kit.csv", [
-        ("tt", "ota_ksat", 2e-4), ("tt", "ota_n", 1.25), ("tt", "kn_ratio", 1.0), ("tt", "vdd", 3.3),
+        ("tt", "ota_ksat", 2e-4), ("tt", "ota_n", 1.25), ("tt", "ota_current", 10e-6), ("tt", "vdd", 3.3),
         ("tt", "follower_vsg", 1.2), ("tt", "triode_vt0", 0.7)])
     kit, intent = KitTable(table), Intent(sizes)
 

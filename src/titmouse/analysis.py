@@ -6,18 +6,17 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import KitError, load_yaml, quantity, read_table
+from .kit import CORNERS as KIT_CORNERS, KitError, entry, load_yaml, quantity, read_table
 
 SIZES = Path("design/fqam.yaml")
 MEMRISTOR = Path("design/memristor.yaml")
 TABLE = Path("design/kit_parameters.csv")
 
-CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold_3v0", "ff_hot_3v0")
+CORNERS = tuple(corner.name for corner in KIT_CORNERS)
 HAND_CORNER = "tt"
 OFFSET_LIMIT_PCT = 5.0
 SUPPLY_LIMIT_UA = 400.0
 NONLINEAR_LIMIT_PCT = 2.0
-
 
 
 class AnalysisError(Exception):
@@ -92,12 +91,10 @@ def _load_yaml(path):
 
 
 def _take(data, dotted, path):
-    value = data
-    for key in dotted.split("."):
-        if not isinstance(value, dict) or key not in value:
-            raise AnalysisError(f"{path}: key {dotted} is missing")
-        value = value[key]
-    return value
+    try:
+        return entry(data, *dotted.split("."))
+    except KitError as error:
+        raise AnalysisError(f"{path}: {error}") from None
 
 
 class Intent:
@@ -136,17 +133,16 @@ def ota_gm(kit, intent, corner):
     """gm of eq. (3) with the OTA device's own saturation parameter and slope factor"""
     ksat = kit.get(corner, "ota_ksat")
     slope = kit.get(corner, "ota_n")
-    ratio = kit.get(corner, "kn_ratio")
-    tail = intent.number("ota.tail", "A")
+    current = kit.get(corner, "ota_current")
     w, l = intent.aspect("ota.input")
-    bias = tail.value * ratio.value
+    bias = 2 * current.value
     value = math.sqrt(ksat.value * (w / l) * bias / slope.value)
     sources = [
         f"eq. (3) with the slope factor: gm = sqrt(ksat W/L Ib / n)",
         f"ksat {ksat.text()}",
         f"n {slope.text()}",
         f"W/L {w / l:.4g} [ota.input of {intent.path.name}]",
-        f"Ib {bias * 1e6:.4g} uA = {tail.text(1e6, 'uA')} x kn_ratio {ratio.value:.4g}",
+        f"Ib {bias * 1e6:.4g} uA = 2 x {current.text(1e6, 'uA')}",
     ]
     return Figure(corner, "gm", value, "S", sources)
 
@@ -154,9 +150,8 @@ def ota_gm(kit, intent, corner):
 def triode_kn_overstatement(kit, intent, corner, gm):
     """eq. (3) read with the triode K_N, against the saturation figure"""
     kn = kit.get(corner, "triode_kn")
-    ratio = kit.get(corner, "kn_ratio")
     w, l = intent.aspect("ota.input")
-    bias = intent.number("ota.tail").value * ratio.value
+    bias = 2 * kit.get(corner, "ota_current").value
     value = math.sqrt(kn.value * (w / l) * bias) / gm.value
     return Figure(corner, "gm_triode_kn_over_gm", value, "", [
         f"sqrt(K_N W/L Ib) / gm with the triode K_N {kn.text()}"])

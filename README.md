@@ -203,7 +203,7 @@ The dc bench releases PD at 0.5 µs and holds both inputs at zero for 10 ms befo
 
 A post step fails when it cannot form a figure: a missing file or vector, a garbled, short or non-finite record, a missing or repeated grid point, no PD release or no -3 dB point. It then prints the file and the reason on stderr, prints no figure, and exits 1. The settle bench also fails when the final value has the opposite sign of the hand full scale or is under 10 % of it, because a dead or inverted output would otherwise read as settled. It fails, too, when VO is still outside the band at the end of the run. The settling time is interpolated to where VO re-enters the band, and the final value is the time-weighted mean over the last 1 µs. Figures are printed with six significant digits, so a power-down current of a few picoamperes prints as `5e-06` µA. Such a figure needs `as_printed` in the bench's signoff entry.
 
-The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqam_standin.spice`, whose parameters predict each figure. The stand-in is written for the tests only and is never part of a signed-off block. `benches/cace_template.py` turns a netlisted deck into a CACE template (the `CACE{name}` fields of the CACE reference manual, section Template Format). CACE's own ngspice tool takes an xschem schematic as its template and stops on a netlist template with "TODO: Implement substitution for spice templates!" (read in its source, version 2.x), so the datasheet that uses these templates needs either that branch or a template made from the schematic. The CACE datasheets are not built yet.
+The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqam_standin.spice`, whose parameters predict each figure. The stand-in is written for the tests only and is never part of a signed-off block. `benches/cace_template.py` turns a netlisted deck into a CACE template (the `CACE{name}` fields of the CACE reference manual, section Template Format). CACE's own ngspice tool takes an xschem schematic as its template and stops on a netlist template with "TODO: Implement substitution for spice templates!" (the branch for a netlist template in its ngspice tool's source, read as stored in a public code index; which releases carry it was not checked), so the datasheet that uses these templates needs either that branch or a template made from the schematic. The CACE datasheets are not built yet.
 
 ## Repository
 
