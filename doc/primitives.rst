@@ -67,3 +67,43 @@ larger of the two ratio errors at tt, from ``signoff sim`` runs.
 In the first layout the end units of the core row (both CB) faced a dummy's
 top plate on the bottom plate's net, which added about 0.5 fF for each
 facing side.
+
+Terminals on tie nets
+---------------------
+
+A gate follower has its drain on the substrate ring's net, and a follower in
+an isolated p-well can have its drain on the well's n-well wall. The
+generator joins such a terminal to the ring or wall of its net by running the
+terminal's own Metal2 track (or a split-well pair's Metal3 bus) on past the
+inner rings, where it lands with a via. The README's layout conventions list
+each joined combination. Four test cells carry them, and each passes DRC,
+LVS, extraction and the LEF check in ``signoff run signoff/primitives.toml``
+of the change that added them, as do the own checks of ``make checks``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Terminals on a tie net
+   * - pmos_follower
+     - a PMOS drain and a PMOS gate on the ring's net, in an n-well on the
+       follower's source
+   * - isolated_follower
+     - in an isolated p-well on the follower's source, a drain and a gate on
+       the wall's net and a source on the ring's net
+   * - split_well_chain
+     - both drains on the ring's net, and the second follower's gate on the
+       first follower's source and well
+   * - split_well_stack
+     - a diode's drain and gate on the ring's net, and the follower's drain on
+       the diode's source and well
+
+In a split-well pair the Metal1 link that would join a net's two tracks
+inside one well is left out, and the net's buses are linked outside the wells
+instead, so that all four wells stay alike in size. Without that the diode's
+wells of split_well_stack came out wider than the follower's, and the
+matching check found the two centroids 0.2625 um apart.
+
+A capacitor plate on the ring's net, a split-well member's drain or gate on
+its own source, and any net shared by two groups other than the ring's are
+refused in the description, because nothing joins them yet.

@@ -267,14 +267,15 @@ def test_cell_name_differs_from_file(tmp_path):
     accepted(write(tmp_path, data))
 
 
-# add a second pair that takes the same nets
+# add a second pair on nets of its own
 def with_second_group(name, first_member):
     data = base()
     second = copy.deepcopy(data["groups"][0])
     second["name"] = name
-    second["members"] = {first_member: {"d": "DA", "g": "GA", "s": "VSS"},
-                         "MD": {"d": "DB", "g": "GB", "s": "VSS"}}
+    second["members"] = {first_member: {"d": "DC", "g": "GC", "s": "VSS"},
+                         "MD": {"d": "DD", "g": "GD", "s": "VSS"}}
     data["groups"].append(second)
+    data["ports"] += ["DC", "GC", "DD", "GD"]
     return data
 
 
@@ -521,26 +522,47 @@ def test_cap_array_largest_unit(tmp_path):
     assert group.w_nm * group.l_nm == 5625 * 10**6
 
 
-# terminals on a tie net that nothing joins them to
+# terminals on a tie net: joined where the generator draws the join, refused elsewhere
 
-@pytest.mark.parametrize("case, edit, key, net", [
-    ("pmos", lambda group: group["members"]["MA"].update(d="VSS"), "groups[0].members.MA.d", "the ring's net"),
-    ("pmos", lambda group: group["members"]["MB"].update(g="VSS"), "groups[0].members.MB.g", "the ring's net"),
-    ("triode_pair", lambda group: group["members"]["MP"].update(d="VSS"), "groups[0].members.MP.d", "the ring's net"),
-    ("triode_pair", lambda group: group["members"]["MN"].update(d="VDD"), "groups[0].members.MN.d",
-     "the n-well wall's net"),
-    ("split_well_pair", lambda group: group["members"]["MA"].update(d="VSS"), "groups[0].members.MA.d",
-     "the ring's net"),
-    ("cap", lambda group: [nets.update(bottom="VSS") for nets in group["members"].values()],
-     "groups[0].members.CA.bottom", "the ring's net"),
-])
-def test_terminal_on_unjoined_tie_net(tmp_path, case, edit, key, net):
+def as_case(case):
     if case in ("pmos", "cap"):
-        data = as_device(base(), "sg13_hv_pmos" if case == "pmos" else "cap_cmim")
+        return as_device(base(), "sg13_hv_pmos" if case == "pmos" else "cap_cmim")
+    return base(case)
+
+
+@pytest.mark.parametrize("case, member, terminal, net, dropped", [
+    ("pmos", "MA", "d", "VSS", "DA"),                     # PMOS drain on the ring's net
+    ("pmos", "MB", "g", "VSS", "GB"),                     # PMOS gate on the ring's net
+    ("triode_pair", "MP", "d", "VSS", None),              # isolated NMOS drain on the ring's net
+    ("triode_pair", "MN", "g", "VDD", "GN"),              # isolated NMOS gate on its wall's net
+    ("split_well_pair", "MA", "d", "VSS", None),          # split-well drain on the ring's net
+    ("split_well_pair", "MB", "g", "SA", "GB"),           # split-well gate on the other's well
+    ("split_well_pair", "MB", "d", "SA", None),           # split-well drain on the other's well
+])
+def test_terminal_on_tie_net_is_joined(tmp_path, case, member, terminal, net, dropped):
+    data = as_case(case)
+    data["groups"][0]["members"][member][terminal] = net
+    if dropped:
+        data["ports"].remove(dropped)
+    cell = accepted(write(tmp_path, data))
+    assert f"{member}.{terminal}" in cell.nets[net]
+
+
+@pytest.mark.parametrize("case, member, terminal, net, key, reason", [
+    ("cap", "CA", "bottom", "VSS", "groups[0].members.CA.bottom", "cap_cmim plate is not joined"),
+    ("split_well_pair", "MA", "g", "SA", "groups[0].members.MA.g", "MA's own source and well"),
+    ("split_well_pair", "MB", "d", "SB", "groups[0].members.MB.d", "MB's own source and well"),
+])
+def test_terminal_on_tie_net_is_refused(tmp_path, case, member, terminal, net, key, reason):
+    data = as_case(case)
+    nets = data["groups"][0]["members"]
+    if case == "cap":
+        for each in nets.values():
+            each["bottom"] = net
+        data["ports"].remove("GA")
     else:
-        data = base(case)
-    edit(data["groups"][0])
-    refused(write(tmp_path, data), key, net)
+        nets[member][terminal] = net
+    refused(write(tmp_path, data), key, reason)
 
 
 def test_terminal_on_body_net_is_joined(tmp_path):
@@ -548,6 +570,75 @@ def test_terminal_on_body_net_is_joined(tmp_path):
     data["groups"][0]["members"]["MA"]["d"] = "VSS"
     data["ports"].remove("DA")
     assert accepted(write(tmp_path, data)).nets["VSS"][0] == "ring"
+
+
+def plain_group(name, members):
+    return dict(copy.deepcopy(base()["groups"][0]), name=name, members=members)
+
+
+def shared_terminal():
+    data = base()
+    data["groups"].append(plain_group("other", {"MC": {"d": "DA", "g": "GA", "s": "VSS"},
+                                                "MD": {"d": "DC", "g": "GB", "s": "VSS"}}))
+    data["ports"].append("DC")
+    return data
+
+
+def terminal_on_later_pwell():
+    data = base()
+    data["groups"][0]["members"]["MA"]["d"] = "VREF"
+    data["groups"].append(dict(base("triode_pair")["groups"][0], name="other"))
+    data["ports"] = ["VREF", "DB", "GA", "GB", "V1", "GP", "GN", "P", "N", "VDD", "VSS"]
+    return data
+
+
+def terminal_on_earlier_pwell():
+    data = base("triode_pair")
+    data["groups"].append(plain_group("other", {"MC": {"d": "VREF", "g": "GA", "s": "VSS"},
+                                                "MD": {"d": "DC", "g": "GB", "s": "VSS"}}))
+    data["ports"] += ["GA", "GB", "DC"]
+    return data
+
+
+def two_wells_on_one_net():
+    data = base("triode_pair")
+    pmos = as_device(base(), "sg13_hv_pmos")
+    data["groups"].insert(0, dict(pmos["groups"][0], name="other"))
+    data["ports"] += ["DA", "DB", "GA", "GB"]
+    return data
+
+
+@pytest.mark.parametrize("make, key, net", [
+    (shared_terminal, "groups[1].members.MC.d", "DA"),
+    (terminal_on_later_pwell, "groups[1].isolated.pwell", "VREF"),
+    (terminal_on_earlier_pwell, "groups[1].members.MC.d", "VREF"),
+    (two_wells_on_one_net, "groups[1].isolated.nwell", "VDD"),
+])
+def test_net_between_groups_is_refused(tmp_path, make, key, net):
+    refused(write(tmp_path, make()), key, f"{net} is also a net of group")
+
+
+# the bound on a group's unit places
+
+@pytest.mark.parametrize("case, edit, places", [
+    ("row", lambda group: group.update(pattern="row", fingers=1, ratio=[499, 499]), 1000),
+    ("row", lambda group: group.update(pattern="row", fingers=1, ratio=[499, 500]), 1001),
+    ("row", lambda group: group.update(fingers=100000), 200002),
+    ("row", lambda group: group.update(fingers=1, ratio=[2, 2], dummies=10000), 20004),
+    ("split", lambda group: group.update(fingers=496), 1000),
+    ("split", lambda group: group.update(fingers=498), 1004),
+    ("cap", lambda group: group.update(ratio=[165, 166]), 999),
+    ("cap", lambda group: group.update(ratio=[166, 166]), 1002),
+])
+def test_unit_places_bound(tmp_path, case, edit, places):
+    data = {"row": base, "split": split_pair, "cap": lambda: as_device(base(), "cap_cmim")}[case]()
+    edit(data["groups"][0])
+    path = write(tmp_path, data)
+    if places <= 1000:
+        group = accepted(path).groups[0]
+        assert sum(member.units for member in group.members) + group.dummies > 0
+    else:
+        refused(path, "groups[0]", f"{places} unit places, dummies counted, are over the bound of 1000")
 
 
 @pytest.mark.parametrize("where, value, key, reason", [

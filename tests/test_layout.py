@@ -10,8 +10,6 @@ from titmouse.build import BuildError, build, outputs
 from titmouse.checks.extract import Extraction
 from titmouse.description import DescriptionError, load
 from titmouse.layout import layers
-from titmouse.layout.canvas import LayoutError
-from titmouse.layout.cell import draw
 from titmouse.layout.group import sequence
 from titmouse.views.spice import cards
 
@@ -57,17 +55,6 @@ def test_common_centroid_odd_member_in_middle(tmp_path):
     print(order)
     assert order == order[::-1]
     assert centroid(order, "MA") == centroid(order, "MB")
-
-
-def test_net_joining_groups_is_refused(tmp_path):
-    def second_group(data):
-        group = dict(data["groups"][0], name="other")
-        group["members"] = {"MC": {"d": "DA", "g": "GA", "s": "VSS"}, "MD": {"d": "DB", "g": "GB", "s": "VSS"}}
-        data["groups"].append(group)
-    cell = load(described(tmp_path, "joined", second_group), "ihp-sg13g2")
-    layout = db.Layout()
-    with pytest.raises(LayoutError, match="net DA joins groups pair and other"):
-        draw(layout, cell)
 
 
 def test_refused_cell_leaves_no_view(tmp_path):
@@ -256,9 +243,11 @@ def test_tap_strips_cut_each_ring(built):
     assert [p.holes() for p in pmos_ring] == [2]
 
 
-def test_split_wells_apart(built):
+# a net on a drain or gate of one well and the source of another, or on the ring, must leave the wells alike
+@pytest.mark.parametrize("name", ["split_well_pair", "split_well_chain", "split_well_stack"])
+def test_split_wells_apart(built, name):
     layout = db.Layout()
-    layout.read(str(built / "split_well_pair.gds"))
+    layout.read(str(built / f"{name}.gds"))
     top = layout.top_cell()
     wells = region(layout, top, layers.NWELL)
     boxes = sorted((polygon.bbox() for polygon in wells.each()), key=lambda box: box.left)

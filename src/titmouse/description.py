@@ -20,6 +20,7 @@ CAP_TERMINALS = ("top", "bottom")
 PATTERNS = ("row", "interdigitated", "common_centroid", "split_well")
 CAP_AREA_MAX_UM2 = 5625         # MIM.g, the largest cap_cmim
 WIDTH_MAX_NM = 30000            # wider fingers leave their middle beyond LU.b's 20 um from the ring
+UNIT_PLACES_MAX = 1000          # unit places of one group, dummies counted
 RING_KINDS = ("substrate",)
 
 CELL_KEYS = {"cell", "kit", "groups", "ring", "ports"}
@@ -181,6 +182,15 @@ def holds_ratio(pattern, units):
     return sum(count % 2 for count in units) <= 1
 
 
+def unit_places(device, pattern, units, dummies):
+    """Units and dummies that a group draws"""
+    if device == "cap_cmim":
+        return (sum(units) + 2 * dummies) * (1 + 2 * dummies)     # a ring of dummies around the row
+    if pattern == "split_well":
+        return sum(units) + 8 * dummies                           # dummies at both ends of four wells
+    return sum(units) + 2 * dummies
+
+
 def _group(data, index, path):
     key = f"groups[{index}]"
     _unknown(data, GROUP_KEYS, path, key)
@@ -232,6 +242,11 @@ def _group(data, index, path):
         raise DescriptionError(path, f"{key}.pattern",
                                f"{pattern} cannot hold members of {units} units")
 
+    places = unit_places(device, pattern, units, dummies)
+    if places > UNIT_PLACES_MAX:
+        raise DescriptionError(path, key, f"{places} unit places, dummies counted, are over the bound "
+                               f"of {UNIT_PLACES_MAX} for one group")
+
     isolated = data.get("isolated")
     if isolated is not None:
         if device != "sg13_hv_nmos":
@@ -256,9 +271,8 @@ def _group(data, index, path):
         if device == "cap_cmim" or pattern == "split_well":
             what = "a cap_cmim array" if device == "cap_cmim" else "a split_well pair, whose wells have rings of their own"
             raise DescriptionError(path, f"{key}.taps", f"{what} has no tap strips")
-        slots = sum(units) + 2 * dummies
-        if slots % taps or taps >= slots:
-            raise DescriptionError(path, f"{key}.taps", f"{slots} unit places, dummies counted, "
+        if places % taps or taps >= places:
+            raise DescriptionError(path, f"{key}.taps", f"{places} unit places, dummies counted, "
                                    f"cannot be cut into equal runs of {taps}")
 
     if pattern == "split_well":
@@ -396,18 +410,30 @@ def validate(data, path, kit):
     cell = Cell(name, str(path), groups, ring, ports, KIT)
     cell.nets = touches(cell)
 
-    # Refuse a terminal on a tie net other than its body, because nothing joins the two yet.
+    # A terminal on its group's body net is strapped to the group's own ring; one on the ring's
+    # net or on its group's n-well wall net is joined by its track; a split-well member's drain
+    # or gate on the other member's source shares that source's bus. Refuse what is not joined.
     for index, group in enumerate(groups):
         for member in group.members:
-            body = cell.bulk(group, member) if group.is_mos else None
             for terminal, net in member.nets.items():
                 key = f"groups[{index}].members.{member.name}.{terminal}"
-                if net == ring["net"] and net != body:
-                    raise DescriptionError(path, key, f"{net} is the ring's net, and only a terminal on its "
-                                           "group's body net is joined to a ring yet")
-                if group.isolated and net == group.isolated["nwell"]:
-                    raise DescriptionError(path, key, f"{net} is the n-well wall's net, which no terminal "
-                                           "is joined to yet")
+                if not group.is_mos and net == ring["net"]:
+                    raise DescriptionError(path, key, f"{net} is the ring's net, and a cap_cmim plate "
+                                           "is not joined to the ring yet")
+                if group.split and terminal != "s" and net == member.nets["s"]:
+                    raise DescriptionError(path, key, f"{net} is {member.name}'s own source and well, "
+                                           "which leaves the device shorted or off")
+    owner = {}
+    for index, group in enumerate(groups):
+        keyed = [(f"groups[{index}].members.{member.name}.{terminal}", net)
+                 for member in group.members for terminal, net in member.nets.items()]
+        keyed += [(f"groups[{index}].isolated.{well}", group.isolated[well])
+                  for well in ("pwell", "nwell")] if group.isolated else []
+        keyed += [(f"groups[{index}].nwell", group.nwell)] if group.nwell else []
+        for key, net in keyed:
+            if net != ring["net"] and owner.setdefault(net, group.name) != group.name:
+                raise DescriptionError(path, key, f"{net} is also a net of group {owner[net]}, "
+                                       "and routing between groups is not built yet")
     for port in ports:
         if port not in cell.nets:
             raise DescriptionError(path, "ports", f"port {port} touches no device")

@@ -5,9 +5,9 @@ import klayout.db as db
 from . import layers
 from .canvas import Canvas, LayoutError
 from .caparray import CapArray
-from .group import GroupBlock
+from .group import GroupBlock, via
 from .rings import tap_ring
-from .splitwell import SplitWellPair
+from .splitwell import SplitWellPair, via2
 
 # clearance from a block's outer edge to the cell's substrate ring
 RING_CLEARANCE = {"pmos": layers.NWELL_TO_TIE, "split": layers.NWELL_TO_TIE,
@@ -33,29 +33,15 @@ def block(canvas, group, ring_net):
     return GroupBlock(canvas, group, ring_net)
 
 
-def check_shared_nets(cell):
-    """Refuse a net that would need routing between groups"""
-    owner = {}
-    for group in cell.groups:
-        nets = {net for member in group.members for net in member.nets.values()}
-        nets |= set((group.isolated or {}).values()) | ({group.nwell} if group.nwell else set())
-        for net in sorted(nets - {cell.ring["net"]}):
-            if net in owner:
-                raise LayoutError(f"net {net} joins groups {owner[net]} and {group.name}; "
-                                  "routing between groups is not built yet")
-            owner[net] = group.name
-
-
 def draw(layout, cell):
     """Draw a described cell into a new top cell and return it"""
-    check_shared_nets(cell)
     top = layout.create_cell(cell.name)
     canvas = Canvas(layout, top)
     ring_net = cell.ring["net"]
 
     # stack the groups' blocks upwards
     labels, keepout, y = {}, None, 0
-    plain_ties, dummy_ties = [], []
+    plain_ties, dummy_ties, ring_joins = [], [], []
     for group in cell.groups:
         child = layout.create_cell(f"{cell.name}_{group.name}")
         drawn = block(Canvas(layout, child), group, ring_net)
@@ -70,6 +56,8 @@ def draw(layout, cell):
             plain_ties.append(drawn.tie.moved(0, dy))
         if kind(group) == "cap":
             dummy_ties += [pad.moved(0, dy) for pad in drawn.ties]
+        ring_joins += [(net, y_track + dy, right, layer) for net, y_track, right, layer in
+                       getattr(drawn, "ring_joins", [])]
         y = drawn.outer.top + dy + layers.BLOCK_SPACE
 
     # substrate ring around every block unless one plain NMOS group's own ring serves
@@ -79,6 +67,17 @@ def draw(layout, cell):
         for tie in plain_ties:
             middle = tie.center().y
             canvas.rect(layers.METAL1, keepout.left - 10, middle - 250, tie.left + 10, middle + 250)
+
+        # run each track or bus on the ring's net on to the ring's right side
+        ring_x = outer.right - layers.RING_WIDTH // 2
+        for _, track_y, right, layer in ring_joins:
+            half = layers.TRACK_WIDTH // 2
+            canvas.rect(layer, right - 10, track_y - half, ring_x + layers.VIA1_PAD // 2, track_y + half)
+            if layer == layers.METAL3:
+                via2(canvas, ring_x, track_y)
+                pad = layers.STACK_METAL2_PAD // 2
+                canvas.rect(layers.METAL2, ring_x - pad, track_y - pad, ring_x + pad, track_y + pad)
+            via(canvas, ring_x, track_y)
 
         # bridge each cap array's dummy pads to the nearer side of the ring
         for pad in dummy_ties:

@@ -63,10 +63,13 @@ def via(canvas, x, y):
 class GroupBlock:
     """A group drawn at the origin: units, straps, tracks and its own rings"""
 
-    def __init__(self, canvas, group, ring_net):
+    def __init__(self, canvas, group, ring_net, link_sides=True):
         self.canvas, self.group = canvas, group
+        self.link_sides = link_sides    # False where the caller joins a net's two tracks itself
         self.bulk = group.bulk or ring_net
+        self.ring_net = ring_net
         self.labels = {}          # net -> (layer, x, y) on that net's metal
+        self.ring_joins = []      # (net, y, right end, layer) of a track to run on to the substrate ring
         self.draw()
 
     def draw(self):
@@ -104,7 +107,7 @@ class GroupBlock:
                  for k, net in enumerate(top_nets)}
         gate_y = {net: gate_top - k * layers.TRACK_PITCH - layers.TRACK_WIDTH // 2
                   for k, net in enumerate(gate_nets)}
-        both = [net for net in top_nets if net in gate_y]
+        both = [net for net in top_nets if net in gate_y] if self.link_sides else []
         links_x = {net: -800 - k * layers.TRACK_PITCH for k, net in enumerate(both)}
 
         routed = db.Box(0, 0, span, height)
@@ -114,6 +117,8 @@ class GroupBlock:
             canvas.box(layers.METAL2, track)
             routed += track
             self.labels.setdefault(net, (layers.METAL2_LABEL, span // 2, y))
+            if net == self.ring_net:
+                self.ring_joins.append((net, y, track.right, layers.METAL2))
 
         # join a net that has a track on both sides
         for net, x in links_x.items():
@@ -165,6 +170,14 @@ class GroupBlock:
             middle = wall.top - layers.WALL_WIDTH // 2
             self.labels[group.isolated["nwell"]] = (layers.METAL1_LABEL, wall.center().x, middle)
             self.outer = wall
+
+            # run a track on the wall's net over the p-well tie to the wall's n+ ring
+            tap_x = wall.right - layers.WALL_WIDTH // 2
+            half = layers.TRACK_WIDTH // 2
+            for net, y in list(top_y.items()) + list(gate_y.items()):
+                if net == group.isolated["nwell"]:
+                    canvas.rect(layers.METAL2, span, y - half, tap_x + layers.VIA1_PAD // 2, y + half)
+                    via(canvas, tap_x, y)
 
     def gate(self, left, right, net, gate_y, inner):
         """Poly extension, contact and Metal1 strap below one gate"""

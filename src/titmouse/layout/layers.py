@@ -70,6 +70,7 @@ VIA2_PAD = 290          # Metal2 and Metal3 pad over one Via2
 NWELL_SPACE = 1800      # NW.b1, between the wells of a split-well pair
 BUS_CLEARANCE = 600     # a split-well pair's Metal3 buses outside its wells
 SOURCE_RISER_OFFSET = 800
+STACK_METAL2_PAD = 400  # Metal2 between a Via1 and the Via2 on it, 0.16 um2 against M2.d's 0.144
 STRIP_TO_PSD = 300      # n+ tap strip of a PMOS row to the row's pSD
 METAL4 = (50, 0)
 METAL4_LABEL = (50, 25)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..description import Group, Member
 from . import layers
-from .canvas import Canvas
+from .canvas import Canvas, snap
 from .group import GroupBlock, unique
 
 
@@ -42,7 +42,7 @@ class SplitWellPair:
                          [Member(member.name, member.nets, member.units // 2)], "row",
                          group.dummies, nwell=member.nets["s"])
             child = layout.create_cell(f"{canvas.cell.name}_well{index}")
-            block = GroupBlock(Canvas(layout, child), part, ring_net)
+            block = GroupBlock(Canvas(layout, child), part, ring_net, link_sides=False)
             dx = x - block.outer.left
             canvas.place(child, dx, 0)
             wells.append((member, block, dx))
@@ -51,36 +51,55 @@ class SplitWellPair:
         for _, block, dx in wells:
             outer += block.outer.moved(dx, 0)
 
-        # leave each well by a Metal2 riser at the same place in every well
-        above = unique([member.nets["d"] for member, _, _ in wells] + [member.nets["s"] for member, _, _ in wells])
-        below = unique(member.nets["g"] for member, _, _ in wells)
-        bus_y = {net: outer.top + layers.BUS_CLEARANCE + k * layers.TRACK_PITCH + layers.TRACK_WIDTH // 2
+        # leave each well by a Metal2 riser at the same place in every well, drains and sources
+        # up to Metal3 buses above the wells and gates down to buses below
+        drains_sources = unique([member.nets["d"] for member, _, _ in wells] + [member.nets["s"] for member, _, _ in wells])
+        gates = unique(member.nets["g"] for member, _, _ in wells)
+        # a net on both sides is joined at the left by a Metal3 link; its buses lie outside the
+        # others in the same order on both sides, so that no link crosses another net's bus
+        linked = [net for net in gates if net in drains_sources and net != ring_net]
+        above = [net for net in drains_sources if net not in linked] + linked
+        below = [net for net in gates if net not in linked] + linked
+        half = layers.TRACK_WIDTH // 2
+        bus_y = {("up", net): outer.top + layers.BUS_CLEARANCE + k * layers.TRACK_PITCH + half
                  for k, net in enumerate(above)}
-        bus_y.update({net: outer.bottom - layers.BUS_CLEARANCE - k * layers.TRACK_PITCH - layers.TRACK_WIDTH // 2
+        bus_y.update({("down", net): outer.bottom - layers.BUS_CLEARANCE - k * layers.TRACK_PITCH - half
                       for k, net in enumerate(below)})
         reach = {}
-        half = layers.TRACK_WIDTH // 2
         for member, block, dx in wells:
             nets = member.nets
-            centre = dx + block.tie.center().x
-            risers = [(nets["d"], centre, block.labels[nets["d"]][2]),
-                      (nets["g"], centre, block.labels[nets["g"]][2]),
-                      (nets["s"], centre + layers.SOURCE_RISER_OFFSET, block.labels[nets["s"]][2])]
-            for net, riser_x, start in risers:
-                end = bus_y[net]
+            centre = snap(dx + block.tie.center().x)
+            risers = [("up", nets["d"], centre, block.labels[nets["d"]][2]),
+                      ("down", nets["g"], centre, block.labels[nets["g"]][2]),
+                      ("up", nets["s"], centre + layers.SOURCE_RISER_OFFSET, block.labels[nets["s"]][2])]
+            for side, net, riser_x, start in risers:
+                end = bus_y[side, net]
                 canvas.rect(layers.METAL2, riser_x - half, min(start, end), riser_x + half, max(start, end))
                 via2(canvas, riser_x, end)
                 if net == nets["s"]:
                     via1(canvas, riser_x, start)
-                low, high = reach.get(net, (riser_x, riser_x))
-                reach[net] = (min(low, riser_x), max(high, riser_x))
+                low, high = reach.get((side, net), (riser_x, riser_x))
+                reach[side, net] = (min(low, riser_x), max(high, riser_x))
 
-        # join the wells of each net on a Metal3 bus
-        for net, y in bus_y.items():
-            low, high = reach[net]
+        links_x = {net: outer.left - layers.BUS_CLEARANCE - k * layers.TRACK_PITCH - half
+                   for k, net in enumerate(linked)}
+        for net, x in links_x.items():
+            for side in ("up", "down"):
+                low, high = reach[side, net]
+                reach[side, net] = (x, high)
+            link = db.Box(x - half, bus_y["down", net] - half, x + half, bus_y["up", net] + half)
+            canvas.box(layers.METAL3, link)
+            outer += link
+
+        # join the wells of each net on a Metal3 bus; a bus on the ring's net runs on to the ring
+        self.ring_joins = []
+        for (side, net), y in bus_y.items():
+            low, high = reach[side, net]
             pad = layers.VIA2_PAD // 2
             bus = db.Box(low - pad, y - half, high + pad, y + half)
             canvas.box(layers.METAL3, bus)
             outer += bus
-            self.labels[net] = (layers.METAL3_LABEL, (low + high) // 2, y)
+            self.labels.setdefault(net, (layers.METAL3_LABEL, (low + high) // 2, y))
+            if net == ring_net:
+                self.ring_joins.append((net, y, bus.right, layers.METAL3))
         self.outer = outer

@@ -90,6 +90,8 @@ ports: [V1, GP, GN, P, N, VREF, VDD, VSS]
 | `ring` | the substrate guard ring's kind (`substrate`) and net |
 | `ports` | the cell's ports in order, as the SPICE view and the symbol list them |
 
+Every group needs `name`, `device`, `w`, `l`, `members` and `pattern`, and a PMOS group that is not a split-well pair needs `nwell` too.
+
 A member has `ratio` times `fingers` units, and each unit is one PCell with one finger of width `w`, or one `cmim` capacitor of `w` by `l`. The body of a plain NMOS group is the ring's net, of a PMOS group its `nwell` net, of an isolated group its p-well net, and of each member of a split-well pair its own source.
 
 A ratioed mirror is a common-centroid group whose members share the gate and the source:
@@ -122,18 +124,31 @@ A bad description stops the build with one line naming the file, the key and the
 - a net that only one terminal touches, unless it is a port
 - a port that no device touches, and a tie net (ring, well) that is not a port
 - a cell without a ring, a well on the ring's net, and an isolated group whose two wells share a net
-- a terminal on the ring's net that is not its group's body net (a PMOS drain or gate on VSS, a capacitor plate on VSS), and a terminal on an isolated group's n-well wall net, because nothing joins such a terminal to its ring yet
+- a capacitor plate on the ring's net, because nothing joins it to the ring yet, and a split-well member's drain or gate on its own source, which leaves the device shorted or off
+- a net of one group used again by another group, as a terminal or a well, because routing between groups is not built yet (the ring's net is the exception)
+- a group of more than 1000 unit places, dummies counted (a cap array counts its ring of dummy units), to stop a slip such as 10000 fingers for 10
 - two names or nets that differ only in case, which SPICE and LVS would merge
 - any kit but ihp-sg13g2
 - and, after drawing, a layout that leaves a part of an N+ area more than 20 um from a substrate tie (LU.b), as the `latchup` check finds it
 
 ## Layout conventions
 
-Units are spaced 0.6 um apart with the source on the left of each unit. Drains and sources run up to Metal2 tracks above the group, gates run down to Metal2 tracks below, and a net with tracks on both sides is joined by a Metal1 link at the left end. Every terminal on the group's body net, the dummies among them, is strapped in Metal1 straight to the group's own ring. Ports are labelled in the top cell as text on Metal2 (10/25) on their track, or on Metal1 (8/25) on their ring. A net that would join two groups needs routing between groups, which is not built yet, so such a cell is refused at layout.
+Units are spaced 0.6 um apart with the source on the left of each unit. Drains and sources run up to Metal2 tracks above the group, gates run down to Metal2 tracks below, and a net with tracks on both sides is joined by a Metal1 link at the left end. Every terminal on the group's body net, the dummies among them, is strapped in Metal1 straight to the group's own ring. A terminal on another tie net of its own group keeps its Metal2 track, and the track runs on to the right over the inner rings and ends in a Via1 on the ring of its net:
+
+| Group | Terminal on | Joined by |
+|---|---|---|
+| plain NMOS | the ring's net | its strap to the group's ring, which is the body |
+| PMOS | the ring's net (a follower's drain, a gate held on) | its track, to the substrate ring |
+| isolated NMOS | the ring's net | its track, over the wall, to the substrate ring |
+| isolated NMOS | its n-well wall's net | its track, over the p-well tie, to the wall's n+ ring |
+| split-well pair | the ring's net | its Metal3 bus, to the substrate ring through a Via2 and Via1 |
+| split-well pair | the other member's source | the source's Metal3 bus, and a Metal3 link at the left where a gate meets a source |
+
+Ports are labelled in the top cell as text on Metal2 (10/25) on their track, or on Metal1 (8/25) on their ring.
 
 A tap strip is a contacted Activ and Metal1 column, p+ in an NMOS row and n+ in a PMOS row's well, that runs across the row from one side of the group's ring to the other. Because the number of unit places is a whole number of runs, the strips sit symmetrically and leave every centroid where it was.
 
-A split-well pair is drawn as four one-member rows side by side, A B B A, 1.8 um apart (NW.b1). Each row has its own n-well and n+ ring on its member's source, with its dummies at both ends. Metal2 risers at the same place in every well take the drain, the gate and the source (from the ring) to Metal3 buses above and below the wells, where the ports are labelled (30/25).
+A split-well pair is drawn as four one-member rows side by side, A B B A, 1.8 um apart (NW.b1). Each row has its own n-well and n+ ring on its member's source, with its dummies at both ends. Metal2 risers at the same place in every well take the drain, the gate and the source (from the ring) to Metal3 buses above and below the wells, where the ports are labelled (30/25). A net on a gate and on a drain or source has a bus on both sides, the outermost ones, joined by a Metal3 link left of the wells.
 
 A cap array places its units in one core row in the order of its pattern, 1.8 um apart, inside a ring of dummy units (a row above, a row below and one unit at each end). The members' bottom plates form one Metal5 plane under the core row, brought out on Metal4 at both ends and labelled there (50/25). The dummies have both plates on the ring's net, on a Metal5 frame of their own 0.6 um from the plane and tied through via stacks and Metal1 to the substrate ring, so that a member's top plate sees no bottom-plate net beside it. The end dummies stand further out than the pitch (1.18 um for 5 um units), so that the end units see as much bare plane beside them as the inner units. Each member unit's top plate goes through TopVia2 to a 2 um TopMetal2 strap of the same length for every unit, up or down over the dummy row to its member's TopMetal1 bus, where the port is labelled (126/25).
 
