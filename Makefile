@@ -1,6 +1,10 @@
 # titmouse-cells build and check
 
 export PDK := ihp-sg13g2
+
+# build as many cells at a time as the machine has cores; make JOBS=1 or make -j N chooses otherwise
+JOBS ?= $(shell nproc 2>/dev/null || echo 1)
+MAKEFLAGS += -j$(JOBS)
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export PYTHONPATH := $(CURDIR)/src
 

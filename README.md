@@ -34,19 +34,19 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym` |
-| `make -j N` | the same, N cells at a time (each cell has its own temporary folder, so parallel builds are safe) |
+| `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym`, as many cells at a time as `nproc` reports (each cell has its own temporary folder, so parallel builds are safe). Note that `nproc` follows OMP_NUM_THREADS, which signoff sets to the cores it gives a job |
+| `make JOBS=N`, `make -j N` | the same, N cells at a time |
 | `make benches` | netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches`, and those of `benches/fqam/` into `build/benches/fqam` |
 | `make cace-templates` | turns each multiplier deck into a CACE template in `build/cace/fqam` |
 | `make kit` | runs the kit characterisation and rewrites `design/kit_parameters.csv` |
 | `make analysis` | prints the hand analysis of the multiplier at every corner |
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
 | `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks and `signoff run signoff/primitives.toml`, and prints `signoff/pending` last |
-| `python -m titmouse build FILE.yaml` | builds one cell (with `PYTHONPATH=src`) |
+| `titmouse build FILE.yaml` | builds one cell after `pip install .`; `python -m titmouse build FILE.yaml` with `PYTHONPATH=src` does the same from the source tree |
 | `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` also needs `--description FILE.yaml` |
 | `python -m titmouse.measure BENCH --dir DIR` | forms one multiplier bench's figures from the data files in a run folder |
 
-`.ci/run` does what CI does: it makes a fresh virtual environment with the Python packages and runs `make check`. It passes with an empty HOME.
+`.ci/run` does what CI does: it makes a fresh virtual environment with the Python packages, installs the library into it with `pip install .` and runs `make check`. It passes with an empty HOME.
 
 Nothing under `build/` is committed.
 
