@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from titmouse.description import DescriptionError, load
+from titmouse.description import DescriptionError, load, unit_places
 
 CASES = Path(__file__).parent / "cases"
 KIT = "ihp-sg13g2"
@@ -636,7 +636,8 @@ def test_unit_places_bound(tmp_path, case, edit, places):
     path = write(tmp_path, data)
     if places <= 1000:
         group = accepted(path).groups[0]
-        assert sum(member.units for member in group.members) + group.dummies > 0
+        units = [member.units for member in group.members]
+        assert unit_places(group.device, group.pattern, units, group.dummies) == places
     else:
         refused(path, "groups[0]", f"{places} unit places, dummies counted, are over the bound of 1000")
 

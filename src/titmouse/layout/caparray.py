@@ -90,6 +90,7 @@ class CapArray:
     def __init__(self, canvas, group):
         self.canvas, self.group = canvas, group
         self.labels = {}          # net -> (layer, x, y) on that net's metal
+        self.ring_joins = []      # a plate on the ring's net is refused, so there is none
         self.draw()
 
     def draw(self):

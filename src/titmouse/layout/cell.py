@@ -56,8 +56,7 @@ def draw(layout, cell):
             plain_ties.append(drawn.tie.moved(0, dy))
         if kind(group) == "cap":
             dummy_ties += [pad.moved(0, dy) for pad in drawn.ties]
-        ring_joins += [(net, y_track + dy, right, layer) for net, y_track, right, layer in
-                       getattr(drawn, "ring_joins", [])]
+        ring_joins += [(track_y + dy, right, layer) for track_y, right, layer in drawn.ring_joins]
         y = drawn.outer.top + dy + layers.BLOCK_SPACE
 
     # substrate ring around every block unless one plain NMOS group's own ring serves
@@ -70,7 +69,7 @@ def draw(layout, cell):
 
         # run each track or bus on the ring's net on to the ring's right side
         ring_x = outer.right - layers.RING_WIDTH // 2
-        for _, track_y, right, layer in ring_joins:
+        for track_y, right, layer in ring_joins:
             half = layers.TRACK_WIDTH // 2
             canvas.rect(layer, right - 10, track_y - half, ring_x + layers.VIA1_PAD // 2, track_y + half)
             if layer == layers.METAL3:

@@ -69,7 +69,7 @@ class GroupBlock:
         self.bulk = group.bulk or ring_net
         self.ring_net = ring_net
         self.labels = {}          # net -> (layer, x, y) on that net's metal
-        self.ring_joins = []      # (net, y, right end, layer) of a track to run on to the substrate ring
+        self.ring_joins = []      # (y, right end, layer) of a track to run on to the substrate ring
         self.draw()
 
     def draw(self):
@@ -118,7 +118,7 @@ class GroupBlock:
             routed += track
             self.labels.setdefault(net, (layers.METAL2_LABEL, span // 2, y))
             if net == self.ring_net:
-                self.ring_joins.append((net, y, track.right, layers.METAL2))
+                self.ring_joins.append((y, track.right, layers.METAL2))
 
         # join a net that has a track on both sides
         for net, x in links_x.items():

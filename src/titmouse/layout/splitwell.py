@@ -101,5 +101,5 @@ class SplitWellPair:
             outer += bus
             self.labels.setdefault(net, (layers.METAL3_LABEL, (low + high) // 2, y))
             if net == ring_net:
-                self.ring_joins.append((net, y, bus.right, layers.METAL3))
+                self.ring_joins.append((y, bus.right, layers.METAL3))
         self.outer = outer
