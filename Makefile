@@ -16,7 +16,7 @@ BENCHES := $(wildcard benches/primitives/*.sch)
 FQAM_BENCHES := $(wildcard benches/fqam/*.sch)
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all kit analysis benches cace-templates checks check-ring check-latchup check-widemetal check-matching check clean
+.PHONY: all kit analysis blocks benches cace-templates checks check-ring check-latchup check-widemetal check-matching check clean
 
 all: $(foreach name,$(NAMES),$(call VIEWS,$(name)))
 
@@ -31,8 +31,21 @@ kit:
 analysis:
 	$(PYTHON) -m titmouse.analysis
 
+# netlist each block schematic to a subcircuit in its symbol's port order
+blocks: build/spice/bias.spice build/spice/cdta.spice
+
+build/spice/bias.spice build/spice/cdta.spice: build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/%.cir
+	@mkdir -p build/benches/home/.xschem build/spice
+	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+	  xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/spice $(<F)
+	@if grep -q "IS MISSING" $@ || ! grep -qi '^\.subckt $* ' $@; then \
+	  echo "$@: a symbol is missing or there is no .subckt $*"; rm -f $@; exit 1; fi
+	@ports='{ if (tolower($$1) == ".subckt") { $$1 = $$1; print toupper($$0) } }'; \
+	if [ "$$(awk "$$ports" $@)" != "$$(awk "$$ports" xschem/$*.cir)" ]; then \
+	  echo "$@: ports differ from xschem/$*.cir"; rm -f $@; exit 1; fi
+
 # netlist each testbench to a plain ngspice deck
-benches: $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES)) \
+benches: blocks $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES)) \
          $(patsubst benches/fqam/%.sch,build/benches/fqam/%.spice,$(FQAM_BENCHES))
 
 build/benches/%.spice: benches/primitives/%.sch $(foreach name,$(NAMES),build/sym/$(name).sym)
