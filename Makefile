@@ -14,6 +14,7 @@ SOURCES := $(shell find src/titmouse -name '*.py')
 VIEWS = build/gds/$(1).gds build/spice/$(1).spice build/lef/$(1).lef build/sym/$(1).sym
 BENCHES := $(wildcard benches/primitives/*.sch)
 FQAM_BENCHES := $(wildcard benches/fqam/*.sch)
+BLOCK_BENCHES := $(wildcard benches/cdta/*.sch benches/bias/*.sch)
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 .PHONY: all kit analysis blocks benches cace-templates checks check-ring check-latchup check-widemetal check-matching check clean
@@ -46,7 +47,8 @@ build/spice/bias.spice build/spice/cdta.spice: build/spice/%.spice: xschem/%.sch
 
 # netlist each testbench to a plain ngspice deck
 benches: blocks $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES)) \
-         $(patsubst benches/fqam/%.sch,build/benches/fqam/%.spice,$(FQAM_BENCHES))
+         $(patsubst benches/fqam/%.sch,build/benches/fqam/%.spice,$(FQAM_BENCHES)) \
+         $(patsubst benches/%.sch,build/benches/%.spice,$(BLOCK_BENCHES))
 
 build/benches/%.spice: benches/primitives/%.sch $(foreach name,$(NAMES),build/sym/$(name).sym)
 	@mkdir -p build/benches/home/.xschem
@@ -59,6 +61,16 @@ build/benches/fqam/%.spice: benches/fqam/%.sch xschem/fqam.sym
 	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem:$(CURDIR)/build/sym \
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches/fqam $(<F)
 	@if grep -q "IS MISSING" $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+# netlist the block benches against the blocks' symbols
+define BLOCK_BENCH
+build/benches/$(1)/%.spice: benches/$(1)/%.sch xschem/bias.sym xschem/cdta.sym
+	@mkdir -p build/benches/home/.xschem build/benches/$(1)
+	cd $$(<D) && HOME=$$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$$(CURDIR)/xschem \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $$(XSCHEMRC) -o $$(CURDIR)/build/benches/$(1) $$(<F)
+	@if grep -q "IS MISSING" $$@; then echo "$$@: a symbol is missing"; rm -f $$@; exit 1; fi
+endef
+$(foreach block,cdta bias,$(eval $(call BLOCK_BENCH,$(block))))
 
 # write the CACE template of each multiplier bench
 cace-templates: $(patsubst benches/fqam/%.sch,build/cace/fqam/%.spice,$(FQAM_BENCHES))
@@ -88,6 +100,7 @@ check: all benches cace-templates
 	$(PYTHON) -m titmouse.analysis || status=1; \
 	$(MAKE) --no-print-directory checks PYTHON=$(PYTHON) || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/fqam.toml -D python=$(PYTHON) || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

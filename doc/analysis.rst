@@ -154,6 +154,137 @@ Lowest pinched frequency
    A 10 nA tail gives 1.24 kHz at tt and 1.61 kHz at ff_cold, so the 1 kHz
    setting of the memristor needs about 6 nA.
 
+Budgets of the blocks
+---------------------
+
+The bias block and the CDTA are signed off on their own rows before the
+multiplier is built. The limits of those rows in ``signoff/fqam.toml`` are the
+budget figures below, at tt with the first sizing, rounded as each row writes
+them. ``make analysis`` prints them after the corner figures, each with its
+sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value at tt
+     - Derivation
+     - Rows
+   * - ``budget_vp_vn_3sigma_mv``
+     - 1.75 mV
+     - the V_P - V_N offset term of 2.54% FS over 1.452% FS per mV
+     - ``vp_vn_sink``, ``vp_vn_source`` (both bounds)
+   * - ``budget_ota_offset_3sigma_mv``
+     - 2.40 mV
+     - the OTA offset term of 2.62% FS of the 91.86 mV full scale
+     - ``ota_offset`` (both bounds)
+   * - ``budget_copy_3sigma_pct``
+     - 0.95%
+     - 3 x sqrt(2) x 0.224%, the sigma of one CDU copy, for the copies to P
+       and N together
+     - ``copy_sink``, ``copy_source`` (both bounds)
+   * - ``budget_ota_gm_us``
+     - 88 uS
+     - 2 pi x 20 MHz x (0.5 pF + 0.2 pF)
+     - ``ota_gm`` (min)
+   * - ``budget_linear_range_mv``
+     - 91.86 mV
+     - the output full scale, 2.296 /V x 200 mV x 200 mV
+     - ``ota_linear_range`` (min)
+   * - ``budget_cdta_supply_ua``
+     - 342 uA
+     - 400 uA less the bias branch (32.1 uA) and the gate followers
+       (25.7 uA) at ff_cold
+     - ``cdta_supply`` (max)
+   * - ``budget_bias_supply_ua``
+     - 32 uA
+     - the bias branch's 20 uA at tt, scaled to ff_cold
+     - ``bias_supply`` (max)
+
+The supply budgets scale every branch that tracks K_N by the highest
+kn_ratio of tt, ss_hot and ff_cold, which is 1.606 at ff_cold. Each branch
+under ``supply`` in ``design/fqam.yaml`` names the block that draws it
+(``bias``, ``fqam`` for the gate followers, or ``cdta`` for the OTA, the
+current followers and the servo), and the analysis refuses a branch with no
+block or an unknown one.
+
+A test of the analysis reads each own row and checks that its limit is the
+budget figure, rounded as the row writes it.
+
+Measured blocks
+---------------
+
+The bias block's and the CDTA's testbenches were run on their schematics in
+the signoff run of ``signoff/fqam.toml`` in the change that added the bias
+block and the CDTA, with 40 mismatch samples at each of tt, ss_hot and
+ff_cold. Their results are kept under ``measured`` in ``design/fqam.yaml``,
+and the analysis puts them in place of the estimates at those three corners.
+The corner crossings have no measurements. The table compares the figures
+printed by ``make analysis`` in that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, estimated / measured
+     - tt
+     - ss_hot
+     - ff_cold
+   * - OTA gm (uS)
+     - 161.4 / 180.9
+     - 94.3 / 89.1
+     - 244.2 / 264.7
+   * - follower input resistance (ohm)
+     - 150 / 7.74
+     - 150 / 16.1
+     - 150 / 5.42
+   * - follower loss
+     - 0.934 / 0.996
+     - 0.963 / 0.996
+     - 0.897 / 0.996
+   * - k against the hand value 2.296 /V (%)
+     - 0 / -4.9
+     - +2.2 / +11.9
+     - +1.8 / +4.3
+   * - offset, 3 sigma of all terms (% FS)
+     - 4.92 / 4.97
+     - 4.78 / 4.79
+     - 4.89 / 4.99
+   * - supply with the pair at its peak (uA)
+     - 398 / 301
+     - 227 / 146
+     - 643 / 463
+
+The measured offset keeps the estimated terms of the pair's threshold and W/L
+and of the gate followers. The blocks' terms are taken from their largest
+figures over the three corners: 1.38 mV of V_P - V_N, 1.96 mV of OTA offset
+referred to the full scale, and 1.37% for the CDU copies, which already covers
+both copies and so is divided by sqrt(2) before the per-copy factor is
+applied. These figures are mean +- 3 sigma, so the total is an upper
+estimate. The measured constant error uses the measured input resistance and
+gm against the unchanged hand value. The measured supply adds the CDTA's
+current with the pair's largest current sourced at both inputs, two bias
+blocks (one for IB and one for IBF) and the gate followers' branch.
+
+Supply at ff_cold
+   463 uA against 400 uA, so the measured supply still misses its limit.
+   The CDTA draws 382 uA against its 342 uA budget, and the two bias blocks
+   draw 55 uA. The budget counted a single bias branch, so with both blocks
+   the CDTA's share at ff_cold is 319 uA.
+
+Offset
+   The total stays under 5% at every measured corner, but only by 0.03% at
+   tt and 0.01% at ff_cold. The copies measure 1.37% against their 0.95%
+   budget and miss their own rows, which raises their term from 2.20% to
+   3.18% FS at tt. V_P - V_N (1.38 mV against 1.75 mV) and the OTA offset
+   (1.96 mV against 2.40 mV) give most of that back.
+
+Constant
+   k stays within 25% of the hand value, but it now spreads from -4.9% to
+   +11.9% over the corners because the measured gm is 12% above the
+   estimate at tt and 6% below it at ss_hot. The measured followers hold the pair's source resistance
+   at about 490 times their input resistance or more, far above the ratio of
+   40 in the plan.
+
 Checks against second simulations
 ---------------------------------
 

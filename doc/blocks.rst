@@ -4,7 +4,9 @@ Blocks
 The first release holds four blocks built from the primitives. The fqam is
 the four-quadrant multiplier of the reference paper, built on the cdta and
 the bias block. The memristor is its flux-controlled memristor emulator,
-built on the cdta alone. None of these blocks is built yet. This page gives the rules that
+built on the cdta alone. The bias block and the cdta are drawn at transistor
+level (The CDTA and the bias block); the fqam and the memristor are not built
+yet. This page gives the rules that
 their design and benches must follow. Every block runs from one supply of
 3.0 V to 3.3 V. Signals are referenced to VREF, a mid-rail input at VDD/2,
 and PD (active high) gates every bias current.
@@ -60,8 +62,10 @@ followers at every corner.
 The multiplication constant k = VO / (v1 v2) is held at every corner to one
 hand value, computed from the typical parameters at 27 C and 3.3 V. K_N moves
 over the corners, so gm must track it. The bias block sets the OTA tail
-current from a replica triode device whose overdrive and drain voltage come
-from a diode-connected device of the same type, never from a divider of VDD.
+current from a replica triode device whose threshold is cancelled by a
+diode-connected device of the same type. The overdrive itself needs a voltage
+scale, which a loop of MOS devices alone does not have, so the bias block takes
+it from VDD/3 and k scales about as 1/VDD (The CDTA and the bias block).
 
 In the memristor, IN is the Z terminal, so the OTA integrates gm v_in onto
 the capacitor at XP or XN as MODE selects. The inverting buffer senses IN on

@@ -7,20 +7,22 @@ lists each known fault with the test or run that covers it. A finding is
 closed only when its covering test exists and passes in signoff. When you add
 one of these tests, update the status of its row.
 
-The project now contains the cell description loader with its refusal tests,
-the primitives with their SPICE, LEF and xschem symbol views, and the own
-layout checks. The primitives are the device row, the interdigitated and
-common-centroid pair, the ratioed mirror, the split-well PMOS pair, the tap
-row and the unit cap_cmim array, each with an isolated NMOS variant where it
-applies. Their twelve test cells pass the drc, lvs, pex and lef checks of the
-``signoff`` command in ``make check``, together with the mirror, cap-array
-and follower-gain rows and the planted fault that removes one ring segment.
-The own checks for matching, rings, latch-up and wide metal run on every
-built cell. The hand analysis of the multiplier reads a table of kit
-parameters made by single-device decks, and the multiplier's benches with
-their post steps run end to end on a behavioural stand-in in the tests. Not
-built yet are the blocks, the other planted faults, the Verilog-A models and
-the corner crossings.
+The project now contains the bias block and the CDTA at transistor level, with
+their own rows judged on the schematics (The CDTA and the bias block), and the
+cell description loader with its refusal tests, the primitives with their
+SPICE, LEF and xschem symbol views, and the own layout checks. The primitives
+are the device row, the interdigitated and common-centroid pair, the ratioed
+mirror, the split-well PMOS pair, the tap row and the unit cap_cmim array,
+each with an isolated NMOS variant where it applies. Their sixteen test cells
+pass the drc, lvs, pex and lef checks of the ``signoff`` command in ``make
+check``, together with the mirror, cap-array and follower-gain rows and the
+planted fault that removes one ring segment. The own checks for matching,
+rings, latch-up and wide metal run on every built cell. The hand analysis of
+the multiplier reads a table of kit parameters made by single-device decks,
+and the multiplier's benches with their post steps run end to end on a
+behavioural stand-in in the tests. Not built yet are the multiplier and the
+memristor, the blocks' layouts, the other planted faults, the Verilog-A models
+and the corner crossings.
 
 Findings of the first review
 ----------------------------
@@ -81,8 +83,13 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        project's row ``follower_gain`` (at least 0.99) runs the ``follower``
        bench on the extracted split-well cell at the three corners; it read
        0.99896, 0.99885 and 0.99902 at tt, ss_hot and ff_cold in the
-       ``make check`` of this change (Primitive datasheet). The gate followers of the
-       multiplier are not built yet.
+       ``make check`` of this change (Primitive datasheet). A run of the
+       multiplier's own follower size (9u/5.5u, its current tracking K_N, into
+       the 12u/5u triode gate) on the kit's models,
+       ``benches/review/dr2_gate_follower.spice`` through ``run.sh``, reads
+       0.9996, 0.9997 and 0.9996 at tt, ss_hot and ff_cold, and 0.69, 0.68 and
+       0.69 with the well on VDD. The gate followers of the multiplier are not
+       built yet.
    * - DR-3
      - Every mV of pair or follower mismatch costs 0.5% of full scale, every
        mV of V_P - V_N costs 1.3 to 1.6% and every mV of OTA offset about 1%.
@@ -110,7 +117,11 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        mirror (``test_copy_mismatch_matches_a_monte_carlo_of_the_mirror``,
        0.224 against 0.234%). With the first
        sizing the terms add to 4.92% at 3 sigma at tt before any mean. The
-       schematic Monte Carlo is not run yet.
+       40-sample Monte Carlo of the CDTA's schematic at the three corners
+       reads V_P − V_N within ±1.38 mV, the OTA offset within ±1.96 mV and
+       the copy mismatch at up to 1.23% (mean ± 3 sigma), against 1.75 mV,
+       2.40 mV and 0.95% (The CDTA and the bias block). The multiplier's
+       Monte Carlo is not run yet.
    * - DR-4
      - The first offset figure was the signed largest magnitude of the fitted
        a v1 + b v2 + c. Its sign came from round-off and it folded a
@@ -140,7 +151,14 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        budgeted.
      - The constant row at the ss cold crossing, and a VDD sweep from 3.0 to
        3.3 V at schematic level.
-     - The bias block, the VDD sweep and the crossing runs are not built yet.
+     - Partly closed. The bias block takes the replica's threshold from an
+       NMOS diode and its overdrive from VDD/3 (The CDTA and the bias block).
+       The ratio bench reads k at 3.0 V and at 3.3 V at every corner against
+       the row ``bias_constant`` (±25%): +2.3 and −10.8% at tt, +4.4 and
+       −10.2% at ss_hot, +11.0 and −2.3% at ff_cold, k rising 13.5 to 16.3%
+       from 3.3 V to 3.0 V. The run of ``benches/review/crossing.sh`` at ss,
+       -40 C and 3.0 V reads +9.7%. The constant row of the multiplier is not
+       judged yet.
    * - DR-6
      - Eq. (3) with the triode K_N of MP overstates the OTA's gm, which
        measures 0.66 to 0.85 of that value at 1 to 30 µA per square. The
@@ -177,7 +195,9 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        ff_cold with the first sizing, 260 µA of it the pair's signal current
        at tt, so the budget does not close (Hand analysis of the
        multiplier). The supply bench reads the largest current over the
-       square and is built. The schematic is not built yet.
+       square and is built. The CDTA's own row reads 382 µA at ff_cold with
+       the pair's largest current, against its 342 µA share (review case
+       CR-4). The multiplier's schematic is not built yet.
    * - DR-8
      - The two-NMOS inverting buffer of the memristor has no bias current for
        PD to gate and draws 14 to 837 µA with PD asserted. At the paper's
@@ -427,3 +447,94 @@ the pending row named.
      - Stretch (retention)
      - The retention bench runs at the crossings, ff at 125 C among them.
      - The crossing runs. Not built yet (``release1:study:crossings``).
+
+
+Review of the CDTA and bias block
+---------------------------------
+
+The bias block and the CDTA departed from the plan in three ways: the
+replica's overdrive comes from VDD/3 with a diode cancelling its threshold,
+P's follower currents are copied into N so that N's follower carries only
+I_N − I_P and alone feeds Z, and the OTA is two five-transistor OTAs. One
+fresh reading, given only the specification, the plan and a description of
+these changes, worked cases through them with ngspice on the schematics and
+on a stand-in of the multiplier (the triode pair and two gate followers of the
+benches' sizes, Z tied to XN into 0.5 pF). It ran no Monte Carlo. The failing
+cases below are its figures. Cases it tried that did not fail: start-up with
+1 ns, 10 µs and 1 ms VDD ramps at every corner, the power-down currents (0.9 to
+4.1 nA from VDD with four bias blocks, under 0.3 nA from VREF, no junction
+forward biased), the release (0.58, 1.04 and 0.42 µs), V_P − V_N over the input
+square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - CR-1
+     - The multiplier's bandwidth from v2 reads 2.3, 1.0 and 3.5 MHz at tt,
+       ss_hot and ff_cold against 20 MHz. The CDTA alone passes 0.87 of the
+       difference to Z at 1 MHz and 0.17 at 10 MHz at tt: the copies are long
+       mirrors at a standing current of 4.5 µA, and the P loop is compensated
+       with 1 pF.
+     - Binding (bandwidth)
+     - Short copies at a higher standing current and faster follower loops,
+       traded against the copy-mismatch and supply rows in the multiplier's
+       sizing study.
+     - Open. ``test_difference_reaches_z_at_20_mhz`` reads 0.07 of the
+       difference at 20 MHz and is a strict expected failure, listed as
+       ``miss:cdta:difference_at_20_mhz``.
+   * - CR-2
+     - P's current reaches Z through the copies into N and N's follower, so
+       the common-mode current no longer cancels once the copies lag. With
+       v2 = 0 and 1 MHz on v1 the stand-in's VO carries 46 mV of fundamental
+       at tt, about the size of the real product, and THD with the sine on
+       v1 is 13 to 19% against 2%. A 10 ns common-mode step dips VO by 61 to
+       85% of full scale.
+     - Binding (thd, nonlinearity)
+     - Matched paths from P and from N to Z, or a matched delay in N's path.
+     - Open. ``test_common_mode_stays_out_of_z_at_1_mhz`` reads 48% of a
+       common-mode current at Z at 1 MHz and is a strict expected failure,
+       listed as ``miss:cdta:common_mode_at_1_mhz``.
+   * - CR-3
+     - In the memristor, IB is tuned down 1000 times with IBF fixed, and the
+       CDTA's common-mode lag of CR-2 then dominates: the pinch error is 1.8
+       to 4.4% at 10 kHz and 18 to 42% at 100 kHz, against 2%.
+     - Stretch (pinch)
+     - The fix of CR-2.
+     - Open. The memristor loop bench at IB / 1000 is not built yet
+       (``memristor:*``).
+   * - CR-4
+     - At v1 = −200 mV and v2 = +200 mV at ff_cold the CDTA draws 367.5 µA,
+       and with two bias blocks 424 µA against 400 µA. The pair's sourced
+       current comes from VDD through P's follower and again through the copy
+       into N, which feeds N's own pair current, and the two OTA tails take
+       124 µA.
+     - Binding (supply_active)
+     - One OTA with a second, mirrored output, and a lower tail ratio.
+     - Open. The row ``cdta_supply`` reads 382 µA against 342 µA at ff_cold
+       and stands in ``signoff/pending`` with that figure.
+   * - CR-5
+     - With IB at 1 / 1000 and 1 pF on XN, a power-down of 100 µs moves the
+       stored voltage by +88 to +101 mV. The OTA outputs float in power-down,
+       but the load diode's node LN rises while PD is asserted and the copy
+       at XN passes its charging current to the capacitor, and after the
+       release the IB diode node recharges at 10 nA for tens of µs.
+     - Stretch (retention)
+     - Output switches that PD opens and that close only once the OTA has
+       settled, and tails cut in series rather than by grounding the IB diode.
+     - Open. The retention bench is not built yet (``memristor:*``).
+   * - CR-6
+     - k rises 15 to 18% from 3.3 V to 3.0 V in a four-point reading, so it
+       goes about as VDD to the power −1.5, and at ff and 3.0 V it lies 26%
+       above the tt value at 3.3 V.
+     - Weakens a check
+     - Hold the constant at both ends of the supply at every corner, against
+       the hand value.
+     - Closed for the bias block. The row ``bias_constant`` reads the
+       constant at 3.0 V and at 3.3 V at every corner against the hand value
+       (−10.8 to +11.0%), and The CDTA and the bias block gives the VDD term.

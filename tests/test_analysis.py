@@ -3,6 +3,7 @@
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "fqam.yaml"
 MEMRISTOR = ROOT / "design" / "memristor.yaml"
 TABLE = ROOT / "design" / "kit_parameters.csv"
+SIGNOFF = ROOT / "signoff" / "fqam.toml"
 
 
 @pytest.fixture(scope="module")
@@ -168,8 +170,8 @@ def test_pinch_frequency_by_hand(tmp_path):
 
 def test_supply_budget_by_hand(tmp_path):
     sizes = tmp_path / "sizes.yaml"
-    sizes.write_text("signal_copies: 2\nsupply:\n  - {name: a, current: 100u, tracks: kn}\n"
-                     "  - {name: b, current: 10u, tracks: none}\n")
+    sizes.write_text("signal_copies: 2\nsupply:\n  - {name: a, current: 100u, tracks: kn, block: cdta}\n"
+                     "  - {name: b, current: 10u, tracks: none, block: bias}\n")
     table = write_table(tmp_path / "kit.csv", [
         ("ff_cold", "kn_ratio", 1.5), ("ff_cold", "triode_peak_current", 40e-6)])
     figure = analysis.supply_budget(KitTable(table), Intent(sizes), "ff_cold")
@@ -195,6 +197,163 @@ def test_bandwidth_and_headroom_by_hand(tmp_path):
     print(f"gate headroom {gate.value:.4f} V, triode margin {triode.value:.4f} V")
     assert gate.value == pytest.approx(0.35, abs=1e-9)
     assert triode.value == pytest.approx(0.2, abs=1e-9)
+
+
+# budgets of the blocks and the measured figures
+def figures_by_name(corner):
+    return {figure.name: figure for figure in analysis.analyse(SIZES, MEMRISTOR, TABLE)
+            if figure.corner == corner}
+
+
+@pytest.fixture(scope="module")
+def budgets():
+    found = {figure.name: figure for figure in analysis.block_budgets(KitTable(TABLE), Intent(SIZES))}
+    for figure in found.values():
+        print(figure.line())
+    return found
+
+
+def test_block_budgets_by_hand(kit, intent, budgets):
+    v1, v2 = analysis.full_scale_inputs(intent)
+    full_scale_mv = analysis.hand_constant(SIZES, TABLE) * v1 * v2 * 1e3
+    terms = {figure.name: figure.value for figure in analysis.offset_budget(kit, intent, "tt")}
+    per_mv = analysis.offset_coefficients(kit, intent, "tt")["source"]
+    epsilon, _ = analysis.copy_mismatch(kit, intent, "tt")
+    highest = max(kit.get(corner, "kn_ratio").value for corner in ("tt", "ss_hot", "ff_cold"))
+
+    # 400 uA less the bias branch of 20 uA and the gate followers' 16 uA, both tracking K_N
+    expected = {
+        "budget_vp_vn_3sigma_mv": terms["offset_vp_vn_3sigma"] / per_mv,
+        "budget_ota_offset_3sigma_mv": terms["offset_ota_3sigma"] * full_scale_mv / 100,
+        "budget_copy_3sigma_pct": 3 * math.sqrt(2) * epsilon * 100,
+        "budget_ota_gm_us": 2 * math.pi * 20e6 * 0.7e-12 * 1e6,
+        "budget_linear_range_mv": full_scale_mv,
+        "budget_cdta_supply_ua": 400 - (20 + 16) * highest,
+        "budget_bias_supply_ua": 20 * highest,
+    }
+    assert set(budgets) == set(expected)
+    for name, value in expected.items():
+        print(f"{name}: {budgets[name].value:.4f}, by hand {value:.4f}")
+        assert budgets[name].corner == "tt" and budgets[name].sources
+        assert budgets[name].value == pytest.approx(value, rel=1e-9)
+
+
+# Each own row's limit is a budget figure at tt, rounded as the row writes it.
+OWN_ROWS = [
+    ("vp_vn_sink", "budget_vp_vn_3sigma_mv", ("min", "max")),
+    ("vp_vn_source", "budget_vp_vn_3sigma_mv", ("min", "max")),
+    ("ota_offset", "budget_ota_offset_3sigma_mv", ("min", "max")),
+    ("copy_sink", "budget_copy_3sigma_pct", ("min", "max")),
+    ("copy_source", "budget_copy_3sigma_pct", ("min", "max")),
+    ("ota_gm", "budget_ota_gm_us", ("min",)),
+    ("ota_linear_range", "budget_linear_range_mv", ("min",)),
+    ("cdta_supply", "budget_cdta_supply_ua", ("max",)),
+    ("bias_supply", "budget_bias_supply_ua", ("max",)),
+]
+
+
+@pytest.mark.parametrize("row, budget, bounds", OWN_ROWS)
+def test_own_rows_hold_the_budgets(budgets, row, budget, bounds):
+    specs = {spec["name"]: spec for spec in tomllib.loads(SIGNOFF.read_text())["spec"]}
+    spec = specs[row]
+    value = budgets[budget].value
+    for bound in ("min", "max"):
+        if bound not in bounds:
+            assert bound not in spec, f"{row} has a {bound} that no budget gives"
+            continue
+        written = spec[bound]
+        # half a unit of the last decimal the row writes, with some slack
+        decimals = 0 if isinstance(written, int) else len(repr(written).split(".")[1])
+        tolerance = 0.6 * 10.0 ** -decimals
+        expected = -value if bound == "min" and "max" in bounds else value
+        print(f"{row}.{bound}: written {written}, budget {expected:.4f}")
+        assert written == pytest.approx(expected, abs=tolerance)
+
+
+def block_copy(tmp_path, old, new):
+    text = SIZES.read_text()
+    assert text.count(old) == 1
+    sizes = tmp_path / "fqam.yaml"
+    sizes.write_text(text.replace(old, new))
+    return sizes
+
+
+@pytest.mark.parametrize("new, reason", [
+    ("tracks: kn}", "needs name, current, tracks and block"),
+    ("tracks: kn, block: opamp}", "block is 'opamp', not bias, fqam, cdta"),
+])
+def test_branch_needs_a_known_block(tmp_path, new, reason):
+    sizes = block_copy(tmp_path, "tracks: kn, block: bias}", new)
+    with pytest.raises(AnalysisError, match=reason):
+        Intent(sizes).branches()
+    with pytest.raises(AnalysisError, match=reason):
+        analysis.analyse(sizes, MEMRISTOR, TABLE)
+
+
+def test_measured_figures_by_hand(kit):
+    found = figures_by_name("tt")
+    hand = analysis.hand_constant(SIZES, TABLE)
+    row = lambda name: kit.get("tt", name).value
+    v1 = v2 = 0.2
+    aspect = 12 / 5
+
+    # offset: the pair's and the followers' terms as estimated, the blocks' terms measured
+    per_mv = 100 * row("triode_gsource") / (row("triode_kn") * aspect * v1 * v2) * 1e-3
+    overdrive = row("follower_vsg") - row("triode_vt0")
+    per_epsilon = 100 * math.sqrt(2) * (overdrive * v1 - v1 ** 2 / 2) / (v1 * v2)
+    kept = [found[f"offset_{name}_3sigma"].value for name in ("pair_vt", "pair_beta", "followers")]
+    measured = [per_mv * 1.38, 100 * 1.96e-3 / (hand * v1 * v2), per_epsilon * 1.37e-2 / math.sqrt(2)]
+    offset = math.sqrt(sum(term ** 2 for term in kept + measured))
+
+    # loss and k with 7.74 ohm and 180.9 uS; supply with two bias blocks and the gate followers
+    loss = 1 / (1 + row("triode_gsource") * 7.74) ** 2
+    error = 100 * (row("triode_kn") * aspect * loss / 180.9e-6 / hand - 1)
+    supply = 246.7 + 2 * 19.0 + 16 * row("kn_ratio")
+
+    expected = {"offset_total_measured_3sigma": offset, "follower_loss_measured": loss,
+                "constant_error_measured": error, "supply_measured": supply}
+    for name, value in expected.items():
+        print(f"{name}: {found[name].value:.5g}, by hand {value:.5g}")
+        assert found[name].value == pytest.approx(value, rel=1e-6)
+    assert "upper estimate" in " ".join(found["offset_total_measured_3sigma"].sources)
+
+
+def test_measured_figures_only_at_the_measured_corners():
+    figures = analysis.analyse(SIZES, MEMRISTOR, TABLE)
+    for corner in analysis.CORNERS:
+        names = {figure.name for figure in figures if figure.corner == corner}
+        has = "supply_measured" in names
+        print(f"{corner}: measured figures {has}")
+        assert has == (corner in ("tt", "ss_hot", "ff_cold"))
+
+    # the estimates stay as they were
+    tt = figures_by_name("tt")
+    assert tt["constant_error"].value == 0
+    assert tt["hand_constant"].value == pytest.approx(2.2965, abs=1e-4)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("  ota_gm: {tt: 180.9u, ", "  ota_gm: {", "measured.ota_gm.tt is missing"),
+    ("  copy_3sigma_pct: 1.37\n", "", "measured.copy_3sigma_pct is missing"),
+    ("measured:\n", "unmeasured:\n", "fqam.yaml: measured is missing"),
+])
+def test_missing_measurement_fails(tmp_path, old, new, reason):
+    sizes = block_copy(tmp_path, old, new)
+    with pytest.raises(AnalysisError, match=reason):
+        analysis.analyse(sizes, MEMRISTOR, TABLE)
+
+
+@pytest.mark.parametrize("tt_ohm, ss_ohm", [(10.0, 40.0), (40.0, 10.0)])
+def test_measured_loss_takes_each_corner_resistance(tmp_path, tt_ohm, ss_ohm):
+    sizes = tmp_path / "sizes.yaml"
+    sizes.write_text(f"measured:\n  input_resistance: {{tt: {tt_ohm}, ss_hot: {ss_ohm}}}\n")
+    table = write_table(tmp_path / "kit.csv", [("tt", "triode_gsource", 2e-4),
+                                               ("ss_hot", "triode_gsource", 1e-3)])
+    kit, intent = KitTable(table), Intent(sizes)
+    for corner, conductance, resistance in (("tt", 2e-4, tt_ohm), ("ss_hot", 1e-3, ss_ohm)):
+        figure = analysis.measured_follower_loss(kit, intent, corner)
+        print(f"{corner}: R_in {resistance:g} ohm, loss {figure.value:.5f}")
+        assert figure.value == pytest.approx(1 / (1 + conductance * resistance) ** 2, rel=1e-12)
 
 
 # the budget over the committed table
@@ -261,7 +420,7 @@ def test_missing_files_fail(tmp_path):
     ("ota: {input: {w: 10u, l: 1u}, tail: 20 uA}\n", "not a number"),
     ("ota: {input: {w: 10u}, tail: 20u}\n", "ota.input.l is missing"),
     ("ota: {input: {w: -10u, l: 1u}, tail: 20u}\n", "not positive"),
-    ("supply:\n  - {name: a, current: 1u, tracks: vdd}\n", "not kn or none"),
+    ("supply:\n  - {name: a, current: 1u, tracks: vdd, block: cdta}\n", "not kn or none"),
     ("supply: []\n", "not a list"),
     ("- a\n", "does not hold a mapping"),
 ])

@@ -13,9 +13,9 @@ XMD1 N1 N1 V0 V0 sg13_hv_nmos w=10u l=2u ng=1 m=1
 XMR ND N1 VSS VSS sg13_hv_nmos w=1u l=12u ng=1 m=1
 XMC NP N1 ND ND sg13_hv_nmos w=1u l=3u ng=1 m=1
 * PMOS mirror of the replica current
-XMP1 NP NP VDD VDD sg13_hv_pmos w=20u l=8u ng=1 m=1
-XMP2 N1 NP VDD VDD sg13_hv_pmos w=1u l=8u ng=1 m=1
-XMP3 IOUT NP VDD VDD sg13_hv_pmos w=53u l=8u ng=1 m=1
+XMP1 NP NP VDD VDD sg13_hv_pmos w=15u l=6u ng=1 m=1
+XMP2 N1 NP VDD VDD sg13_hv_pmos w=0.75u l=6u ng=1 m=1
+XMP3 IOUT NP VDD VDD sg13_hv_pmos w=38u l=6u ng=1 m=1
 * start-up: an inverter on N1 pulls NP down while N1 is low
 XMS1 SE PD VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 XMS2 ST N1 SE VDD sg13_hv_pmos w=1u l=4u ng=1 m=1
@@ -25,4 +25,6 @@ XMS4 NP ST VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
 XMX1 NP PDB VDD VDD sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMX2 N1 PD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 XMX3 ST PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMX4 V0 PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMX5 ND PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 .ends

@@ -15,8 +15,8 @@ XEA3 DA DA VDD VDD sg13_hv_pmos w=16u l=8u ng=1 m=1
 XEA4 OA DA VDD VDD sg13_hv_pmos w=16u l=8u ng=1 m=1
 XEA5 TA FBN VSS VSS sg13_hv_nmos w=8u l=8u ng=1 m=1
 * servo, holding N at P
-XES1 OB N TB VSS sg13_hv_nmos w=60u l=8u ng=1 m=1
-XES2 DB P TB VSS sg13_hv_nmos w=60u l=8u ng=1 m=1
+XES1 OB N TB VSS sg13_hv_nmos w=72u l=8u ng=1 m=1
+XES2 DB P TB VSS sg13_hv_nmos w=72u l=8u ng=1 m=1
 XES3 DB DB VDD VDD sg13_hv_pmos w=16u l=8u ng=1 m=1
 XES4 OB DB VDD VDD sg13_hv_pmos w=16u l=8u ng=1 m=1
 XES5 TB FBN VSS VSS sg13_hv_nmos w=8u l=8u ng=1 m=1
@@ -30,10 +30,10 @@ XPB4 GBP FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
 XPO1 DNP GAP P P sg13_hv_nmos w=20u l=1u ng=1 m=1
 XPO2 DPP GBP P P sg13_hv_pmos w=30u l=1u ng=1 m=1
 XPD1 DNP DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
-XPD2 DPP DPP VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
+XPD2 DPP DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
 * copies of the P follower's currents into N
 XPC1 N DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
-XPC2 N DPP VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
+XPC2 N DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
 * N follower
 XNF1 VDD OB MN MN sg13_hv_nmos w=4u l=1u ng=1 m=1
 XNF2 MN FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -43,38 +43,42 @@ XNB3 GBN GBN MN MN sg13_hv_pmos w=15u l=1u ng=1 m=1
 XNB4 GBN FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
 XNO1 DNN GAN N N sg13_hv_nmos w=20u l=1u ng=1 m=1
 XNO2 DPN GBN N N sg13_hv_pmos w=30u l=1u ng=1 m=1
-XND1 DNN DNN VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1
-XND2 DPN DPN VSS VSS sg13_hv_nmos w=20u l=4u ng=1 m=1
+XND1 DNN DNN VDD VDD sg13_hv_pmos w=80u l=8u ng=1 m=1
+XND2 DPN DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
 * copies of the N follower's currents into Z
-XNC1 Z DNN VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1
-XNC2 Z DPN VSS VSS sg13_hv_nmos w=20u l=4u ng=1 m=1
+XNC1 Z DNN VDD VDD sg13_hv_pmos w=80u l=8u ng=1 m=1
+XNC2 Z DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
 * IB into an NMOS diode, and the two OTA tails
 XMBS IB PDB IBN VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMB1 IBN IBN VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
 XMB2 TN IBN VSS VSS sg13_hv_nmos w=40u l=4u ng=1 m=1
 XMB3 TP IBN VSS VSS sg13_hv_nmos w=40u l=4u ng=1 m=1
 * OTA to XN, load diode on the VREF side
-XON1 LN VREF TN VSS sg13_hv_nmos w=48u l=5u ng=1 m=1
-XON2 XN Z TN VSS sg13_hv_nmos w=48u l=5u ng=1 m=1
+XON1 LN VREF TN VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
+XON2 XN Z TN VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
 XON3 LN LN VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 XON4 XN LN VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 * OTA to XP, load diode on the Z side
-XOP1 LP Z TP VSS sg13_hv_nmos w=48u l=5u ng=1 m=1
-XOP2 XP VREF TP VSS sg13_hv_nmos w=48u l=5u ng=1 m=1
+XOP1 LP Z TP VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
+XOP2 XP VREF TP VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
 XOP3 LP LP VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 XOP4 XP LP VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
-* power-down switches
+* power-down switches, holding the isolated wells' nodes and P and N at VREF
 XX1 FBN PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XX2 IBN PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XX3 FBP PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 XX4 DA PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 XX11 DB PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
-XX5 OA PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
-XX6 OB PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
-XX7 GAP PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
-XX8 GAN PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
-XX9 GBP PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
-XX10 GBN PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+XX5 OA PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX6 OB PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX7 GAP PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX8 GAN PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX9 GBP PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX10 GBN PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX12 MP PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX13 MN PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX14 P PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX15 N PD VREF VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 * gate capacitance on both amplifier outputs
 XKA VSS OA VSS VSS sg13_hv_nmos w=16u l=16u ng=1 m=1
 XKB VSS OB VSS VSS sg13_hv_nmos w=16u l=16u ng=1 m=1

@@ -9,7 +9,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d /tmp/review_benches.XXXXXX)
 
 # stage decks and kit set-up
-cp "$here"/is1_powerdown.spice "$here"/is6_follower.spice "$models"/.spiceinit "$work"/
+cp "$here"/is1_powerdown.spice "$here"/is6_follower.spice "$here"/dr2_gate_follower.spice "$models"/.spiceinit "$work"/
 cd "$work"
 echo "staged in $work"
 
@@ -20,6 +20,16 @@ sed -e 's/mos_tt$/mos_ss/' -e 's/^\.temp 27$/.temp 125/' \
     is1_powerdown.spice > is1_powerdown_ss.spice
 for pattern in 'mos_ss$' '^\.temp 125$' 'supply=3.0 reference=1.5'; do
   grep -q "$pattern" is1_powerdown_ss.spice || { echo "ss edit missing: $pattern"; exit 1; }
+done
+
+# derive the DR-2 decks of the two extreme corners, each follower current tracking K_N as the
+# kit parameter table gives it
+sed -e 's/mos_tt$/mos_ss/' -e 's/^\.temp 27$/.temp 125/' -e 's/supply=3.3 current=8u/supply=3.0 current=4.635u/' \
+    dr2_gate_follower.spice > dr2_gate_follower_ss_hot.spice
+sed -e 's/mos_tt$/mos_ff/' -e 's/^\.temp 27$/.temp -40/' -e 's/supply=3.3 current=8u/supply=3.3 current=12.84u/' \
+    dr2_gate_follower.spice > dr2_gate_follower_ff_cold.spice
+for deck in dr2_gate_follower_ss_hot.spice dr2_gate_follower_ff_cold.spice; do
+  grep -q 'current=8u' "$deck" && { echo "corner edit missing in $deck"; exit 1; }
 done
 
 # run one deck and print its figures
@@ -40,4 +50,7 @@ run() {
 run is1_powerdown.spice is1_tt27
 run is1_powerdown_ss.spice is1_ss125
 run is6_follower.spice is6_tt27
+run dr2_gate_follower.spice dr2_tt
+run dr2_gate_follower_ss_hot.spice dr2_ss_hot
+run dr2_gate_follower_ff_cold.spice dr2_ff_cold
 echo "done, logs in $work"

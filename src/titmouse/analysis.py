@@ -14,6 +14,8 @@ TABLE = Path("design/kit_parameters.csv")
 
 CORNERS = tuple(corner.name for corner in KIT_CORNERS)
 HAND_CORNER = "tt"
+SPEC_CORNERS = ("tt", "ss_hot", "ff_cold")
+BLOCKS = ("bias", "fqam", "cdta")
 OFFSET_LIMIT_PCT = 5.0
 SUPPLY_LIMIT_UA = 400.0
 NONLINEAR_LIMIT_PCT = 2.0
@@ -120,11 +122,14 @@ class Intent:
         result = []
         for index, branch in enumerate(branches):
             where = f"{self.path}: supply[{index}]"
-            if not isinstance(branch, dict) or {"name", "current", "tracks"} - branch.keys():
-                raise AnalysisError(f"{where} needs name, current and tracks")
+            if not isinstance(branch, dict) or {"name", "current", "tracks", "block"} - branch.keys():
+                raise AnalysisError(f"{where} needs name, current, tracks and block")
             if branch["tracks"] not in ("kn", "none"):
                 raise AnalysisError(f"{where}: tracks is {branch['tracks']!r}, not kn or none")
-            result.append((str(branch["name"]), si(branch["current"], where), branch["tracks"]))
+            if branch["block"] not in BLOCKS:
+                raise AnalysisError(f"{where}: block is {branch['block']!r}, not {', '.join(BLOCKS)}")
+            result.append((str(branch["name"]), si(branch["current"], where), branch["tracks"],
+                           branch["block"]))
         return result
 
 
@@ -157,10 +162,8 @@ def triode_kn_overstatement(kit, intent, corner, gm):
         f"sqrt(K_N W/L Ib) / gm with the triode K_N {kn.text()}"])
 
 
-def follower_loss(kit, intent, corner):
-    """share of the product current left after the followers' input resistance"""
+def _loss(kit, corner, resistance, name):
     conductance = kit.get(corner, "triode_gsource")
-    resistance = intent.number("cdu.input_resistance", "ohm")
 
     # The source rises by I R_in, which lowers both V_DS and V_GS, so the product term
     # loses the divider twice.
@@ -169,7 +172,12 @@ def follower_loss(kit, intent, corner):
         f"(R_s / (R_s + R_in))^2 with R_s = 1 / {conductance.text()}",
         f"R_in {resistance.text()}",
     ]
-    return Figure(corner, "follower_loss", value, "", sources)
+    return Figure(corner, name, value, "", sources)
+
+
+def follower_loss(kit, intent, corner):
+    """share of the product current left after the followers' input resistance"""
+    return _loss(kit, corner, intent.number("cdu.input_resistance", "ohm"), "follower_loss")
 
 
 def constant(kit, intent, corner):
@@ -191,6 +199,15 @@ def constant(kit, intent, corner):
 def hand_constant(sizes=SIZES, table=TABLE):
     """hand value of k at tt, 27 C, 3.3 V, in 1/V"""
     return constant(KitTable(table), Intent(sizes), HAND_CORNER).value
+
+
+def hand_ratio(sizes=SIZES, table=TABLE):
+    """hand value of gm / (K_N W/L) at tt, in V"""
+    kit = KitTable(table)
+    intent = Intent(sizes)
+    kn = kit.get(HAND_CORNER, "triode_kn")
+    w, l = intent.aspect("triode")
+    return ota_gm(kit, intent, HAND_CORNER).value / (kn.value * w / l)
 
 
 def full_scale_inputs(intent):
@@ -221,12 +238,14 @@ def offset_coefficients(kit, intent, corner):
     vt = kit.get(corner, "triode_vt0")
     source = kit.get(corner, "triode_gsource")
     overdrive = gate.value - vt.value
+    common = overdrive * v1 - v1 ** 2 / 2
 
     # Eq. (30) drops the V_DS^2 / 2 term of eq. (4); at v1 = full scale it is not small.
     return {
         "gate": 100 * v1 / (v1 * v2) * 1e-3,
         "beta": 100 * (overdrive - v1 / 2) * v1 / (v1 * v2),
         "source": 100 * source.value / (beta * v1 * v2) * 1e-3,
+        "copy": 100 * math.sqrt(2) * common / (v1 * v2),
         "overdrive": overdrive,
         "sources": [gate, vt, source, kn],
     }
@@ -309,9 +328,7 @@ def offset_budget(kit, intent, corner):
     # CDU copies of the common-mode current
     cw, cl = intent.aspect("cdu.copy")
     epsilon, copy_gm_over_id = copy_mismatch(kit, intent, corner)
-    overdrive = coefficients["overdrive"]
-    common = overdrive * v1 - v1 ** 2 / 2
-    per_epsilon = 100 * math.sqrt(2) * common / (v1 * v2)
+    per_epsilon = coefficients["copy"]
     terms.append(term("cdu_copies", per_epsilon * epsilon, [
         f"two copies (P and N), each {per_epsilon / 100:.3g} x sigma(dI/I) {epsilon * 100:.3g} %",
         f"common-mode current K_N W/L ((V_G - V_t) v1 - v1^2 / 2), eq. (4)",
@@ -331,7 +348,7 @@ def supply_budget(kit, intent, corner):
     copies = intent.number("signal_copies").value
     sources = []
     total = 0.0
-    for name, current, tracks in intent.branches():
+    for name, current, tracks, _ in intent.branches():
         scaled = current * (ratio.value if tracks == "kn" else 1.0)
         total += scaled
         sources.append(f"{name}: {scaled * 1e6:.4g} uA ({current * 1e6:.4g} uA at tt, tracks {tracks})")
@@ -341,6 +358,12 @@ def supply_budget(kit, intent, corner):
                    f"{peak.text(1e6, 'uA')}")
     sources.append(f"kn_ratio {ratio.text()}")
     return Figure(corner, "supply_active", total * 1e6, "uA", sources, f"{SUPPLY_LIMIT_UA:g}")
+
+
+def _scaled_branches(intent, ratio):
+    """supply branches with their current at a corner, A"""
+    return [(name, current * (ratio.value if tracks == "kn" else 1.0), current, tracks, block)
+            for name, current, tracks, block in intent.branches()]
 
 
 def bandwidth(kit, intent, corner):
@@ -386,6 +409,134 @@ def pinch_frequency(kit, memristor, corner):
         f"C {capacitor.text(1e12, 'pF')}, V_m {amplitude.text()}, V_G {gate.text()}"])
 
 
+# budgets of the blocks
+def block_budgets(kit, intent):
+    """limits of the bias block's and the CDTA's own rows, at tt"""
+    corner = HAND_CORNER
+    v1, v2 = full_scale_inputs(intent)
+    hand = constant(kit, intent, corner)
+    full_scale = hand.value * v1 * v2
+    coefficients = offset_coefficients(kit, intent, corner)
+    terms = {figure.name: figure for figure in offset_budget(kit, intent, corner)}
+    figures = []
+
+    # offset terms in the blocks' own units
+    vp_vn = terms["offset_vp_vn_3sigma"]
+    figures.append(Figure(corner, "budget_vp_vn_3sigma_mv", vp_vn.value / coefficients["source"], "mV", [
+        f"offset term {vp_vn.value:.4g} % FS over {coefficients['source']:.4g} % FS per mV of V_P - V_N"]))
+    ota = terms["offset_ota_3sigma"]
+    figures.append(Figure(corner, "budget_ota_offset_3sigma_mv", ota.value * full_scale * 1e3 / 100, "mV", [
+        f"offset term {ota.value:.4g} % FS of the full scale {full_scale * 1e3:.4g} mV"]))
+    epsilon, _ = copy_mismatch(kit, intent, corner)
+    figures.append(Figure(corner, "budget_copy_3sigma_pct", 3 * math.sqrt(2) * epsilon * 100, "%", [
+        f"3 x sqrt(2) x sigma(dI/I) {epsilon * 100:.3g} % of one copy, for the copies to P and N"]))
+
+    # OTA gm and input range
+    frequency = intent.number("bandwidth", "Hz")
+    load = intent.number("load", "F")
+    z = intent.number("z_capacitance", "F")
+    gm = 2 * math.pi * frequency.value * (load.value + z.value)
+    figures.append(Figure(corner, "budget_ota_gm_us", gm * 1e6, "uS", [
+        f"2 pi f (C_L + C_Z), f {frequency.text(1e-6, 'MHz')}",
+        f"C_L {load.text(1e12, 'pF')}, C_Z {z.text(1e12, 'pF')}"]))
+    figures.append(Figure(corner, "budget_linear_range_mv", full_scale * 1e3, "mV", [
+        f"output full scale k v1 v2 with the hand value k {hand.value:.4g} 1/V, "
+        f"v1 {v1 * 1e3:g} mV, v2 {v2 * 1e3:g} mV"]))
+
+    # supply shares at the highest K_N of the specification corners
+    highest, ratio = max(((name, kit.get(name, "kn_ratio")) for name in SPEC_CORNERS),
+                         key=lambda item: item[1].value)
+    others = []
+    bias = []
+    for name, scaled, current, tracks, block in _scaled_branches(intent, ratio):
+        line = f"{name} ({block}): {scaled * 1e6:.4g} uA ({current * 1e6:.4g} uA at tt, tracks {tracks})"
+        if block != "cdta":
+            others.append((scaled, line))
+        if block == "bias":
+            bias.append((scaled, line))
+    scaling = f"kn_ratio {ratio.text()}, the highest of {', '.join(SPEC_CORNERS)}"
+    cdta = SUPPLY_LIMIT_UA - sum(scaled for scaled, _ in others) * 1e6
+    figures.append(Figure(corner, "budget_cdta_supply_ua", cdta, "uA",
+                          [f"{SUPPLY_LIMIT_UA:g} uA less the branches of the other blocks at {highest}"]
+                          + [line for _, line in others] + [scaling]))
+    figures.append(Figure(corner, "budget_bias_supply_ua", sum(scaled for scaled, _ in bias) * 1e6, "uA",
+                          [f"the bias branches at {highest}"] + [line for _, line in bias] + [scaling]))
+    return figures
+
+
+# figures from the blocks' measurements
+def measured_offset(kit, intent, corner):
+    """offset total with the measured terms of the bias block and the CDTA"""
+    v1, v2 = full_scale_inputs(intent)
+    coefficients = offset_coefficients(kit, intent, corner)
+    full_scale = constant(kit, intent, corner).value * v1 * v2
+    estimated = {figure.name: figure for figure in offset_budget(kit, intent, corner)}
+    vp_vn = intent.number("measured.vp_vn_3sigma_mv", "mV")
+    ota = intent.number("measured.ota_offset_3sigma_mv", "mV")
+    copy = intent.number("measured.copy_3sigma_pct", "%")
+
+    kept = [estimated[f"offset_{name}_3sigma"].value for name in ("pair_vt", "pair_beta", "followers")]
+    measured = [coefficients["source"] * vp_vn.value,
+                100 * ota.value * 1e-3 / full_scale,
+                coefficients["copy"] * copy.value / 100 / math.sqrt(2)]
+    total = math.sqrt(sum(term ** 2 for term in kept + measured))
+    return Figure(corner, "offset_total_measured_3sigma", total, "% FS", [
+        "root sum of squares of the pair's threshold and W/L terms and the gate followers' term "
+        "above, and of the measured terms below",
+        f"V_P - V_N {measured[0]:.3g} % FS = {coefficients['source']:.3g} % FS per mV x {vp_vn.text()}",
+        f"OTA {measured[1]:.3g} % FS = {ota.text()} over the full scale {full_scale * 1e3:.4g} mV",
+        f"CDU copies {measured[2]:.3g} % FS = {coefficients['copy'] / 100:.3g} x {copy.text()} / sqrt(2), "
+        "both copies in the measured figure",
+        "the measured terms are mean +- 3 sigma, so this total is an upper estimate"],
+        f"+-{OFFSET_LIMIT_PCT:g}")
+
+
+def measured_follower_loss(kit, intent, corner):
+    """follower loss with the CDTA's measured input resistance"""
+    resistance = intent.number(f"measured.input_resistance.{corner}", "ohm")
+    return _loss(kit, corner, resistance, "follower_loss_measured")
+
+
+def measured_constant_error(kit, intent, corner, hand):
+    """error of k with the measured input resistance and OTA gm, against the hand value"""
+    kn = kit.get(corner, "triode_kn")
+    w, l = intent.aspect("triode")
+    loss = measured_follower_loss(kit, intent, corner)
+    gm = intent.number(f"measured.ota_gm.{corner}", "S")
+    value = kn.value * (w / l) * loss.value / gm.value
+    return Figure(corner, "constant_error_measured", 100 * (value / hand.value - 1), "%", [
+        f"eq. (7) with the measured loss {loss.value:.4g} and gm {gm.text(1e6, 'uS')}",
+        f"k {value:.4g} 1/V against the hand value {hand.value:.4g} 1/V"], "+-25")
+
+
+def measured_supply(kit, intent, corner):
+    """current from VDD with the measured CDTA and bias blocks, uA"""
+    ratio = kit.get(corner, "kn_ratio")
+    peak = intent.number(f"measured.cdta_peak.{corner}", "A")
+    quiescent = intent.number(f"measured.cdta_quiescent.{corner}", "A")
+    bias = intent.number(f"measured.bias_block.{corner}", "A")
+    followers = [(name, scaled, current, tracks)
+                 for name, scaled, current, tracks, block in _scaled_branches(intent, ratio)
+                 if block == "fqam"]
+    total = peak.value + 2 * bias.value + sum(scaled for _, scaled, _, _ in followers)
+    sources = [
+        f"CDTA {peak.text(1e6, 'uA')} with the pair's largest current sourced at both inputs, "
+        f"{quiescent.text(1e6, 'uA')} without",
+        f"two bias blocks (IB and IBF), each {bias.text(1e6, 'uA')}"]
+    sources += [f"{name}: {scaled * 1e6:.4g} uA ({current * 1e6:.4g} uA at tt, tracks {tracks})"
+                for name, scaled, current, tracks in followers]
+    sources.append(f"kn_ratio {ratio.text()}")
+    return Figure(corner, "supply_measured", total * 1e6, "uA", sources, f"{SUPPLY_LIMIT_UA:g}")
+
+
+def measured_figures(kit, intent, corner, hand):
+    """each measured figure with the name of the estimated figure it follows"""
+    return [("follower_loss", measured_follower_loss(kit, intent, corner)),
+            ("constant_error", measured_constant_error(kit, intent, corner, hand)),
+            ("offset_total_3sigma", measured_offset(kit, intent, corner)),
+            ("supply_active", measured_supply(kit, intent, corner))]
+
+
 def analyse(sizes=SIZES, memristor=MEMRISTOR, table=TABLE):
     """every figure at every corner of the table"""
     kit = KitTable(table)
@@ -399,17 +550,25 @@ def analyse(sizes=SIZES, memristor=MEMRISTOR, table=TABLE):
     for corner in corners:
         k = constant(kit, intent, corner)
         gm = ota_gm(kit, intent, corner)
-        figures.append(Figure(corner, "gm", gm.value * 1e6, "uS", gm.sources))
-        figures.append(triode_kn_overstatement(kit, intent, corner, gm))
-        figures.append(follower_loss(kit, intent, corner))
-        figures.append(Figure(corner, "constant_error", 100 * (k.value / hand.value - 1), "%",
-                              [f"k {k.value:.4g} 1/V against the hand value {hand.value:.4g} 1/V"],
-                              "+-25"))
-        figures.append(bandwidth(kit, intent, corner))
-        figures.extend(headroom(kit, intent, corner))
-        figures.extend(offset_budget(kit, intent, corner))
-        figures.append(supply_budget(kit, intent, corner))
-        figures.append(pinch_frequency(kit, memristor_intent, corner))
+        found = [Figure(corner, "gm", gm.value * 1e6, "uS", gm.sources)]
+        found.append(triode_kn_overstatement(kit, intent, corner, gm))
+        found.append(follower_loss(kit, intent, corner))
+        found.append(Figure(corner, "constant_error", 100 * (k.value / hand.value - 1), "%",
+                            [f"k {k.value:.4g} 1/V against the hand value {hand.value:.4g} 1/V"],
+                            "+-25"))
+        found.append(bandwidth(kit, intent, corner))
+        found.extend(headroom(kit, intent, corner))
+        found.extend(offset_budget(kit, intent, corner))
+        found.append(supply_budget(kit, intent, corner))
+        found.append(pinch_frequency(kit, memristor_intent, corner))
+
+        # put each measured figure after its estimate; the crossings have no measurements
+        if corner in SPEC_CORNERS:
+            for estimate, figure in measured_figures(kit, intent, corner, hand):
+                place = next(index for index, other in enumerate(found) if other.name == estimate)
+                found.insert(place + 1, figure)
+        figures.extend(found)
+    figures.extend(block_budgets(kit, intent))
     return figures
 
 

@@ -1,4 +1,4 @@
-"""Post steps of the multiplier benches"""
+"""Post steps of the block benches"""
 
 import argparse
 import math
@@ -10,10 +10,13 @@ from . import MeasureError
 from .bandwidth import bandwidth
 from .bilinear import SPAN, bilinear, constant_error_pct, full_scale, nonlinearity_pct_fs
 from .intermodulation import imd_suppression_db
+from .linear import linear_range
 from .offset import offset_pct_fs
 from .plateau import LEVELS, grid_samples
+from .ratio import SUPPLIES, ratio_at, ratio_error_pct, read_rows, vdd_term_pct
 from .release import release_time
 from .settling import settling
+from .startup import asserted_until, final_current, powered_down_current, release_settling, started
 from .supply import largest
 from .thd import thd_pct
 from .wrdata import read
@@ -44,17 +47,28 @@ def hand_full_scale(args):
 
 
 def hand(args):
-    if args.hand_constant is not None:
-        value = args.hand_constant
+    return _hand_value(args.hand_constant, "hand constant", "hand_constant")
+
+
+def hand_ratio(args):
+    value = _hand_value(args.hand_ratio, "hand ratio", "hand_ratio")
+    if value < 0:
+        raise FileError("hand ratio", f"{value} is not positive")
+    return value
+
+
+def _hand_value(given, label, function):
+    if given is not None:
+        value = given
     else:
         # import late, so that the benches that need no hand value run without the analysis
         try:
-            from titmouse.analysis import hand_constant
-            value = hand_constant()
+            from titmouse import analysis
+            value = getattr(analysis, function)()
         except Exception as error:
-            raise FileError("hand constant", f"cannot be formed ({error})") from None
+            raise FileError(label, f"cannot be formed ({error})") from None
     if not math.isfinite(value) or value == 0:
-        raise FileError("hand constant", f"{value} is not a finite, non-zero number")
+        raise FileError(label, f"{value} is not a finite, non-zero number")
     return value
 
 
@@ -131,7 +145,53 @@ def twotone(folder, args):
     return [("imd_suppression_db", suppression)]
 
 
-BENCHES = {"dc": dc, "ac": ac, "thd": thd, "supply": supply, "settle": settle, "twotone": twotone}
+def cdta(folder, args):
+    path, data = load(folder, "ota.txt", "v-sweep", ["ixn", "ixp"])
+    figures = []
+    for name, vector in (("linear_range_mv", "ixn"), ("linear_range_xp_mv", "ixp")):
+        try:
+            figures.append((name, linear_range(data["v-sweep"], data[vector]) * 1e3))
+        except MeasureError as error:
+            raise FileError(path, f"{vector}: {error}") from None
+    return figures
+
+
+def ratio(folder, args):
+    path = folder / "ratio.txt"
+    try:
+        rows = read_rows(path)
+        low, high = (ratio_at(rows, vdd) for vdd in SUPPLIES)
+    except MeasureError as error:
+        raise FileError(path, error) from None
+    hand_value = hand_ratio(args)
+    errors = [ratio_error_pct(hand_value, value) for value in (low, high)]
+    return [("constant_error_pct", errors[0]),
+            ("constant_error_pct", errors[1]),
+            ("constant_error_3v0_pct", errors[0]),
+            ("constant_error_3v3_pct", errors[1]),
+            ("vdd_term_pct", vdd_term_pct(low, high))]
+
+
+def startup(folder, args):
+    path, data = load(folder, "release.txt", "time", ["pd", "iout", "idd"])
+    try:
+        release = release_time(data["time"], data["pd"])
+        final = final_current(data["time"], data["iout"], release)
+        settled = release_settling(data["time"], data["iout"], release, final)
+        # count only while PD is fully asserted, not the turn-on during its falling edge
+        leakage = powered_down_current(data["time"], data["idd"], asserted_until(data["time"], data["pd"]))
+    except MeasureError as error:
+        raise FileError(path, error) from None
+    path, data = load(folder, "startup.txt", "time", ["iout"])
+    try:
+        running = started(data["time"], data["iout"], final)
+    except MeasureError as error:
+        raise FileError(path, error) from None
+    return [("started", running), ("idd_pd_ua", leakage * 1e6), ("release_us", settled * 1e6)]
+
+
+BENCHES = {"dc": dc, "ac": ac, "thd": thd, "supply": supply, "settle": settle, "twotone": twotone,
+           "cdta": cdta, "ratio": ratio, "startup": startup}
 
 
 def main(argv=None):
@@ -139,6 +199,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--dir", type=Path, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--hand-constant", type=float, help="hand value of k in 1/V")
+    parser.add_argument("--hand-ratio", type=float, help="hand value of gm / (K_N W/L) in V")
     args = parser.parse_args(argv)
 
     # find the run folder

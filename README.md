@@ -36,15 +36,18 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 |---|---|
 | `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym`, as many cells at a time as `nproc` reports (each cell has its own temporary folder, so parallel builds are safe). Note that `nproc` follows OMP_NUM_THREADS, which signoff sets to the cores it gives a job |
 | `make JOBS=N`, `make -j N` | the same, N cells at a time |
-| `make benches` | netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches`, and those of `benches/fqam/` into `build/benches/fqam` |
+| `make blocks` | netlists the block schematics `xschem/bias.sch` and `xschem/cdta.sch` to subcircuits in `build/spice` |
+| `make benches` | runs `make blocks`, then netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches`, and those of `benches/fqam/`, `benches/cdta/` and `benches/bias/` into their own folders under `build/benches` |
 | `make cace-templates` | turns each multiplier deck into a CACE template in `build/cace/fqam` |
 | `make kit` | runs the kit characterisation and rewrites `design/kit_parameters.csv` |
 | `make analysis` | prints the hand analysis of the multiplier at every corner |
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
-| `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks and `signoff run signoff/primitives.toml`, and prints `signoff/pending` last |
+| `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks, `signoff run signoff/primitives.toml` and `signoff run signoff/fqam.toml`, and prints `signoff/pending` last |
+| `python3 xschem/draw.py` | writes the block schematics and symbols again from `xschem/bias.cir` and `xschem/cdta.cir` |
+| `benches/review/crossing.sh` | runs the block benches once at ss, -40 C, 3.0 V, outside CI |
 | `titmouse build FILE.yaml` | builds one cell after `pip install .`; `python -m titmouse build FILE.yaml` with `PYTHONPATH=src` does the same from the source tree |
 | `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` also needs `--description FILE.yaml` |
-| `python -m titmouse.measure BENCH --dir DIR` | forms one multiplier bench's figures from the data files in a run folder |
+| `python -m titmouse.measure BENCH --dir DIR` | forms one bench's figures from the data files in a run folder |
 
 `.ci/run` does what CI does: it makes a fresh virtual environment with the Python packages, installs the library into it with `pip install .` and runs `make check`. It passes with an empty HOME.
 
@@ -220,6 +223,29 @@ A post step fails when it cannot form a figure: a missing file or vector, a garb
 
 The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqam_standin.spice`, whose parameters predict each figure. The stand-in is written for the tests only and is never part of a signed-off block. `benches/cace_template.py` turns a netlisted deck into a CACE template (the `CACE{name}` fields of the CACE reference manual, section Template Format). CACE's own ngspice tool takes an xschem schematic as its template and stops on a netlist template with "TODO: Implement substitution for spice templates!" (the branch for a netlist template in its ngspice tool's source, read as stored in a public code index; which releases carry it was not checked), so the datasheet that uses these templates needs either that branch or a template made from the schematic. The CACE datasheets are not built yet.
 
+## Block testbenches
+
+The benches in `benches/cdta/` and `benches/bias/` place the symbols `xschem/cdta.sym` and `xschem/bias.sym`. IB and IBF of the CDTA each come from a bias block, as in the multiplier. Where a figure depends on the triode pair, a stand-in of the pair's sizes is drawn in the bench from kit devices: a 9u/5.5u PMOS follower on its own well, carrying 0.8 of a third bias block's output, drives the gate of one 12u/5u triode NMOS whose source and well sit at VREF. The stand-in gives the pair's largest current (gate at VG + 100 mV, drain 200 mV either side of the source), its source resistance at VG and its K_N W/L. The decks use `.options reltol=1e-5 abstol=1e-14 rshunt=1e12`. ngspice often reaches the operating point of the blocks only through source stepping or its transient fallback, which can leave the point tens of nanoamperes off, so each DC figure is read from the second point of a 1 nV step of VZ, where Newton has polished the first. signoff still notes the fallback.
+
+| Bench | Prints | How it is formed |
+|---|---|---|
+| `operating` | `rin_ratio` | the stand-in's source resistance over the largest AC input resistance (1 kHz) at P or N, over nine common-mode currents from the pair's largest sourced to its largest sunk current |
+| | `gm_us`, `gm_xp_us` | the AC transconductance at 1 kHz from Z to XN and to XP, with both outputs held at VREF |
+| | `linear_range_mv` | from the post step `cdta`: the smaller side of the Z range around VREF over which (I(v) − I(0)) / v stays within 1 % of the small-signal gm, from a DC sweep of Z in 2 mV steps |
+| | `idd_cdta_ua` | the CDTA's own VDD current, with no pair current and with the pair's largest current sunk and sourced at both inputs |
+| | `idd_pd_ua` | the magnitudes of the CDTA's VDD and VREF currents added, PD asserted |
+| `match` | `vp_vn_sink_mv`, `vp_vn_source_mv` | V_P − V_N with both inputs sinking, then sourcing, the pair's largest current |
+| | `copy_sink_pct`, `copy_source_pct` | the current into Z over that common-mode current, in percent |
+| | `ota_offset_mv` | the Z voltage, against VREF, at which the XN output current is zero, from 1 mV either side |
+| `ratio` | `constant_error_pct` | from the post step `ratio`: 100 (r_hand / r − 1) at 3.0 V and at 3.3 V, where r is the OTA's DC gm over the stand-in's K_N W/L (d²I/dVg dVd with 10 mV steps) and r_hand the same ratio of the hand analysis at tt |
+| | `vdd_term_pct` | the change of k from 3.3 V to 3.0 V |
+| | `iout_ua`, `idd_bias_ua` | one bias block's output current, and its VDD current with the output included |
+| `startup` | `started` | from the post step `startup`: 1 when the output current after a 10 µs VDD ramp lies within 1 % of the final current after the release below |
+| | `idd_pd_ua` | the largest VDD current while PD stays within 1 µV of its high level, from 1 µs after the start |
+| | `release_us` | the time from PD falling through half its level until the output current stays within 1 % of its mean over the last 2 µs |
+
+The rows that hold these figures are in `signoff/fqam.toml`, next to the locked rows of the multiplier. Each limit is written once, with the figure of the hand analysis that it comes from. Until the blocks have layouts, each row is met or missed on the schematic: the row itself stays open in `signoff/pending`, and its item `ROW/schematic` is judged. The post steps run with `.venv/bin/python`; give `-D python=python3` to signoff where there is no virtual environment. The CDTA and the bias block (in `doc/`) gives the design of both blocks and their figures.
+
 ## Repository
 
 | Path | Contents |
@@ -230,13 +256,14 @@ The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqa
 | `src/titmouse/checks/` | the own layout checks |
 | `src/titmouse/kit/` | the kit characterisation and its single-device decks |
 | `src/titmouse/analysis.py` | the hand analysis of the multiplier |
-| `src/titmouse/measure/` | the post steps of the multiplier benches |
+| `src/titmouse/measure/` | the post steps of the multiplier and block benches |
 | `design/` | intended sizes and currents of the blocks, and the generated kit parameter table |
-| `xschem/` | block symbols (the multiplier's, so far) |
+| `xschem/` | the block schematics and symbols of the bias block and the CDTA, their SPICE sources and the script that draws them (`draw.py`), and the multiplier's symbol |
 | `tests/cases/` | the test cells that `signoff` checks; the checks' tests write their layouts into `tests/cases/checks/`, which is not committed |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `benches/primitives/` | the primitives' testbenches |
 | `benches/fqam/` | the multiplier's testbenches, and `benches/cace_template.py` |
-| `benches/review/` | study decks of two review cases, on cut-down circuits with ideal sources (`run.sh`) |
+| `benches/cdta/`, `benches/bias/` | the block testbenches of the CDTA and the bias block |
+| `benches/review/` | study decks of review cases, on cut-down circuits with ideal sources (`run.sh`), and the crossing run of the block benches (`crossing.sh`) |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `doc/` | the review table, the block rules, the primitives' datasheet and the hand analysis |
+| `doc/` | the review table, the block rules, the primitives' datasheet, the hand analysis and the CDTA and bias datasheet |
