@@ -246,18 +246,18 @@ printed by ``make analysis`` in that change.
      - +2.2 / +11.9
      - +1.8 / +4.3
    * - offset, 3 sigma of all terms (% FS)
-     - 4.92 / 4.97
-     - 4.78 / 4.79
-     - 4.89 / 4.99
+     - 4.92 / 4.77
+     - 4.78 / 4.61
+     - 4.89 / 4.79
    * - supply with the pair at its peak (uA)
-     - 398 / 301
+     - 398 / 300
      - 227 / 146
      - 643 / 463
 
 The measured offset keeps the estimated terms of the pair's threshold and W/L
 and of the gate followers. The blocks' terms are taken from their largest
 figures over the three corners: 1.38 mV of V_P - V_N, 1.96 mV of OTA offset
-referred to the full scale, and 1.37% for the CDU copies, which already covers
+referred to the full scale, and 1.23% for the CDU copies, which already covers
 both copies and so is divided by sqrt(2) before the per-copy factor is
 applied. These figures are mean +- 3 sigma, so the total is an upper
 estimate. The measured constant error uses the measured input resistance and
@@ -272,11 +272,12 @@ Supply at ff_cold
    the CDTA's share at ff_cold is 319 uA.
 
 Offset
-   The total stays under 5% at every measured corner, but only by 0.03% at
-   tt and 0.01% at ff_cold. The copies measure 1.37% against their 0.95%
-   budget and miss their own rows, which raises their term from 2.20% to
-   3.18% FS at tt. V_P - V_N (1.38 mV against 1.75 mV) and the OTA offset
-   (1.96 mV against 2.40 mV) give most of that back.
+   The total stays under 5% at every measured corner, by 0.21% at ff_cold
+   and 0.23% at tt, before the multiplier's own mean. The copies measure
+   1.23% against their 0.95% budget and miss their own rows, which raises
+   their term from 2.20% to about 2.85% FS at tt. V_P - V_N (1.38 mV
+   against 1.75 mV) and the OTA offset (1.96 mV against 2.40 mV) give more
+   than that back.
 
 Constant
    k stays within 25% of the hand value, but it now spreads from -4.9% to

@@ -46,12 +46,14 @@ gate, the divider tap and the replica's drain to VSS, and opens the divider.
 The plan asks for an overdrive taken from a diode-connected device and not
 from a divider of VDD. A loop of MOS devices alone has no current scale of its
 own, so some voltage has to set it, and without a resistor or a bipolar device
-the choice is VDD, a threshold or kT/q. A version whose overdrive was a
-threshold (two stacked diodes) put k 76% above its hand value at ss_hot. In
+the choice is VDD, a threshold or kT/q. In a short study on the kit's
+models, not kept in the repository, a version whose overdrive was a threshold
+(two stacked diodes) put k at ss_hot 76% above its value at tt. In
 this block the diode cancels the threshold and VDD/3 sets the scale, so k
 scales about as 1/VDD: the ratio bench reads 13.5 to 16.3% more k at 3.0 V than
-at 3.3 V. The output current is set 5% above the hand value's need at tt, so
-that the corners spread about equally either side of it.
+at 3.3 V. The output current is set so that the constant's error at the two
+ends of the supply spreads about equally either side of the hand value over
+the three corners.
 
 CDTA
 ----
@@ -88,8 +90,12 @@ the loops stable at every corner.
 
 The currents of P's follower are copied into N, and those of N's follower into
 Z. N's follower therefore carries only I_N − I_P, and Z receives I_P − I_N.
-Copying both inputs into Z would draw the common-mode current from VDD twice.
-This way it is drawn once, and only the copies into N carry it.
+Copying both inputs into Z, one of them through a second mirror to turn its
+sign, would draw each triode device's sourced current from VDD twice. Here P's
+follower supplies MP's current and the copy into N supplies MN's, so each is
+drawn once. The price is a path that P's current takes and N's does not,
+which lets a common-mode current leak into Z once the copies lag (review case
+CR-2, below).
 
 The OTA is two five-transistor OTAs with the same inputs, Z against VREF, each
 with its own tail, one driving XN and one XP. In power-down, IB and IBF open

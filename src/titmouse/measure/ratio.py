@@ -1,10 +1,9 @@
 """Constant against supply"""
 
-from pathlib import Path
-
 import numpy as np
 
 from . import MeasureError
+from .wrdata import numbers, text_lines
 
 HEADER = ["vdd", "gm", "kn_wl"]
 SUPPLIES = (3.0, 3.3)
@@ -13,32 +12,14 @@ SUPPLY_TOLERANCE = 1e-3
 
 def read_rows(path):
     """Rows of vdd, gm and K_N W/L as the deck echoes them"""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError("no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot be read ({error})") from None
-    lines = text.splitlines()
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise MeasureError("empty file")
+    lines = text_lines(path)
     if lines[0].split() != HEADER:
         raise MeasureError(f"first line is {lines[0].strip()!r}, not {' '.join(HEADER)!r}")
 
     # rows of three finite numbers, gm and K_N W/L positive
     rows = []
     for number, line in enumerate(lines[1:], start=2):
-        cells = line.split()
-        if len(cells) != len(HEADER):
-            raise MeasureError(f"line {number} has {len(cells)} cells, not {len(HEADER)}")
-        try:
-            row = [float(cell) for cell in cells]
-        except ValueError:
-            bad = next(cell for cell in cells if not _is_number(cell))
-            raise MeasureError(f"line {number}: {bad!r} is not a number") from None
+        row = numbers(line, number, len(HEADER))
         for name, value in zip(HEADER, row):
             if not np.isfinite(value):
                 raise MeasureError(f"line {number}: {name} is {value}")
@@ -69,11 +50,3 @@ def ratio_error_pct(hand, ratio):
 def vdd_term_pct(low, high):
     """Change of k from the higher supply to the lower one, in %"""
     return 100 * (high / low - 1)
-
-
-def _is_number(cell):
-    try:
-        float(cell)
-    except ValueError:
-        return False
-    return True

@@ -13,18 +13,7 @@ def read(path, scale, vectors):
     Every name must head exactly one column. A complex vector is written as two columns under
     one name and is refused, as is a scale written again before each vector.
     """
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError("no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"cannot be read ({error})") from None
-    lines = text.splitlines()
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise MeasureError("empty file")
+    lines = text_lines(path)
 
     # header of names
     names = lines[0].split()
@@ -40,17 +29,7 @@ def read(path, scale, vectors):
         columns[name] = names.index(name)
 
     # rows of numbers
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        cells = line.split()
-        if len(cells) != len(names):
-            raise MeasureError(f"line {number} has {len(cells)} cells, not {len(names)}")
-        try:
-            row = [float(cell) for cell in cells]
-        except ValueError:
-            bad = next(cell for cell in cells if not _is_number(cell))
-            raise MeasureError(f"line {number}: {bad!r} is not a number") from None
-        rows.append(row)
+    rows = [numbers(line, number, len(names)) for number, line in enumerate(lines[1:], start=2)]
     if not rows:
         raise MeasureError("header but no data rows")
 
@@ -61,6 +40,35 @@ def read(path, scale, vectors):
         row, column = bad[0]
         raise MeasureError(f"line {row + 2}: {names[column]} is {table[row, column]}")
     return {name: table[:, index] for name, index in columns.items()}
+
+
+def text_lines(path):
+    """Lines of a text file without its trailing blank lines, refusing a missing or empty file"""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError("no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot be read ({error})") from None
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError("empty file")
+    return lines
+
+
+def numbers(line, number, count):
+    """The count numbers of one line, numbered for the messages"""
+    cells = line.split()
+    if len(cells) != count:
+        raise MeasureError(f"line {number} has {len(cells)} cells, not {count}")
+    try:
+        return [float(cell) for cell in cells]
+    except ValueError:
+        bad = next(cell for cell in cells if not _is_number(cell))
+        raise MeasureError(f"line {number}: {bad!r} is not a number") from None
 
 
 def _is_number(cell):

@@ -225,7 +225,7 @@ The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqa
 
 ## Block testbenches
 
-The benches in `benches/cdta/` and `benches/bias/` place the symbols `xschem/cdta.sym` and `xschem/bias.sym`. IB and IBF of the CDTA each come from a bias block, as in the multiplier. Where a figure depends on the triode pair, a stand-in of the pair's sizes is drawn in the bench from kit devices: a 9u/5.5u PMOS follower on its own well, carrying 0.8 of a third bias block's output, drives the gate of one 12u/5u triode NMOS whose source and well sit at VREF. The stand-in gives the pair's largest current (gate at VG + 100 mV, drain 200 mV either side of the source), its source resistance at VG and its K_N W/L. The decks use `.options reltol=1e-5 abstol=1e-14 rshunt=1e12`. ngspice often reaches the operating point of the blocks only through source stepping or its transient fallback, which can leave the point tens of nanoamperes off, so each DC figure is read from the second point of a 1 nV step of VZ, where Newton has polished the first. signoff still notes the fallback.
+The benches in `benches/cdta/` and `benches/bias/` place the symbols `xschem/cdta.sym` and `xschem/bias.sym`. IB and IBF of the CDTA each come from a bias block, as in the multiplier. Where a figure depends on the triode pair, a stand-in of the pair's sizes is drawn in the bench from kit devices: a 9u/5.5u PMOS follower on its own well, carrying 0.8 of a third bias block's output, drives the gate of one 12u/5u triode NMOS whose source and well sit at VREF. The stand-in gives the pair's largest current (gate at VG + 100 mV, drain 200 mV either side of the source), its source resistance at VG and its K_N W/L. The decks use `.options reltol=1e-6 abstol=1e-14 rshunt=1e12`, because at 1e-5 the copies' currents into Z still moved by 50 nA between solutions. ngspice often reaches the operating point of the blocks only through source stepping or its transient fallback, which can leave the point tens of nanoamperes off, so each DC figure is read from the second point of a 1 nV step of VZ, where Newton has polished the first. signoff still notes the fallback.
 
 | Bench | Prints | How it is formed |
 |---|---|---|
