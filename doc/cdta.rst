@@ -208,11 +208,17 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - +16.3
      - +13.5
      -
-   * - bias output current (µA)
+   * - gm over K_N W/L at 3.0 V and 3.3 V (V), hand value 0.407
      - (printed)
-     - 10.19
-     - 4.50
-     - 15.51
+     - 0.398, 0.456
+     - 0.390, 0.453
+     - 0.367, 0.416
+     -
+   * - bias output current at 3.0 V and 3.3 V (µA)
+     - (printed)
+     - 8.15, 10.19
+     - 4.50, 5.71
+     - 12.41, 15.52
      -
    * - one bias block's supply (µA)
      - at most 32, budget_bias_supply_ua

@@ -180,7 +180,9 @@ def test_ratio_command_by_hand(tmp_path, order):
     write_ratio(tmp_path, [rows[vdd] for vdd in order] + [(3.6, 100e-6, 500e-6)])
     found = figures(measure("ratio", tmp_path, "--hand-ratio", str(HAND_RATIO)))
     assert list(found) == ["constant_error_pct", "constant_error_3v0_pct", "constant_error_3v3_pct",
-                           "vdd_term_pct"]
+                           "vdd_term_pct", "ratio_3v0_v", "ratio_3v3_v"]
+    assert found["ratio_3v0_v"] == [pytest.approx(0.5)]
+    assert found["ratio_3v3_v"] == [pytest.approx(0.32)]
     assert found["constant_error_pct"] == [pytest.approx(-20), pytest.approx(25)]
     assert found["constant_error_3v0_pct"] == [pytest.approx(-20)]
     assert found["constant_error_3v3_pct"] == [pytest.approx(25)]

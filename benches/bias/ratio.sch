@@ -108,6 +108,14 @@ foreach supply 3.0 3.3
   dc vz -2m 1m 1m
   let gm = (i(vxn)[1] - i(vxn)[3]) / 2m
   set gmv = \"$&gm\"
+  let iout_now = 1e6 * i(vmi)[2]
+  if $supply = 3.0
+    let iout_3v0_ua = iout_now
+    print iout_3v0_ua
+  else
+    let iout_3v3_ua = iout_now
+    print iout_3v3_ua
+  end
 
   * K_N W/L as d2I / dVg dVd at the follower's gate voltage, 10 mV steps
   foreach point 1 2 3 4

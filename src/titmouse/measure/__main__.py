@@ -169,7 +169,9 @@ def ratio(folder, args):
             ("constant_error_pct", errors[1]),
             ("constant_error_3v0_pct", errors[0]),
             ("constant_error_3v3_pct", errors[1]),
-            ("vdd_term_pct", vdd_term_pct(low, high))]
+            ("vdd_term_pct", vdd_term_pct(low, high)),
+            ("ratio_3v0_v", low),
+            ("ratio_3v3_v", high)]
 
 
 def startup(folder, args):
@@ -178,7 +180,7 @@ def startup(folder, args):
         release = release_time(data["time"], data["pd"])
         final = final_current(data["time"], data["iout"], release)
         settled = release_settling(data["time"], data["iout"], release, final)
-        # count only while PD is fully asserted, not the turn-on during its falling edge
+        # count only while PD holds its level, not the gates' charging at its falling edge
         leakage = powered_down_current(data["time"], data["idd"], asserted_until(data["time"], data["pd"]))
     except MeasureError as error:
         raise FileError(path, error) from None

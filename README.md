@@ -239,7 +239,9 @@ The benches in `benches/cdta/` and `benches/bias/` place the symbols `xschem/cdt
 | | `ota_offset_mv` | the Z voltage, against VREF, at which the XN output current is zero, from 1 mV either side |
 | `ratio` | `constant_error_pct` | from the post step `ratio`: 100 (r_hand / r − 1) at 3.0 V and at 3.3 V, where r is the OTA's DC gm over the stand-in's K_N W/L (d²I/dVg dVd with 10 mV steps) and r_hand the same ratio of the hand analysis at tt |
 | | `vdd_term_pct` | the change of k from 3.3 V to 3.0 V |
-| | `iout_ua`, `idd_bias_ua` | one bias block's output current, and its VDD current with the output included |
+| | `ratio_3v0_v`, `ratio_3v3_v` | r itself at 3.0 V and 3.3 V |
+| | `iout_ua`, `idd_bias_ua` | one bias block's output current, and its VDD current with the output included, at the corner's VDD |
+| | `iout_3v0_ua`, `iout_3v3_ua` | the output current at 3.0 V and at 3.3 V |
 | `startup` | `started` | from the post step `startup`: 1 when the output current after a 10 µs VDD ramp lies within 1 % of the final current after the release below |
 | | `idd_pd_ua` | the largest VDD current while PD stays within 1 µV of its high level, from 1 µs after the start |
 | | `release_us` | the time from PD falling through half its level until the output current stays within 1 % of its mean over the last 2 µs |
