@@ -215,8 +215,8 @@ Measured blocks
 ---------------
 
 The bias block's and the CDTA's testbenches were run on their schematics in
-the signoff run of ``signoff/fqam.toml`` in the change that added the bias
-block and the CDTA, with 40 mismatch samples at each of tt, ss_hot and
+the signoff run of ``signoff/fqam.toml`` in the change that cascoded the
+CDTA's NMOS copies, with 40 mismatch samples at each of tt, ss_hot and
 ff_cold. Their results are kept under ``measured`` in ``design/fqam.yaml``,
 and the analysis puts them in place of the estimates at those three corners.
 The corner crossings have no measurements. The table compares the figures
@@ -246,18 +246,18 @@ printed by ``make analysis`` in that change.
      - +2.2 / +11.9
      - +1.8 / +4.3
    * - offset, 3 sigma of all terms (% FS)
-     - 4.92 / 4.77
-     - 4.78 / 4.61
-     - 4.89 / 4.79
+     - 4.92 / 4.40
+     - 4.78 / 4.27
+     - 4.89 / 4.40
    * - supply with the pair at its peak (uA)
-     - 398 / 300
-     - 227 / 146
-     - 643 / 463
+     - 398 / 302
+     - 227 / 147
+     - 643 / 467
 
 The measured offset keeps the estimated terms of the pair's threshold and W/L
 and of the gate followers. The blocks' terms are taken from their largest
-figures over the three corners: 1.38 mV of V_P - V_N, 1.96 mV of OTA offset
-referred to the full scale, and 1.23% for the CDU copies, which already covers
+figures over the three corners: 1.38 mV of V_P - V_N, 2.09 mV of OTA offset
+referred to the full scale, and 0.87% for the CDU copies, which already covers
 both copies and so is divided by sqrt(2) before the per-copy factor is
 applied. These figures are mean +- 3 sigma, so the total is an upper
 estimate. The measured constant error uses the measured input resistance and
@@ -266,18 +266,18 @@ current with the pair's largest current sourced at both inputs, two bias
 blocks (one for IB and one for IBF) and the gate followers' branch.
 
 Supply at ff_cold
-   463 uA against 400 uA, so the measured supply still misses its limit.
-   The CDTA draws 382 uA against its 342 uA budget, and the two bias blocks
+   467 uA against 400 uA, so the measured supply still misses its limit.
+   The CDTA draws 386 uA against its 342 uA budget, and the two bias blocks
    draw 55 uA. The budget counted a single bias branch, so with both blocks
    the CDTA's share at ff_cold is 319 uA.
 
 Offset
-   The total stays under 5% at every measured corner, by 0.21% at ff_cold
-   and 0.23% at tt, before the multiplier's own mean. The copies measure
-   1.23% against their 0.95% budget and miss their own rows, which raises
-   their term from 2.20% to about 2.85% FS at tt. V_P - V_N (1.38 mV
-   against 1.75 mV) and the OTA offset (1.96 mV against 2.40 mV) give more
-   than that back.
+   The total stays under 5% at every measured corner, by 0.60% at tt and
+   ff_cold and 0.73% at ss_hot, before the multiplier's own mean. Each of the
+   blocks' terms is under its budget at tt: the copies give 2.02% FS against
+   2.20% (0.87% against 0.95%), V_P - V_N 2.00% against 2.54% (1.38 mV
+   against 1.75 mV) and the OTA offset 2.28% against 2.62% (2.09 mV against
+   2.40 mV).
 
 Constant
    k stays within 25% of the hand value, but it now spreads from -4.9% to

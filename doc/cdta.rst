@@ -97,6 +97,12 @@ drawn once. The price is a path that P's current takes and N's does not,
 which lets a common-mode current leak into Z once the copies lag (review case
 CR-2, below).
 
+Each NMOS copy stands under a 48u/2u cascode, and so does its diode, whose
+gate is taken from the top of its cascode. All four cascodes share one gate,
+about 0.6 V above a threshold, from a long NMOS diode on a copy of the IBF
+branch. Each copy's drain then sits within 4 mV of its diode's at tt, where
+without the cascodes it sat at VREF, 0.7 V above.
+
 The OTA is two five-transistor OTAs with the same inputs, Z against VREF, each
 with its own tail, one driving XN and one XP. In power-down, IB and IBF open
 through series switches, the bias lines go to their rails, the amplifier
@@ -109,7 +115,7 @@ Figures
 
 Each figure below is a row of ``signoff/fqam.toml``, judged on the schematics
 at the three corners of the specification. The figures are those of the
-``signoff run signoff/fqam.toml`` in the change that added the blocks, with 40
+``signoff run signoff/fqam.toml`` in the change that cascoded the NMOS copies, with 40
 mismatch samples at each corner where a row says so (mean ± 3 sigma, the
 worse end). The budget column gives the row's limit and the figure of the hand
 analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
@@ -138,33 +144,33 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      -
    * - V_P − V_N, both inputs sinking (mV)
      - ±1.75, budget_vp_vn_3sigma_mv
-     - −1.28, +1.19
-     - −1.38, +1.14
-     - −1.21, +1.25
+     - −1.24, +1.23
+     - −1.38, +1.21
+     - −1.16, +1.28
      - met
    * - V_P − V_N, both inputs sourcing (mV)
      - ±1.75, budget_vp_vn_3sigma_mv
-     - −1.28, +1.19
-     - −1.38, +1.13
-     - −1.21, +1.25
+     - −1.24, +1.23
+     - −1.38, +1.21
+     - −1.16, +1.28
      - met
    * - copy mismatch into Z, sinking (% of the common-mode current)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.46, +1.11
-     - −0.46, +1.23
-     - −0.49, +1.02
-     - missed
+     - −0.61, +0.73
+     - −0.63, +0.87
+     - −0.62, +0.68
+     - met
    * - copy mismatch into Z, sourcing (%)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.47, +0.11
-     - −0.45, +0.18
-     - −0.44, +0.16
+     - −0.47, +0.21
+     - −0.45, +0.25
+     - −0.41, +0.24
      - met
    * - OTA input offset (mV)
      - ±2.40, budget_ota_offset_3sigma_mv
-     - −1.73, +1.58
-     - −1.46, +1.84
-     - −1.96, +1.35
+     - −1.87, +1.52
+     - −1.61, +1.81
+     - −2.09, +1.29
      - met
    * - OTA gm to XN (µS), IB from a bias block
      - at least 88, budget_ota_gm_us
@@ -180,21 +186,21 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - missed
    * - CDTA supply, largest of no pair current and the pair's largest (µA)
      - at most 342, budget_cdta_supply_ua
-     - 245.6
-     - 118.0
-     - 381.9
+     - 248.1
+     - 119.1
+     - 385.7
      - missed
    * - CDTA supply with no pair current (µA)
      - (printed)
-     - 114.9
-     - 51.1
-     - 174.4
+     - 117.2
+     - 52.1
+     - 177.9
      -
    * - CDTA power-down current, VDD and VREF (µA)
      - at most 0.5, half of the supply_powerdown row
      - 0.0005
-     - 0.0022
-     - 0.0009
+     - 0.0021
+     - 0.0010
      - met
    * - constant error from gm over K_N W/L, at 3.0 V and 3.3 V (%)
      - ±25, the constant row
@@ -252,18 +258,8 @@ ff_cold, and a source resistance of 4.30, 8.95 and 2.72 kΩ.
 What misses
 -----------
 
-Three rows are missed on the schematic and stand in ``signoff/pending`` with
+Two rows are missed on the schematic and stand in ``signoff/pending`` with
 their best figures.
-
-Copy mismatch, sinking
-   The NMOS copy of P's sunk current into N has its drain at VREF, 0.6 V above
-   its diode's, and the difference in channel-length modulation leaves a mean
-   of +0.30 to +0.38%. With a sigma near 0.25% the sinking half reaches 1.23%
-   at ss_hot. The copies were 40u/8u first (1.0 to 1.3% in 24-sample runs),
-   then 80u/10u, and the copies into Z went from 20u/4u to 40u/8u, which
-   brought the sigma down but not the mean. A copy whose drain sits at its
-   diode's voltage is not tried yet. A solver tolerance of 1e-5 also moved
-   this figure by up to 0.4% between runs; the benches now use 1e-6.
 
 OTA linear range
    A plain pair stays within 1% of its small-signal gm only to about 0.28 of
@@ -273,9 +269,21 @@ OTA linear range
 
 CDTA supply
    At ff_cold the pair's largest current takes 208 µA at the inputs and the two
-   OTA tails take 124 µA, so the CDTA draws 382 µA against 342 µA. The supply
+   OTA tails take 124 µA, so the CDTA draws 386 µA against 342 µA. The supply
    budget does not close with the first sizing (Hand analysis of the
    multiplier, What does not close).
+
+The copy mismatch while sinking was missed before the NMOS copies were
+cascoded. Each copy's drain sat at VREF, 0.7 V above its diode's, and the
+difference in channel-length modulation left a mean of +0.30 to +0.38%, so
+the sinking half reached 1.23% at ss_hot with a sigma near 0.25%. The copies
+were 40u/8u first (1.0 to 1.3% in 24-sample runs), then 80u/10u, and the
+copies into Z went from 20u/4u to 40u/8u, which brought the sigma down but
+not the mean. With the cascodes the mean at tt falls from +0.355% to +0.060%
+(``signoff sim`` of the match bench without mismatch) and the row is met at
+every corner. The cascodes' shared gate branch adds 2.3 µA at tt. A
+solver tolerance of 1e-5 also moved this figure by up to 0.4% between runs;
+the benches use 1e-6.
 
 The review of these changes (Design review, Review of the CDTA and bias block)
 found two faults that no row of these blocks shows: the difference reaches Z
@@ -287,7 +295,8 @@ The ss, -40 C, 3.0 V crossing
 -----------------------------
 
 ``benches/review/crossing.sh`` ran the operating, ratio and start-up benches
-once at ss, -40 C and 3.0 V, outside CI, in the change that added the blocks.
+once at ss, -40 C and 3.0 V, outside CI, in the change that cascoded the NMOS
+copies.
 The pair stand-in's largest current there is 53.0 µA sunk and 83.9 µA
 sourced, and every follower still holds it.
 
@@ -303,13 +312,13 @@ sourced, and every follower still holds it.
    * - OTA linear range (mV)
      - 50
    * - CDTA supply, quiescent to largest (µA)
-     - 121.6 to 290.2
+     - 125.0 to 292.8
    * - constant error at 3.0 V and 3.3 V (%)
      - +9.7, −3.1
    * - bias output current (µA)
      - 11.02
    * - start-up, release to 1% (µs)
-     - 1, 0.23
+     - 1, 0.21
 
 With the replica's overdrive from a divider of VDD the plan's review found k
 32 to 58% high at this crossing (finding DR-5). The diode that cancels the
@@ -336,9 +345,22 @@ Each kind of figure was read a second way at tt in ``tests/test_block_benches.py
      - 180.87 µS, slope of the DC sweep over ±4 mV
      - 1%
    * - copy mismatch, sinking
-     - 0.355% (current into Z)
-     - 0.333%, the copies' and diodes' drain currents read with 0 V meters
-     - 0.05 points
+     - 0.0595% (current into Z)
+     - 0.0667%, the two branch currents into Z read with 0 V meters in the
+       bench's own deck
+     - 0.02 points
 
-The figures are those of the test run in the change that added the blocks.
-The second readings run the built blocks at tt in their own decks.
+The first two second readings run the built blocks at tt in their own decks,
+and their figures are those of the test run in the change that added the
+blocks. The copy mismatch is read again in the match bench's own deck with a
+meter on the drain of the PMOS copy and of the NMOS cascode into Z; the two
+meters alone move the solved current into Z by 3 nA, 0.007 points. Its
+figures are those of the test run in the change that cascoded the copies.
+The kit's models give the large devices a gate current of a few nA at these
+biases (4.6 nA into each 48u/2u cascode's gate at tt, and about 10 nA out of
+each 120u/8u PMOS gate of P's sourcing mirror while P sinks), which is why
+the copies' and diodes' own drain currents do not add up to the current into
+Z. While P sinks the pair's largest current, that mirror's gate node carries
+only these gate currents and the 11 to 13 nA left in the follower's NMOS, and it
+settles 0.55 V above VDD, held by the mirror's drain junctions; the match
+bench's deck at tt, without mismatch, reads it at 3.85 V.

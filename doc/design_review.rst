@@ -118,9 +118,11 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        0.224 against 0.234%). With the first
        sizing the terms add to 4.92% at 3 sigma at tt before any mean. The
        40-sample Monte Carlo of the CDTA's schematic at the three corners
-       reads V_P − V_N within ±1.38 mV, the OTA offset within ±1.96 mV and
-       the copy mismatch at up to 1.23% (mean ± 3 sigma), against 1.75 mV,
-       2.40 mV and 0.95% (The CDTA and the bias block). The multiplier's
+       reads V_P − V_N within ±1.38 mV, the OTA offset within ±2.09 mV and
+       the copy mismatch within ±0.87% (mean ± 3 sigma), against 1.75 mV,
+       2.40 mV and 0.95% (The CDTA and the bias block), once the NMOS
+       copies were cascoded; before that the sinking copies reached
+       1.23%. The multiplier's
        Monte Carlo is not run yet.
    * - DR-4
      - The first offset figure was the signed largest magnitude of the fitted

@@ -302,13 +302,13 @@ def test_measured_figures_by_hand(kit):
     overdrive = row("follower_vsg") - row("triode_vt0")
     per_epsilon = 100 * math.sqrt(2) * (overdrive * v1 - v1 ** 2 / 2) / (v1 * v2)
     kept = [found[f"offset_{name}_3sigma"].value for name in ("pair_vt", "pair_beta", "followers")]
-    measured = [per_mv * 1.38, 100 * 1.96e-3 / (hand * v1 * v2), per_epsilon * 1.23e-2 / math.sqrt(2)]
+    measured = [per_mv * 1.38, 100 * 2.09e-3 / (hand * v1 * v2), per_epsilon * 0.87e-2 / math.sqrt(2)]
     offset = math.sqrt(sum(term ** 2 for term in kept + measured))
 
     # loss and k with 7.74 ohm and 180.9 uS; supply with two bias blocks and the gate followers
     loss = 1 / (1 + row("triode_gsource") * 7.74) ** 2
     error = 100 * (row("triode_kn") * aspect * loss / 180.9e-6 / hand - 1)
-    supply = 245.6 + 2 * 19.0 + 16 * row("kn_ratio")
+    supply = 248.1 + 2 * 19.0 + 16 * row("kn_ratio")
 
     expected = {"offset_total_measured_3sigma": offset, "follower_loss_measured": loss,
                 "constant_error_measured": error, "supply_measured": supply}
@@ -334,7 +334,7 @@ def test_measured_figures_only_at_the_measured_corners():
 
 @pytest.mark.parametrize("old, new, reason", [
     ("  ota_gm: {tt: 180.9u, ", "  ota_gm: {", "measured.ota_gm.tt is missing"),
-    ("  copy_3sigma_pct: 1.23\n", "", "measured.copy_3sigma_pct is missing"),
+    ("  copy_3sigma_pct: 0.87\n", "", "measured.copy_3sigma_pct is missing"),
     ("measured:\n", "unmeasured:\n", "fqam.yaml: measured is missing"),
 ])
 def test_missing_measurement_fails(tmp_path, old, new, reason):

@@ -114,41 +114,55 @@ def test_ota_gm_matches_the_slope_of_the_dc_sweep(operating):
     assert slope == pytest.approx(gm, rel=0.01)
 
 
-COPIES = ("PC1", "PD1", "PC2", "PD2", "NC1", "ND1", "NC2", "ND2")
+# the two branches into Z: the PMOS copy of N's sourcing half and the cascode of its sinking half
+BRANCHES = ("NC1", "NK2")
 
 
-def metered_cdta(folder):
-    """The built CDTA with a 0 V source on the drain of every copy and diode of the copies"""
-    lines = []
-    for line in (ROOT / "build" / "spice" / "cdta.spice").read_text().splitlines():
+def metered_cells(text):
+    """The cells of a bench with a 0 V source on the drain of each of the CDTA's branches into Z"""
+    lines, inside = [], False
+    for line in text.splitlines():
         words = line.split()
-        if words and words[0].upper() in {f"X{name}" for name in COPIES}:
+        if words[:2] == [".subckt", "cdta"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        if inside and words and words[0].upper() in {f"X{name}" for name in BRANCHES}:
             name = words[0][1:].upper()
+            assert words[1].upper() == "Z", line
             lines.append(f"VM{name} {words[1]} {words[1]}_{name} 0")
             words[1] = f"{words[1]}_{name}"
             line = " ".join(words)
         lines.append(line)
-    path = folder / "cdta_metered.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    metered = sum(line.startswith("VM") for line in lines)
+    assert metered == len(BRANCHES), f"{metered} branches into Z found in the cells"
+    return "\n".join(lines) + "\n"
 
 
-def test_copy_mismatch_matches_the_branch_currents(operating, match, tmp_path):
-    sink = printed(operating, "pair_sink_ua")[0] * 1e-6
+def test_copy_mismatch_matches_the_branch_currents(match, tmp_path):
     bench = printed(match, "copy_sink_pct")[0]
 
-    # Each meter reads the current into a drain, so a PMOS branch reads negative. The current into
-    # Z is the error of the P-to-N copies plus that of the Z copies, both inputs carrying I_cm.
-    reads = "".join(f"let {name.lower()} = i(v.xdut.vm{name.lower()})[1]\n" for name in COPIES)
-    figures = simulate(tmp_path, f"IP vref p {sink}\nIN vref n {sink}", f"""
-dc vz 0 1n 1n
-{reads}let p_to_n = (pc2 - pd2) - (pd1 - pc1)
-let to_z = (nd1 - nc1) - (nc2 - nd2)
-let branches_pct = 100 * (p_to_n + to_z) / {sink!r}
-print branches_pct""", cdta=metered_cdta(tmp_path))
-    print(f"copy mismatch sinking {sink * 1e6:.4g} uA: bench {bench:+.4f}%, branch currents "
-          f"{figures['branches_pct']:+.4f}%")
-    assert figures["branches_pct"] == pytest.approx(bench, abs=0.05)
+    # The bench's own deck again, with a meter on each drain into Z. Each meter reads the current
+    # into its drain, so the PMOS copy's reads negative; what the two leave over flows into VZ,
+    # less the 0.2 nA that the OTA's input gates take at tt. The two meters alone move the solved
+    # current into Z by 3 nA (0.007 points) at tt, so the two readings are held within 0.02 points,
+    # which the bench's figure doubled, halved or turned in sign still exceeds.
+    deck = (match / "run.sp").read_text()
+    anchor = "print copy_sink_pct\n"
+    assert deck.count(anchor) == 1, "the match deck does not print copy_sink_pct once"
+    deck = deck.replace(anchor, anchor + "let branches_pct = -100 * (i(v.xdut.vmnc1)[1] + i(v.xdut.vmnk2)[1]) / $sinkv\n"
+                                         "print branches_pct\n")
+    (tmp_path / "run.sp").write_text(deck)
+    (tmp_path / "cells.spice").write_text(metered_cells((match / "cells.spice").read_text()))
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {models}/osdi/psp103.osdi\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = re.findall(r"^branches_pct = (\S+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout[-2000:]
+    branches = float(found[0])
+    print(f"copy mismatch sinking: bench {bench:+.4f}%, branch currents {branches:+.4f}%")
+    assert branches == pytest.approx(bench, abs=0.02)
 
 
 def transfer(tmp_path, p, n, frequency):

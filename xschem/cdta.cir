@@ -8,6 +8,9 @@ XMFS IBF PDB FBN VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMF1 FBN FBN VSS VSS sg13_hv_nmos w=8u l=4u ng=1 m=1
 XMF2 FBP FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
 XMF3 FBP FBP VDD VDD sg13_hv_pmos w=6u l=4u ng=1 m=1
+* gate of the NMOS copies' cascodes, about 0.6 V above a threshold
+XVC1 VC FBP VDD VDD sg13_hv_pmos w=6u l=4u ng=1 m=1
+XVC2 VC VC VSS VSS sg13_hv_nmos w=1u l=8u ng=1 m=1
 * P amplifier, holding P at VREF
 XEA1 OA P TA VSS sg13_hv_nmos w=36u l=8u ng=1 m=1
 XEA2 DA VREF TA VSS sg13_hv_nmos w=36u l=8u ng=1 m=1
@@ -30,10 +33,13 @@ XPB4 GBP FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
 XPO1 DNP GAP P P sg13_hv_nmos w=20u l=1u ng=1 m=1
 XPO2 DPP GBP P P sg13_hv_pmos w=30u l=1u ng=1 m=1
 XPD1 DNP DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
-XPD2 DPP DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
-* copies of the P follower's currents into N
+XPK1 DPP VC DPQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
+XPD2 DPQ DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
+* copies of the P follower's currents into N; the NMOS copy's cascode holds its drain at its
+* diode's
 XPC1 N DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
-XPC2 N DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
+XPK2 N VC NQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
+XPC2 NQ DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
 * N follower
 XNF1 VDD OB MN MN sg13_hv_nmos w=4u l=1u ng=1 m=1
 XNF2 MN FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -44,10 +50,12 @@ XNB4 GBN FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
 XNO1 DNN GAN N N sg13_hv_nmos w=20u l=1u ng=1 m=1
 XNO2 DPN GBN N N sg13_hv_pmos w=30u l=1u ng=1 m=1
 XND1 DNN DNN VDD VDD sg13_hv_pmos w=80u l=8u ng=1 m=1
-XND2 DPN DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
-* copies of the N follower's currents into Z
+XNK1 DPN VC DNQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
+XND2 DNQ DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
+* copies of the N follower's currents into Z, the NMOS copy cascoded as into N
 XNC1 Z DNN VDD VDD sg13_hv_pmos w=80u l=8u ng=1 m=1
-XNC2 Z DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
+XNK2 Z VC ZQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
+XNC2 ZQ DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
 * IB into an NMOS diode, and the two OTA tails
 XMBS IB PDB IBN VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMB1 IBN IBN VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
@@ -66,6 +74,7 @@ XOP4 XP LP VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 * power-down switches, holding the isolated wells' nodes and P and N at VREF
 XX1 FBN PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XX2 IBN PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
+XX16 VC PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XX3 FBP PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 XX4 DA PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
 XX11 DB PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
