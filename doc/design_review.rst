@@ -197,8 +197,8 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        ff_cold with the first sizing, 260 µA of it the pair's signal current
        at tt, so the budget does not close (Hand analysis of the
        multiplier). The supply bench reads the largest current over the
-       square and is built. The CDTA's own row reads 382 µA at ff_cold with
-       the pair's largest current, against its 342 µA share (review case
+       square and is built. The CDTA's own row reads 386 µA at ff_cold with
+       the pair's largest current (382 µA before the copies' cascodes), against its 342 µA share (review case
        CR-4). The multiplier's schematic is not built yet.
    * - DR-8
      - The two-NMOS inverting buffer of the memristor has no bias current for
@@ -518,8 +518,9 @@ square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
        124 µA.
      - Binding (supply_active)
      - One OTA with a second, mirrored output, and a lower tail ratio.
-     - Open. The row ``cdta_supply`` reads 382 µA against 342 µA at ff_cold
-       and stands in ``signoff/pending`` with that figure.
+     - Open. The row ``cdta_supply`` reads 386 µA against 342 µA at ff_cold
+       (382 µA before the copies' cascodes added their gate branch) and
+       stands in ``signoff/pending`` with that figure.
    * - CR-5
      - With IB at 1 / 1000 and 1 pF on XN, a power-down of 100 µs moves the
        stored voltage by +88 to +101 mV. The OTA outputs float in power-down,
