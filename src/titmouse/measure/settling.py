@@ -18,11 +18,7 @@ def settling(time, pd, vout, hand_full_scale, band=0.01, window=1e-6, least=0.1,
         raise MeasureError(f"the last {window:g} s of the record start before the release")
 
     # final value over the last window, weighted by time
-    inside = (time >= end - window) & (time <= end)
-    start_value = np.interp(end - window, time, vout)
-    stretch = np.concatenate(([end - window], time[inside]))
-    values = np.concatenate(([start_value], vout[inside]))
-    final = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(stretch)) / window)
+    final = time_mean(time, vout, end - window, end)
     if final * np.sign(hand_full_scale) < 0:
         raise MeasureError(f"final output {final * 1e3:.4g} mV has the opposite sign of the hand "
                            f"full scale {hand_full_scale * 1e3:.4g} mV, so there is no product to settle to")
@@ -30,18 +26,32 @@ def settling(time, pd, vout, hand_full_scale, band=0.01, window=1e-6, least=0.1,
         raise MeasureError(f"final output {final * 1e3:.4g} mV is under {least:.0%} of the hand "
                            f"full scale {hand_full_scale * 1e3:.4g} mV, so there is no product to settle to")
 
-    # last point outside the band after the release
+    return band_entry(time, vout, final, band, release, end, "output") - release
+
+
+def time_mean(time, values, start, end):
+    """Mean of values from start to end, weighted by time, with the value at start interpolated"""
+    inside = (time > start) & (time <= end)
+    stretch = np.concatenate(([start], time[inside]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside]))
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(stretch)) / (end - start))
+
+
+def band_entry(time, values, final, band, start, end, what):
+    """Time after which values stay within the band about final, from start to end, in s
+
+    start itself when they never leave it; the last return into the band is interpolated.
+    """
     limit = band * abs(final)
-    error = np.abs(vout - final)
-    after = np.flatnonzero((time >= release) & (time <= end))
+    error = np.abs(values - final)
+    after = np.flatnonzero((time >= start) & (time <= end))
+    if not after.size:
+        raise MeasureError(f"no point after {start:.9g} s")
     outside = after[error[after] > limit]
     if not outside.size:
-        return 0.0
+        return float(start)
     index = outside[-1]
     if index == after[-1]:
-        raise MeasureError(f"output is still outside {band:.0%} of its final value at the end")
-
-    # interpolate the return into the band
+        raise MeasureError(f"{what} is still outside {band:.0%} of its final value at the end")
     fraction = (error[index] - limit) / (error[index] - error[index + 1])
-    leaves = time[index] + fraction * (time[index + 1] - time[index])
-    return float(leaves - release)
+    return float(time[index] + fraction * (time[index + 1] - time[index]))

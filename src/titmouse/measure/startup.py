@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import MeasureError, covers, increasing
+from .settling import band_entry, time_mean
 
 WINDOW = 2e-6
 BAND = 0.01
@@ -29,12 +30,7 @@ def window_mean(time, values, window=WINDOW):
     end = float(time[-1])
     start = end - window
     covers(time, start, end, slack=SLACK)
-
-    # trapezoids from the interpolated start of the window
-    inside = time > start
-    stretch = np.concatenate(([start], time[inside]))
-    samples = np.concatenate(([np.interp(start, time, values)], values[inside]))
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(stretch)) / window)
+    return time_mean(time, values, start, end)
 
 
 def final_current(time, iout, release, window=WINDOW):
@@ -52,23 +48,9 @@ def final_current(time, iout, release, window=WINDOW):
 def release_settling(time, iout, release, final, band=BAND):
     """Time from the release until iout stays within the band about the final current, in s"""
     time, (iout,) = _record(time, iout)
-    limit = band * abs(final)
-    error = np.abs(iout - final)
-    after = np.flatnonzero(time >= release)
-    if not after.size:
+    if not np.any(time >= release):
         raise MeasureError("no point after the release")
-    outside = after[error[after] > limit]
-    if not outside.size:
-        return 0.0
-    index = outside[-1]
-    if index == after[-1]:
-        raise MeasureError(f"output current is still outside {band:.0%} of its final "
-                           f"{final * 1e6:.4g} uA at the end")
-
-    # interpolate the last return into the band
-    fraction = (error[index] - limit) / (error[index] - error[index + 1])
-    enters = time[index] + fraction * (time[index + 1] - time[index])
-    return float(enters - release)
+    return band_entry(time, iout, final, band, release, float(time[-1]), "output current") - release
 
 
 def asserted_until(time, pd, tolerance=1e-6):
