@@ -62,9 +62,9 @@ build/benches/fqam/%.spice: benches/fqam/%.sch xschem/fqam.sym
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches/fqam $(<F)
 	@if grep -q "IS MISSING" $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
 
-# netlist the block benches against the blocks' symbols
+# netlist the block benches against the blocks' symbols; a deck holds the blocks' schematics too
 define BLOCK_BENCH
-build/benches/$(1)/%.spice: benches/$(1)/%.sch xschem/bias.sym xschem/cdta.sym
+build/benches/$(1)/%.spice: benches/$(1)/%.sch xschem/bias.sym xschem/cdta.sym xschem/bias.sch xschem/cdta.sch
 	@mkdir -p build/benches/home/.xschem build/benches/$(1)
 	cd $$(<D) && HOME=$$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$$(CURDIR)/xschem \
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $$(XSCHEMRC) -o $$(CURDIR)/build/benches/$(1) $$(<F)
