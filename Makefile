@@ -33,17 +33,20 @@ analysis:
 	$(PYTHON) -m titmouse.analysis
 
 # netlist each block schematic to a subcircuit in its symbol's port order
-blocks: build/spice/bias.spice build/spice/cdta.spice
+blocks: build/spice/bias.spice build/spice/cdta.spice build/spice/fqam.spice
 
-build/spice/bias.spice build/spice/cdta.spice: build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/%.cir
+build/spice/bias.spice build/spice/cdta.spice build/spice/fqam.spice: build/spice/%.spice: xschem/%.sch xschem/%.sym xschem/%.cir
 	@mkdir -p build/benches/home/.xschem build/spice
 	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
 	  xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/spice $(<F)
 	@if grep -q "IS MISSING" $@ || ! grep -qi '^\.subckt $* ' $@; then \
 	  echo "$@: a symbol is missing or there is no .subckt $*"; rm -f $@; exit 1; fi
-	@ports='{ if (tolower($$1) == ".subckt") { $$1 = $$1; print toupper($$0) } }'; \
+	@ports='{ if (tolower($$1) == ".subckt" && tolower($$2) == "$*") { $$1 = $$1; print toupper($$0) } }'; \
 	if [ "$$(awk "$$ports" $@)" != "$$(awk "$$ports" xschem/$*.cir)" ]; then \
 	  echo "$@: ports differ from xschem/$*.cir"; rm -f $@; exit 1; fi
+
+# the multiplier's netlist holds the subcircuits of the blocks it places
+build/spice/fqam.spice: xschem/bias.sch xschem/bias.sym xschem/cdta.sch xschem/cdta.sym
 
 # netlist each testbench to a plain ngspice deck
 benches: blocks $(patsubst benches/primitives/%.sch,build/benches/%.spice,$(BENCHES)) \
@@ -56,7 +59,7 @@ build/benches/%.spice: benches/primitives/%.sch $(foreach name,$(NAMES),build/sy
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches $(<F)
 	@if grep -q "IS MISSING" $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
 
-build/benches/fqam/%.spice: benches/fqam/%.sch xschem/fqam.sym
+build/benches/fqam/%.spice: benches/fqam/%.sch xschem/fqam.sym xschem/fqam.sch xschem/bias.sch xschem/cdta.sch
 	@mkdir -p build/benches/home/.xschem build/benches/fqam
 	cd $(<D) && HOME=$(CURDIR)/build/benches/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem:$(CURDIR)/build/sym \
 	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/benches/fqam $(<F)

@@ -177,8 +177,8 @@ print high""")
     return figures["low"], figures["high"]
 
 
-@pytest.mark.xfail(strict=True, reason="review case CR-1: the copies' long mirrors at 5 uA and the P loop leave "
-                                       "about 0.17 of the difference at Z at 10 MHz; the multiplier needs 20 MHz")
+@pytest.mark.xfail(strict=True, reason="review case CR-1: the copies' long mirrors at 5 uA and the P and N loops, "
+                                       "whose unity gain is near 2 MHz, leave 0.06 of the difference at Z at 20 MHz")
 def test_difference_reaches_z_at_20_mhz(tmp_path):
     low, high = transfer(tmp_path, 0.5, -0.5, "20meg")
     print(f"difference into Z: {low:.4f} at 10 kHz, {high:.4f} at 20 MHz")

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ["bias", "cdta"]
+BLOCKS = ["bias", "cdta", "fqam"]
 KIT = "ihp-sg13g2"
 DRAW = ROOT / "xschem" / "draw.py"
 
@@ -27,24 +27,37 @@ def netlist(name, folder):
     return text
 
 
-def subcircuit(text):
-    """Name, ports and devices {NAME: (model, w, l, nets)} of the one .subckt in a SPICE text"""
+def subcircuit(text, name):
+    """Ports and devices {NAME: (model, w, l, nets)} of .subckt name in a SPICE text"""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
-    header = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    assert len(header) == 1, "expected exactly one .subckt line"
-    devices = {}
+
+    # keep the lines of the named subcircuit
+    header, body, inside = [], [], False
     for line in lines:
         words = line.upper().split()
+        if words[0] == ".SUBCKT":
+            inside = words[1] == name.upper()
+            if inside:
+                header.append(words)
+        elif words[0] == ".ENDS":
+            inside = False
+        elif inside:
+            body.append(words)
+    assert len(header) == 1, f"expected exactly one .subckt {name} line"
+
+    # block instances carry no w or l
+    devices = {}
+    for words in body:
         if words[0].startswith("X"):
             nets = [word for word in words[1:] if "=" not in word]
             parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            devices[words[0][1:]] = (nets[-1], parameters["W"], parameters["L"], nets[:-1])
-    return header[0][1].upper(), [port.upper() for port in header[0][2:]], devices
+            devices[words[0][1:]] = (nets[-1], parameters.get("W"), parameters.get("L"), nets[:-1])
+    return header[0][1], header[0][2:], devices
 
 
 def draw(*arguments):
@@ -54,8 +67,8 @@ def draw(*arguments):
 
 @pytest.mark.parametrize("name", BLOCKS)
 def test_netlist_matches_source(name, tmp_path):
-    netlisted = subcircuit(netlist(name, tmp_path))
-    source = subcircuit((ROOT / "xschem" / f"{name}.cir").read_text())
+    netlisted = subcircuit(netlist(name, tmp_path), name)
+    source = subcircuit((ROOT / "xschem" / f"{name}.cir").read_text(), name)
     print(f"{name}: {len(netlisted[2])} devices netlisted, {len(source[2])} in the source")
 
     # compare the header, then every device
@@ -71,8 +84,9 @@ def test_drawing_is_committed(tmp_path):
     assert result.returncode == 0, result.stderr
 
     # compare with the files in the tree
+    # the multiplier's symbol is kept, not drawn
     for name in BLOCKS:
-        for suffix in (".sch", ".sym"):
+        for suffix in (".sch", ".sym") if name != "fqam" else (".sch",):
             committed = (ROOT / "xschem" / f"{name}{suffix}").read_text()
             assert (tmp_path / f"{name}{suffix}").read_text() == committed, f"{name}{suffix} is stale"
 
@@ -80,6 +94,7 @@ def test_drawing_is_committed(tmp_path):
 @pytest.mark.parametrize("line, named", [
     ("XM1 A B C C sg13_lv_nmos w=1u l=1u ng=1 m=1", "sg13_lv_nmos"),
     ("XM1 A B C sg13_hv_nmos w=1u l=1u ng=1 m=1", "XM1"),
+    ("XB1 A B C A bias", "XB1"),
 ])
 def test_bad_device_is_named(line, named, tmp_path):
     (tmp_path / "bad.cir").write_text(f".subckt bad A B C\n{line}\n.ends\n")

@@ -50,8 +50,23 @@ def netlist(benches, folder):
         deck = folder / f"{bench}.spice"
         text = deck.read_text()
         assert "IS MISSING" not in text, f"{deck}: a symbol is missing"
+        deck.write_text(without_subcircuits(text))
         decks[bench] = deck
     return decks
+
+
+def without_subcircuits(text):
+    """Deck without the block subcircuits that xschem writes after the bench, as signoff drops them"""
+    kept, inside = [], False
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends" and inside:
+            inside = False
+        elif not inside:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 def standin(**values):

@@ -261,7 +261,7 @@ def test_missing_sizes_file_fails(tmp_path):
 
 def test_sizes_missing_a_key_fails(tmp_path):
     sizes = tmp_path / "fqam.yaml"
-    sizes.write_text((ROOT / "design" / "fqam.yaml").read_text().replace("w: 12u, ", ""))
+    sizes.write_text((ROOT / "design" / "fqam.yaml").read_text().replace("w: 10u, ", ""))
     out = tmp_path / "kit_parameters.csv"
     result = run_kit("--sizes", sizes, "--out", out)
     assert result.returncode == 1

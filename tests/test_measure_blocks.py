@@ -168,7 +168,7 @@ def write_ratio(folder, rows, header="vdd gm kn_wl"):
 
 def test_hand_ratio_of_the_committed_table():
     found = analysis.hand_ratio(ROOT / "design" / "fqam.yaml", ROOT / "design" / "kit_parameters.csv")
-    expected = 161.384e-6 / (165.281e-6 * 12 / 5)
+    expected = 167.004e-6 / (164.053e-6 * 10 / 8.5)
     print("hand ratio", found, "V, from the tt rows", expected, "V")
     assert found == pytest.approx(expected, rel=1e-3)
 
@@ -190,11 +190,11 @@ def test_ratio_command_by_hand(tmp_path, order):
 
 
 def test_ratio_command_takes_the_hand_ratio_from_the_analysis(tmp_path):
-    write_ratio(tmp_path, [(3.0, 0.000222096, 0.000629625), (3.3, 0.000230, 0.000600)])
+    write_ratio(tmp_path, [(3.0, 0.000472364, 0.000629625), (3.3, 0.000490, 0.000600)])
     found = figures(measure("ratio", tmp_path))
     hand = analysis.hand_ratio(ROOT / "design" / "fqam.yaml", ROOT / "design" / "kit_parameters.csv")
     assert found["constant_error_3v0_pct"][0] == pytest.approx(
-        100 * (hand / (0.000222096 / 0.000629625) - 1), abs=1e-4)
+        100 * (hand / (0.000472364 / 0.000629625) - 1), abs=1e-4)
 
 
 @pytest.mark.parametrize("vdd, present", [(3.0009, True), (3.0011, False)])

@@ -11,17 +11,12 @@ import kit_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SHORT_AT_FF_COLD = pytest.mark.xfail(strict=True, reason=(
-    "the intended 12u/5u pair at V_G = 1.33 V leaves 2.15 % FS at ff_cold; the pair's geometry "
-    "and V_G are still to be traded against offset and headroom (listed as miss:drive:antiphase_ff_cold)"))
-
 
 # The reference paper holds MN's gate at VREF + VG and drives only MP's gate with v2. Mobility
 # degradation then leaves a term in v1 v2^2 that the antiphase drive cancels.
 @pytest.mark.parametrize("corner, drive, over_limit", [
     ("tt", "fixed", True), ("ss_hot", "fixed", True), ("ff_cold", "fixed", True),
-    ("tt", "antiphase", False), ("ss_hot", "antiphase", False),
-    pytest.param("ff_cold", "antiphase", False, marks=SHORT_AT_FF_COLD),
+    ("tt", "antiphase", False), ("ss_hot", "antiphase", False), ("ff_cold", "antiphase", False),
 ])
 def test_pair_alone_nonlinearity(tmp_path, corner, drive, over_limit):
     kit = KitTable(ROOT / "design" / "kit_parameters.csv")

@@ -34,12 +34,17 @@ XPO1 DNP GAP P P sg13_hv_nmos w=20u l=1u ng=1 m=1
 XPO2 DPP GBP P P sg13_hv_pmos w=30u l=1u ng=1 m=1
 XPD1 DNP DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
 XPK1 DPP VC DPQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
-XPD2 DPQ DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
+XPD2 DPQ DPP VSS VSS sg13_hv_nmos w=112u l=14u ng=1 m=1
 * copies of the P follower's currents into N; the NMOS copy's cascode holds its drain at its
 * diode's
 XPC1 N DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
 XPK2 N VC NQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
-XPC2 NQ DPP VSS VSS sg13_hv_nmos w=80u l=10u ng=1 m=1
+XPC2 NQ DPP VSS VSS sg13_hv_nmos w=112u l=14u ng=1 m=1
+* clamps that hold P's and N's sourcing mirror gates a little below VDD while the input sinks;
+* left floating, those gates rise above VDD on the mirrors' own gate currents, and that current
+* then reaches the copy's output
+XCP1 VSS FBP DNP VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
+XCN1 VSS FBP DNN VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
 * N follower
 XNF1 VDD OB MN MN sg13_hv_nmos w=4u l=1u ng=1 m=1
 XNF2 MN FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -51,24 +56,24 @@ XNO1 DNN GAN N N sg13_hv_nmos w=20u l=1u ng=1 m=1
 XNO2 DPN GBN N N sg13_hv_pmos w=30u l=1u ng=1 m=1
 XND1 DNN DNN VDD VDD sg13_hv_pmos w=80u l=8u ng=1 m=1
 XNK1 DPN VC DNQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
-XND2 DNQ DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
+XND2 DNQ DPN VSS VSS sg13_hv_nmos w=56u l=11u ng=1 m=1
 * copies of the N follower's currents into Z, the NMOS copy cascoded as into N
 XNC1 Z DNN VDD VDD sg13_hv_pmos w=80u l=8u ng=1 m=1
 XNK2 Z VC ZQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
-XNC2 ZQ DPN VSS VSS sg13_hv_nmos w=40u l=8u ng=1 m=1
+XNC2 ZQ DPN VSS VSS sg13_hv_nmos w=56u l=11u ng=1 m=1
 * IB into an NMOS diode, and the two OTA tails
 XMBS IB PDB IBN VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMB1 IBN IBN VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
 XMB2 TN IBN VSS VSS sg13_hv_nmos w=40u l=4u ng=1 m=1
 XMB3 TP IBN VSS VSS sg13_hv_nmos w=40u l=4u ng=1 m=1
 * OTA to XN, load diode on the VREF side
-XON1 LN VREF TN VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
-XON2 XN Z TN VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
+XON1 LN VREF TN VSS sg13_hv_nmos w=112u l=10u ng=1 m=1
+XON2 XN Z TN VSS sg13_hv_nmos w=112u l=10u ng=1 m=1
 XON3 LN LN VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 XON4 XN LN VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 * OTA to XP, load diode on the Z side
-XOP1 LP Z TP VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
-XOP2 XP VREF TP VSS sg13_hv_nmos w=56u l=5u ng=1 m=1
+XOP1 LP Z TP VSS sg13_hv_nmos w=112u l=10u ng=1 m=1
+XOP2 XP VREF TP VSS sg13_hv_nmos w=112u l=10u ng=1 m=1
 XOP3 LP LP VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 XOP4 XP LP VDD VDD sg13_hv_pmos w=16u l=10u ng=1 m=1
 * power-down switches, holding the isolated wells' nodes and P and N at VREF

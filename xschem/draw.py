@@ -6,13 +6,15 @@ import textwrap
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-BLOCKS = ["bias", "cdta"]
+BLOCKS = ["bias", "cdta", "fqam"]
 MODELS = {"sg13_hv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
           "sg13_hv_pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}}
-INPUTS = {"PD", "IBF", "IB", "VREF"}
-OUTPUTS = {"XP", "XN", "IOUT"}
+INPUTS = {"PD", "IBF", "IB", "VREF", "V1", "V2P", "V2N"}
+OUTPUTS = {"XP", "XN", "IOUT", "VO", "IO"}
 VERSION = "xschem version=3.4.7 file_version=1.2"
 COLUMN, ROW, PITCH = 320, 120, 40
+# the multiplier's symbol is older than its schematic, and its benches are wired to its pins
+KEPT_SYMBOLS = {"fqam"}
 
 
 def fail(message):
@@ -33,6 +35,12 @@ def read(path):
         elif words[0][0] in "xX":
             nets = [word for word in words[1:] if "=" not in word]
             parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if nets[-1] in BLOCKS:
+                pins = pin_places(nets[-1])
+                if len(nets) - 1 != len(pins):
+                    fail(f"{path.name}: {words[0]} has {len(nets) - 1} nets for the {len(pins)} ports of {nets[-1]}")
+                groups[-1][1].append((words[0], nets[:-1], nets[-1], parameters))
+                continue
             if len(nets) != 5:
                 fail(f"{path.name}: {words[0]} has {len(nets) - 1} terminals instead of D G S B")
             if nets[4] not in MODELS:
@@ -43,6 +51,22 @@ def read(path):
     if ports is None:
         fail(f"{path.name}: no .subckt line")
     return ports, [group for group in groups if group[1]]
+
+
+def pin_places(block):
+    """Pin names and their places in the order of a block symbol's pin numbers"""
+    path = HERE / f"{block}.sym"
+    if not path.exists():
+        fail(f"{block}.sym is missing; draw {block} first")
+    pins = []
+    for line in path.read_text().splitlines():
+        if line.startswith("B 5 "):
+            words = line.split()
+            attributes = dict(word.split("=", 1) for word in line[line.index("{") + 1:line.rindex("}")].split())
+            x = (float(words[2]) + float(words[4])) / 2
+            y = (float(words[3]) + float(words[5])) / 2
+            pins.append((int(attributes["pinnumber"]), attributes["name"], x, y))
+    return [(name, x, y) for _, name, x, y in sorted(pins)]
 
 
 def direction(port):
@@ -68,6 +92,15 @@ def schematic(name, ports, groups):
             lines.append(f"T {{{chr(10).join(wrapped)}}} {x - 40} {-60 - 16 * len(wrapped)} 0 0 0.3 0.3 {{}}")
         for row, (device, nets, model, parameters) in enumerate(devices):
             y = row * ROW
+            if model in BLOCKS:
+                y = (4 * row + 1) * ROW
+                lines.append(f"C {{{model}.sym}} {x} {y} 0 0 {{name={device}}}")
+                for (port, dx, dy), net in zip(pin_places(model), nets):
+                    labels += 1
+                    flip = 1 if dx < 0 else 0
+                    lines.append(f"C {{devices/lab_pin.sym}} {x + dx:g} {y + dy:g} 0 {flip} "
+                                 f"{{name=l{labels} lab={net}}}")
+                continue
             lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={device} l={parameters['l']} "
                          f"w={parameters['w']} ng={parameters.get('ng', 1)} m={parameters.get('m', 1)} "
                          f"model={model} spiceprefix=X}}")
@@ -125,7 +158,8 @@ def main():
     for name in arguments.names:
         ports, groups = read(arguments.source / f"{name}.cir")
         (arguments.out / f"{name}.sch").write_text(schematic(name, ports, groups))
-        (arguments.out / f"{name}.sym").write_text(symbol(name, ports))
+        if name not in KEPT_SYMBOLS:
+            (arguments.out / f"{name}.sym").write_text(symbol(name, ports))
         print(f"drew {name}: {len(ports)} ports, {sum(len(devices) for _, devices in groups)} devices")
 
 

@@ -3,7 +3,6 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-default_schematic=ignore
 }
 V {}
 S {}

@@ -77,11 +77,11 @@ VMG gfi gfd 0
 XGD gfd gfd 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 FGF vdd gf VMG 0.8
 VGF gfg vref 0
-XGF 0 gfg gf gf sg13_hv_pmos w=9u l=5.5u ng=1 m=1
+XGF 0 gfg gf gf sg13_hv_pmos w=9u l=6.7u ng=1 m=1
 VGT tg gf 0
 VTS ts vref 0
 VTD td vref 0
-XTR td tg ts vref sg13_hv_nmos w=12u l=5u ng=1 m=1"}
+XTR td tg ts vref sg13_hv_nmos w=10u l=8.5u ng=1 m=1"}
 C {devices/code_shown.sym} 700 100 0 0 {name=measure only_toplevel=false value="
 .options reltol=1e-6 abstol=1e-14 rshunt=1e12
 .control

@@ -47,12 +47,15 @@ C {devices/vsource.sym} 860 -150 0 0 {name=VIO value=0 savecurrent=false}
 C {devices/lab_pin.sym} 860 -180 0 0 {name=l30 lab=IO}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l31 lab=VREF}
 C {devices/code_shown.sym} -300 50 0 0 {name=measure only_toplevel=false value="
+* At the default reltol of 1e-3 the plateaus' ends scatter by 0.2 mV, a fifth of a percent of
+* full scale, with the time points chosen.
+.options reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * each plateau ends on a PWL corner of the sources, so it is a time point
-tran 1u 10406810n 0 1u
+tran 1u 10406810n 0 2.5u
 let vout = v(vo) - v(vref)
 let vin1 = v(v1) - v(vref)
 let vin2 = v(v2p) - v(v2n)

@@ -1,27 +1,42 @@
 #!/usr/bin/env bash
-# Block benches at the ss, -40 C, 3.0 V crossing
+# Block and multiplier benches at a corner crossing
+#
+# usage: benches/review/crossing.sh [ss_cold_3v0|ff_hot_3v0] [BENCH ...]
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 export PDK=ihp-sg13g2
 
-# write a configuration of the blocks' benches with the crossing as its only corner
+crossing=${1:-ss_cold_3v0}
+shift || true
+case $crossing in
+  ss_cold_3v0) process=ss temp=-40 models=wcs ;;
+  ff_hot_3v0) process=ff temp=125 models=bcs ;;
+  *) echo "crossing.sh: unknown crossing $crossing" >&2; exit 2 ;;
+esac
+benches=("$@")
+if [ ${#benches[@]} -eq 0 ]; then
+  benches=(operating ratio startup dc ac thd supply settle)
+fi
+
+# write a configuration of the benches with the crossing as its only corner
 mkdir -p build
+config=build/crossing_$crossing.toml
 {
   echo 'kind = "analog"'
   echo 'kit = "ihp-sg13g2"'
   echo '[[corner]]'
-  echo 'name = "ss_cold_3v0"'
-  echo 'process = "ss"'
+  echo "name = \"$crossing\""
+  echo "process = \"$process\""
   echo 'vdd = 3.0'
-  echo 'temp = -40'
-  echo 'res = "wcs"'
-  echo 'cap = "wcs"'
+  echo "temp = $temp"
+  echo "res = \"$models\""
+  echo "cap = \"$models\""
   sed -n '/^\[vars\]/,/^# Own rows/p' signoff/fqam.toml | sed '$d'
-} > build/crossing.toml
+} > "$config"
 
-# run the follower and bias benches on the schematics, without mismatch
+# run each bench on the schematics, without mismatch
 make --no-print-directory blocks benches > /dev/null
-for bench in operating ratio startup; do
-  echo "running $bench at ss_cold_3v0"
-  signoff sim build/crossing.toml "$bench" --corner ss_cold_3v0 --schematic --samples 0
+for bench in "${benches[@]}"; do
+  echo "running $bench at $crossing"
+  signoff sim "$config" "$bench" --corner "$crossing" --schematic --samples 0
 done

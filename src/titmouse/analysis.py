@@ -298,6 +298,19 @@ def offset_budget(kit, intent, corner):
         f"A_vt {avt_p.text()}, A_beta {abeta_p.text()}",
         f"V_SG {vsg.text()}, V_t {vt_p.text()}"]))
 
+    # the followers' PMOS current copies; a current error moves V_SG by dI / gm of the follower
+    copy_w, copy_l = intent.aspect("follower.source")
+    sigma_vt_s, sigma_beta_s, _, _ = _mismatch(kit, "pmos", copy_w, copy_l)
+    source_gm_over_id = kit.get(corner, "follower_source_gm_over_id")
+    follower_gm_over_id = kit.get(corner, "follower_gm_over_id")
+    sigma_current = math.hypot(source_gm_over_id.value * sigma_vt_s, sigma_beta_s)
+    sigma_shift = sigma_current / follower_gm_over_id.value
+    terms.append(term("follower_sources", coefficients["gate"] * sigma_shift * 1e3, [
+        f"{coefficients['gate']:.3g} % FS per mV x sigma(dI/I) {sigma_current * 100:.3g} % / follower gm/I_D "
+        f"{follower_gm_over_id.value:.3g} 1/V = {sigma_shift * 1e3:.3g} mV",
+        f"copies {copy_w * 1e6:.4g}u/{copy_l * 1e6:.4g}u, gm/I_D {source_gm_over_id.text()}",
+        f"follower gm/I_D {follower_gm_over_id.text()}"]))
+
     # V_P - V_N, one servo input pair
     sw, sl = intent.aspect("cdu.servo")
     sigma_servo, _, avt_s, _ = _mismatch(kit, "nmos", sw, sl)
@@ -515,16 +528,16 @@ def measured_supply(kit, intent, corner):
     peak = intent.number(f"measured.cdta_peak.{corner}", "A")
     quiescent = intent.number(f"measured.cdta_quiescent.{corner}", "A")
     bias = intent.number(f"measured.bias_block.{corner}", "A")
-    followers = [(name, scaled, current, tracks)
+    branches = [(name, scaled, current, tracks)
                  for name, scaled, current, tracks, block in _scaled_branches(intent, ratio)
                  if block == "fqam"]
-    total = peak.value + 2 * bias.value + sum(scaled for _, scaled, _, _ in followers)
+    total = peak.value + bias.value + sum(scaled for _, scaled, _, _ in branches)
     sources = [
         f"CDTA {peak.text(1e6, 'uA')} with the pair's largest current sourced at both inputs, "
         f"{quiescent.text(1e6, 'uA')} without",
-        f"two bias blocks (IB and IBF), each {bias.text(1e6, 'uA')}"]
+        f"one bias block {bias.text(1e6, 'uA')}"]
     sources += [f"{name}: {scaled * 1e6:.4g} uA ({current * 1e6:.4g} uA at tt, tracks {tracks})"
-                for name, scaled, current, tracks in followers]
+                for name, scaled, current, tracks in branches]
     sources.append(f"kn_ratio {ratio.text()}")
     return Figure(corner, "supply_measured", total * 1e6, "uA", sources, f"{SUPPLY_LIMIT_UA:g}")
 

@@ -286,6 +286,7 @@ class Characterisation:
         self.kit = kit
         self.triode = device(sizes, "triode")
         self.follower = device(sizes, "follower")
+        self.follower_source = device(sizes, "follower", "source")
         self.ota_input = device(sizes, "ota", "input")
         self.ota_load = device(sizes, "ota", "load")
         self.copy = device(sizes, "cdu", "copy")
@@ -408,6 +409,11 @@ class Characterisation:
             f"Isd={amperes(follower_current)}, Vg={volts(vref)}, Vd=0, Vbs=0", "follower.cir")
         add("follower_vt", self.threshold(corner, self.follower, vref, vref), "V", self.follower,
             f"Vsd={THRESHOLD_DRAIN} V, Vbs=0", "threshold.cir, steepest tangent")
+        add("follower_gm_over_id", self.gm_over_id(corner, self.follower, corner.vdd, follower_current), "1/V",
+            self.follower, f"diode, Id={amperes(follower_current)}, Vs=Vb={volts(corner.vdd)}", "diode.cir")
+        add("follower_source_gm_over_id",
+            self.gm_over_id(corner, self.follower_source, corner.vdd, follower_current), "1/V",
+            self.follower_source, f"diode, Id={amperes(follower_current)}, Vs=Vb={volts(corner.vdd)}", "diode.cir")
         add("triode_kn", triode["kn"], "A/V2", self.triode, triode_bias,
             "triode.cir, d2I/dVgdVd x L/W, 10 mV steps")
         add("triode_gsource", triode["gsource"], "S", self.triode, triode_bias, "triode.cir, dI/dVs")

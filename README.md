@@ -36,15 +36,17 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 |---|---|
 | `make` | builds every cell of `tests/cases/` into `build/gds`, `build/spice`, `build/lef` and `build/sym`, as many cells at a time as `nproc` reports (each cell has its own temporary folder, so parallel builds are safe). Note that `nproc` follows OMP_NUM_THREADS, which signoff sets to the cores it gives a job |
 | `make JOBS=N`, `make -j N` | the same, N cells at a time |
-| `make blocks` | netlists the block schematics `xschem/bias.sch` and `xschem/cdta.sch` to subcircuits in `build/spice` |
+| `make blocks` | netlists the block schematics `xschem/bias.sch`, `xschem/cdta.sch` and `xschem/fqam.sch` to subcircuits in `build/spice` |
 | `make benches` | runs `make blocks`, then netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches`, and those of `benches/fqam/`, `benches/cdta/` and `benches/bias/` into their own folders under `build/benches` |
 | `make cace-templates` | turns each multiplier deck into a CACE template in `build/cace/fqam` |
 | `make kit` | runs the kit characterisation and rewrites `design/kit_parameters.csv` |
 | `make analysis` | prints the hand analysis of the multiplier at every corner |
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
 | `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks, `signoff run signoff/primitives.toml` and `signoff run signoff/fqam.toml`, and prints `signoff/pending` last |
-| `python3 xschem/draw.py` | writes the block schematics and symbols again from `xschem/bias.cir` and `xschem/cdta.cir` |
-| `benches/review/crossing.sh` | runs the block benches once at ss, -40 C, 3.0 V, outside CI |
+| `python3 xschem/draw.py` | writes the block schematics again from `xschem/bias.cir`, `xschem/cdta.cir` and `xschem/fqam.cir`, and the symbols of the bias block and the CDTA |
+| `benches/review/crossing.sh [ss_cold_3v0\|ff_hot_3v0]` | runs the block and multiplier benches once at a corner crossing, outside CI |
+| `benches/review/study.sh POINT` | runs every multiplier bench at the three corners on one point of the sizing study, in a copy of the tree under `build/study` |
+| `python -m titmouse.offset_terms` | runs the multiplier's offset over mismatch of one group of devices at a time, beside the offset budget |
 | `titmouse build FILE.yaml` | builds one cell after `pip install .`; `python -m titmouse build FILE.yaml` with `PYTHONPATH=src` does the same from the source tree |
 | `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` also needs `--description FILE.yaml` |
 | `python -m titmouse.measure BENCH --dir DIR` | forms one bench's figures from the data files in a run folder |
