@@ -4,42 +4,49 @@ Hand analysis of the multiplier
 The multiplier is sized against a hand analysis that reads the kit's models at
 each device's own operating point. ``python -m titmouse.kit`` runs the
 single-device decks and writes ``design/kit_parameters.csv``, and
-``python -m titmouse.analysis`` turns that table and the intended sizes in
+``python -m titmouse.analysis`` turns that table and the drawn sizes in
 ``design/fqam.yaml`` and ``design/memristor.yaml`` into the figures below. No
 figure is read from a layout, so a planted layout fault cannot move the hand
 value of the constant that the dc bench is judged against.
 
 The figures on this page come from ``python -m titmouse.analysis`` on the
-committed table, in the change that added the analysis. Run ``make analysis``
-to print them with the source of every parameter.
+committed table with the first sizing, in the change that added the analysis.
+Run ``make analysis`` to print them with the source of every parameter.
 
-First sizing
-------------
+Sizing
+------
 
-The sizes are a first cut that the schematic study of the multiplier will
-change.
+The first sizing was a first cut, and the schematic study of the multiplier
+moved it to the drawn sizes (The multiplier, Sizing study). The figures at
+the corners below are those of the first sizing.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Size and current at tt
-     - Reason
+     - First sizing, at tt
+     - Drawn, at tt
+     - Reason for the first sizing
    * - Triode pair MP, MN (isolated p-well on VREF)
      - 12u/5u each (60 um²)
+     - 10u/8.5u each (85 um²)
      - the offset budget asks for about 60 um² of gate
    * - Gate followers (split wells)
      - 9u/5.5u, 8 uA each
+     - 9u/6.7u, 8 uA each from 128u/8u PMOS copies
      - VG = V_SG is 1.26 V at tt
    * - OTA input pair, PMOS load
      - 40u/4u, 20u/8u, 36 uA tail
+     - 112u/10u, 16u/10u, 36 uA tail
      - gm of 94 uS at ss_hot for 20 MHz into 0.5 pF and 0.2 pF on Z
    * - CDU servo pair, copy devices
      - 36u/8u, 40u/8u
+     - 72u/8u, 56u/11u
      - sigma(V_P - V_N) under 0.6 mV, copy mismatch near 0.2 %
    * - CDU input resistance
      - 150 ohm (intended)
-     - the followers are not designed yet
+     - measured (Measured blocks)
+     - the followers were not designed yet
 
 Figures at the corners
 ----------------------
@@ -114,11 +121,18 @@ gate followers, 2.54 for V_P - V_N, 2.62 for the OTA input offset and 2.20 for
 the CDU copies. The total is their root sum of squares and leaves out any mean
 offset, which only the schematic Monte Carlo can give.
 
+The budget now has a further term, ``offset_follower_sources_3sigma``, for the
+followers' PMOS copies. A current error of a copy moves the follower's V_SG
+by that error divided by the follower's gm/I_D. The first sizing's figures
+above were made without it.
+
 What does not close
 -------------------
 
-These are the inputs of the multiplier's schematic study. None of them is a
-fault of the analysis.
+These were the inputs of the multiplier's schematic study, and none of them is
+a fault of the analysis. The drawn multiplier meets its supply, offset and
+nonlinearity rows at the three corners in the signoff run of the change that
+added the multiplier (The multiplier, Figures).
 
 Supply at ff_cold
    643 uA against 400 uA, and 559 uA at the ss cold crossing. At tt the
@@ -135,7 +149,9 @@ Offset
 Gate headroom at the ss cold crossing
    VG is 1.41 V at ss, -40 C and 3.0 V, so the peak gate lies 14 mV above VDD.
    The followers' current tracks K_N, which rises there while the PMOS
-   threshold rises too.
+   threshold rises too. With the drawn followers V_SG is 1.49 V there in
+   ``benches/review/crossing.sh`` in the change that added the multiplier,
+   and the constant and nonlinearity rows miss (The multiplier, Crossings).
 
 Follower input resistance
    The pair's source resistance is 29 times the intended 150 ohm at tt and 18
@@ -148,7 +164,9 @@ Linearity of the pair at ff_cold
    With the antiphase drive and ideal sources the 12u/5u pair leaves 2.15% of
    full scale at ff_cold (VG = 1.33 V), 1.45% at tt and 1.41% at ss_hot. The
    fixed-gate drive of the reference paper leaves 3.86%, 4.00% and 5.00%. The
-   case is kept as a listed miss (``miss:drive:antiphase_ff_cold``).
+   drawn 10u/8.5u pair at VG = 1.41 V leaves 1.46% at ff_cold in the test run
+   of the change that added the multiplier, so the listed
+   miss ``miss:drive:antiphase_ff_cold`` is removed.
 
 Lowest pinched frequency
    A 10 nA tail gives 1.24 kHz at tt and 1.61 kHz at ff_cold, so the 1 kHz
@@ -157,11 +175,13 @@ Lowest pinched frequency
 Budgets of the blocks
 ---------------------
 
-The bias block and the CDTA are signed off on their own rows before the
-multiplier is built. The limits of those rows in ``signoff/fqam.toml`` are the
-budget figures below, at tt with the first sizing, rounded as each row writes
-them. ``make analysis`` prints them after the corner figures, each with its
-sources.
+The bias block and the CDTA are signed off on their own rows. The limits of
+those rows in ``signoff/fqam.toml`` are the budget figures below, at tt with
+the first sizing, rounded as each row writes them. A limit is never eased, so
+the rows keep these figures now that the sizes have moved. ``make analysis``
+prints the budgets of the drawn sizes after the corner figures, each with its
+sources, and the CDTA supply budget there also takes off the branch of the
+multiplier's bias copies (30.6 uA at tt).
 
 .. list-table::
    :header-rows: 1
@@ -204,23 +224,26 @@ sources.
 The supply budgets scale every branch that tracks K_N by the highest
 kn_ratio of tt, ss_hot and ff_cold, which is 1.606 at ff_cold. Each branch
 under ``supply`` in ``design/fqam.yaml`` names the block that draws it
-(``bias``, ``fqam`` for the gate followers, or ``cdta`` for the OTA, the
-current followers and the servo), and the analysis refuses a branch with no
-block or an unknown one.
+(``bias``, ``fqam`` for the gate followers and the bias copies, or ``cdta``
+for the OTA, the current followers and the servo), and the analysis refuses a
+branch with no block or an unknown one.
 
 A test of the analysis reads each own row and checks that its limit is the
-budget figure, rounded as the row writes it.
+first sizing's budget figure, written in the test and rounded as the row
+writes it. The test prints the budget of the drawn sizes beside it.
 
 Measured blocks
 ---------------
 
-The bias block's and the CDTA's testbenches were run on their schematics in
-the signoff run of ``signoff/fqam.toml`` in the change that cascoded the
-CDTA's NMOS copies, with 40 mismatch samples at each of tt, ss_hot and
-ff_cold. Their results are kept under ``measured`` in ``design/fqam.yaml``,
-and the analysis puts them in place of the estimates at those three corners.
-The corner crossings have no measurements. The table compares the figures
-printed by ``make analysis`` in that change.
+The bias block's and the CDTA's testbenches are run on their schematics in
+the signoff run of ``signoff/fqam.toml``, with 40 mismatch samples at each of
+tt, ss_hot and ff_cold. Their results are kept under ``measured`` in
+``design/fqam.yaml``, now those of the change that added the multiplier, and
+the analysis puts them in place of the estimates at those three corners. The
+corner crossings have no measurements. The table and the notes below it are
+those of the change that cascoded the CDTA's NMOS copies, with the first
+sizing and two bias blocks, and compare the figures printed by ``make
+analysis`` in that change.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +285,9 @@ both copies and so is divided by sqrt(2) before the per-copy factor is
 applied. These figures are mean +- 3 sigma, so the total is an upper
 estimate. The measured constant error uses the measured input resistance and
 gm against the unchanged hand value. The measured supply adds the CDTA's
-current with the pair's largest current sourced at both inputs, two bias
-blocks (one for IB and one for IBF) and the gate followers' branch.
+current with the pair's largest current sourced at both inputs, the bias
+blocks and the gate followers' branch. As the multiplier is drawn, it now
+counts one bias block and the branch of its copies.
 
 Supply at ff_cold
    467 uA against 400 uA, so the measured supply still misses its limit.

@@ -4,10 +4,10 @@ Blocks
 The first release holds four blocks built from the primitives. The fqam is
 the four-quadrant multiplier of the reference paper, built on the cdta and
 the bias block. The memristor is its flux-controlled memristor emulator,
-built on the cdta alone. The bias block and the cdta are drawn at transistor
-level (The CDTA and the bias block); the fqam and the memristor are not built
-yet. This page gives the rules that
-their design and benches must follow. Every block runs from one supply of
+built on the cdta alone. The bias block, the cdta and the fqam are drawn at
+transistor level (The CDTA and the bias block, The multiplier), and only the
+memristor is not built yet. This page gives the rules that their design and
+benches must follow. Every block runs from one supply of
 3.0 V to 3.3 V. Signals are referenced to VREF, a mid-rail input at VDD/2,
 and PD (active high) gates every bias current.
 

@@ -50,8 +50,8 @@ the choice is VDD, a threshold or kT/q. In a short study on the kit's
 models, not kept in the repository, a version whose overdrive was a threshold
 (two stacked diodes) put k at ss_hot 76% above its value at tt. In
 this block the diode cancels the threshold and VDD/3 sets the scale, so k
-scales about as 1/VDD: the ratio bench reads 13.5 to 16.3% more k at 3.0 V than
-at 3.3 V. The output current is set so that the constant's error at the two
+scales about as 1/VDD. In the change that cascoded the NMOS copies the ratio
+bench read 13.5 to 16.3% more k at 3.0 V than at 3.3 V. The output current is set so that the constant's error at the two
 ends of the supply spreads about equally either side of the hand value over
 the three corners.
 
@@ -103,20 +103,44 @@ about 0.6 V above a threshold, from a long NMOS diode on a copy of the IBF
 branch. Each copy's drain then sits within 4 mV of its diode's at tt, where
 without the cascodes it sat at VREF, 0.7 V above.
 
+P's sinking diode and its copy into N (XPD2, XPC2) are 112u/14u, and N's
+diode and its copy into Z (XND2, XNC2) are 56u/11u. That is twice the area of
+the first drawing (80u/10u and 40u/8u), which lowers the sigma of the sinking
+copy from 0.28 to 0.20% at ff_cold (``signoff sim`` of the match bench, 40
+samples, in the change that added the multiplier).
+
+While an input sinks, the PMOS sourcing mirror of its follower carries
+almost nothing, and its gate (DNP for P, DNN for N) was left floating. The
+mirror devices' own gate currents in the kit's PSP models then lifted it
+0.55 V above VDD. At ss_hot that fed 126 nA through the follower's NMOS into
+the copy, which put the sinking copy mismatch at 1.18% with the devices
+matched (the match bench's deck at ss_hot without mismatch) and at 2.25% at
+3 sigma (the signoff run before the clamps). The clamps XCP1 and XCN1, 1u/2u PMOS devices with their
+gate on FBP, their source on DNP or DNN and their drain on VSS, pull each of
+these gates below VDD, and the sinking copy at ss_hot then reads 0.04% with
+the devices matched, in the same deck. After the power-down release each clamped gate settles on
+the class-AB stage's least current, which is small, and these sourcing
+mirrors set the slow settling of the multiplier (The multiplier, Rows not
+met).
+
 The OTA is two five-transistor OTAs with the same inputs, Z against VREF, each
-with its own tail, one driving XN and one XP. In power-down, IB and IBF open
-through series switches, the bias lines go to their rails, the amplifier
-outputs, the batteries' middles, the class-AB gates, P and N are held at VREF,
-so that no isolated well is left floating or forward biased, and both OTA
-outputs open.
+with its own tail, one driving XN and one XP. Their input pairs (XON1, XON2,
+XOP1, XOP2) are 112u/10u, four times the gate area of the first 56u/5u. The
+multiplier's smaller triode pair halved the output full scale, and the larger
+gates keep the OTA's term of the offset near 1% of full scale in sigma.
+
+In power-down, IB and IBF open through series switches, the bias lines go to
+their rails, the amplifier outputs, the batteries' middles, the class-AB
+gates, P and N are held at VREF, so that no isolated well is left floating or
+forward biased, and both OTA outputs open.
 
 Figures
 -------
 
 Each figure below is a row of ``signoff/fqam.toml``, judged on the schematics
 at the three corners of the specification. The figures are those of the
-``signoff run signoff/fqam.toml`` in the change that cascoded the NMOS copies, with 40
-mismatch samples at each corner where a row says so (mean ± 3 sigma, the
+``signoff run signoff/fqam.toml`` in the change that added the multiplier, with
+40 mismatch samples at each corner where a row says so (mean ± 3 sigma, the
 worse end). The budget column gives the row's limit and the figure of the hand
 analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
 
@@ -132,51 +156,46 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - Status
    * - pair's source resistance over the largest follower input resistance
      - at least 40, the plan's ratio
-     - 555
-     - 555
-     - 502
+     - 1012
+     - 975
+     - 921
      - met
    * - largest input resistance at P or N (ohm), over the pair's current range
      - (printed)
-     - 7.7
-     - 16.1
-     - 5.4
+     - 7.81
+     - 16.8
+     - 5.39
      -
-   * - V_P − V_N, both inputs sinking (mV)
+   * - V_P − V_N, both inputs sinking, and both sourcing within 0.01 mV of
+       it (mV)
      - ±1.75, budget_vp_vn_3sigma_mv
-     - −1.24, +1.23
-     - −1.38, +1.21
-     - −1.16, +1.28
-     - met
-   * - V_P − V_N, both inputs sourcing (mV)
-     - ±1.75, budget_vp_vn_3sigma_mv
-     - −1.24, +1.23
+     - −1.23, +1.23
      - −1.38, +1.21
      - −1.16, +1.28
      - met
    * - copy mismatch into Z, sinking (% of the common-mode current)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.61, +0.73
-     - −0.63, +0.87
-     - −0.62, +0.68
+     - −0.55, +0.67
+     - −0.58, +0.70
+     - −0.38, +0.85
      - met
    * - copy mismatch into Z, sourcing (%)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.47, +0.21
-     - −0.45, +0.25
-     - −0.41, +0.24
+     - −0.47, +0.28
+     - −0.50, +0.29
+     - −0.76, +0.37
      - met
    * - OTA input offset (mV)
      - ±2.40, budget_ota_offset_3sigma_mv
-     - −1.87, +1.52
-     - −1.61, +1.81
-     - −2.09, +1.29
+     - −0.85, +0.94
+     - −0.72, +1.11
+     - −0.97, +0.80
      - met
    * - OTA gm to XN (µS), IB from a bias block
      - at least 88, budget_ota_gm_us
-     - 180.9
-     - 89.1
-     - 264.7
+     - 180.3
+     - 88.65
+     - 264.2
      - met
    * - OTA linear range, 1% (mV)
      - at least 91.9, budget_linear_range_mv
@@ -184,18 +203,13 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - 44
      - 56
      - missed
-   * - CDTA supply, largest of no pair current and the pair's largest (µA)
+   * - CDTA supply with the pair's largest current sunk, with none and
+       with it sourced (µA)
      - at most 342, budget_cdta_supply_ua
-     - 248.1
-     - 119.1
-     - 385.7
-     - missed
-   * - CDTA supply with no pair current (µA)
-     - (printed)
-     - 117.2
-     - 52.1
-     - 177.9
-     -
+     - 127.1, 117.4, 186.7
+     - 56.5, 52.3, 87.6
+     - 193.0, 178.1, 288.9
+     - met
    * - CDTA power-down current, VDD and VREF (µA)
      - at most 0.5, half of the supply_powerdown row
      - 0.0005
@@ -204,28 +218,10 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - met
    * - constant error from gm over K_N W/L, at 3.0 V and 3.3 V (%)
      - ±25, the constant row
-     - +2.3, −10.8
-     - +4.4, −10.2
-     - +11.0, −2.3
+     - +6.6, −7.4
+     - +8.7, −7.0
+     - +17.0, +2.6
      - met
-   * - change of k from 3.3 V to 3.0 V (%), review case DR-5
-     - (printed)
-     - +14.6
-     - +16.3
-     - +13.5
-     -
-   * - gm over K_N W/L at 3.0 V and 3.3 V (V), hand value 0.407
-     - (printed)
-     - 0.398, 0.456
-     - 0.390, 0.453
-     - 0.367, 0.416
-     -
-   * - bias output current at 3.0 V and 3.3 V (µA)
-     - (printed)
-     - 8.15, 10.19
-     - 4.50, 5.71
-     - 12.41, 15.52
-     -
    * - one bias block's supply (µA)
      - at most 32, budget_bias_supply_ua
      - 19.0
@@ -251,27 +247,31 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - 0.21
      - met
 
-The pair stand-in of the benches gave a largest current of 43.5 and 65.5 µA
-(sunk and sourced) at tt, 20.5 and 33.5 µA at ss_hot and 68.6 and 103.9 µA at
-ff_cold, and a source resistance of 4.30, 8.95 and 2.72 kΩ.
+The ratio bench also prints the change of k from 3.3 V to 3.0 V, gm over
+K_N W/L and the bias output current at both ends of the supply.
+
+The pair stand-in of the match, operating and ratio benches is a 10u/8.5u
+pair with 9u/6.7u gate followers, as drawn in the multiplier (The multiplier,
+Circuit), where it was 12u/5u with 9u/5.5u followers. Its currents and source
+resistance follow the multiplier's pair.
 
 What misses
 -----------
 
-Two rows are missed on the schematic and stand in ``signoff/pending`` with
-their best figures.
+One row is missed on the schematic and stands in ``signoff/pending`` with its
+best figure.
 
 OTA linear range
    A plain pair stays within 1% of its small-signal gm only to about 0.28 of
-   its overdrive, so 44 to 56 mV here against the 91.9 mV output full scale.
-   Twice the range takes twice the OTA current at the same gm. The full scale
-   and the pair's sizes belong to the multiplier's study.
+   its overdrive, so 44 to 56 mV here. The row keeps the 91.9 mV output full
+   scale of the first sizing, because a limit is never eased. The multiplier's
+   full scale is now 44.5 mV, and its own nonlinearity row is met (The
+   multiplier, Figures), but this row still misses. Twice the range takes
+   twice the OTA current at the same gm.
 
-CDTA supply
-   At ff_cold the pair's largest current takes 208 µA at the inputs and the two
-   OTA tails take 124 µA, so the CDTA draws 386 µA against 342 µA. The supply
-   budget does not close with the first sizing (Hand analysis of the
-   multiplier, What does not close).
+The CDTA supply row missed at 386 µA at ff_cold with the 12u/5u stand-in, in
+the change that cascoded the NMOS copies. With the present stand-in it reads
+288.9 µA against 342 µA, and its pending row is dropped.
 
 The copy mismatch while sinking was missed before the NMOS copies were
 cascoded. Each copy's drain sat at VREF, 0.7 V above its diode's, and the
@@ -287,18 +287,17 @@ the benches use 1e-6.
 
 The review of these changes (Design review, Review of the CDTA and bias block)
 found two faults that no row of these blocks shows: the difference reaches Z
-with only 0.07 of its low-frequency value at 20 MHz, and a common-mode current
-leaks into Z at 48% at 1 MHz, because P's current passes through the copies
+with only 0.06 of its low-frequency value at 20 MHz, and a common-mode current
+leaks into Z at 59% at 1 MHz (in the test run of the change that added the
+multiplier), because P's current passes through the copies
 into N and N's follower before it reaches Z. Both are kept as failing tests.
 
 The ss, -40 C, 3.0 V crossing
 -----------------------------
 
 ``benches/review/crossing.sh`` ran the operating, ratio and start-up benches
-once at ss, -40 C and 3.0 V, outside CI, in the change that cascoded the NMOS
-copies.
-The pair stand-in's largest current there is 53.0 µA sunk and 83.9 µA
-sourced, and every follower still holds it.
+once at ss, -40 C and 3.0 V, together with every bench of the multiplier,
+without mismatch and outside CI, in the change that added the multiplier.
 
 .. list-table::
    :header-rows: 1
@@ -306,28 +305,29 @@ sourced, and every follower still holds it.
    * - Figure
      - ss, -40 C, 3.0 V
    * - follower input resistance ratio
-     - 516
+     - 921
    * - OTA gm (µS)
-     - 202.7
+     - 202.1
    * - OTA linear range (mV)
      - 50
    * - CDTA supply, quiescent to largest (µA)
-     - 125.0 to 292.8
+     - 125.2 to 213.8
    * - constant error at 3.0 V and 3.3 V (%)
-     - +9.7, −3.1
-   * - bias output current (µA)
-     - 11.02
-   * - start-up, release to 1% (µs)
-     - 1, 0.21
+     - +14.9, +1.0
 
 With the replica's overdrive from a divider of VDD the plan's review found k
 32 to 58% high at this crossing (finding DR-5). The diode that cancels the
-threshold leaves +9.7% here.
+threshold leaves +14.9% here at 3.0 V. The multiplier's own constant misses
+there at −26.2%, because the followers' V_SG of 1.49 V puts the peak gate
+above VDD (The multiplier, Crossings).
 
 Second readings
 ---------------
 
-Each kind of figure was read a second way at tt in ``tests/test_block_benches.py``.
+Each kind of figure was read a second way at tt in
+``tests/test_block_benches.py``. The figures below are those of earlier
+changes, made with the first sizing's pair stand-in (12u/5u) and OTA inputs
+(56u/5u).
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +361,7 @@ biases (4.6 nA into each 48u/2u cascode's gate at tt, and about 10 nA out of
 each 120u/8u PMOS gate of P's sourcing mirror while P sinks), which is why
 the copies' and diodes' own drain currents do not add up to the current into
 Z. While P sinks the pair's largest current, that mirror's gate node carries
-only these gate currents and the 11 to 13 nA left in the follower's NMOS, and it
-settles 0.55 V above VDD, held by the mirror's drain junctions; the match
-bench's deck at tt, without mismatch, reads it at 3.85 V.
+only these gate currents and the 11 to 13 nA left in the follower's NMOS.
+Before the clamps, it settled 0.55 V above VDD, held by the mirror's drain
+junctions, and the match bench's deck at tt without mismatch read it at
+3.85 V. The clamp XCP1 now holds it below VDD (CDTA).

@@ -7,22 +7,24 @@ lists each known fault with the test or run that covers it. A finding is
 closed only when its covering test exists and passes in signoff. When you add
 one of these tests, update the status of its row.
 
-The project now contains the bias block and the CDTA at transistor level, with
-their own rows judged on the schematics (The CDTA and the bias block), and the
-cell description loader with its refusal tests, the primitives with their
-SPICE, LEF and xschem symbol views, and the own layout checks. The primitives
-are the device row, the interdigitated and common-centroid pair, the ratioed
-mirror, the split-well PMOS pair, the tap row and the unit cap_cmim array,
-each with an isolated NMOS variant where it applies. Their sixteen test cells
+The project now contains the multiplier, the bias block and the CDTA at
+transistor level, with their rows judged on the schematics (The multiplier, The
+CDTA and the bias block), and the cell description loader with its refusal
+tests, the primitives with their SPICE, LEF and xschem symbol views, and the
+own layout checks. The primitives are the device row, the interdigitated and
+common-centroid pair, the ratioed mirror, the split-well PMOS pair, the tap
+row and the unit cap_cmim array, each with an isolated NMOS variant where it
+applies. Their sixteen test cells
 pass the drc, lvs, pex and lef checks of the ``signoff`` command in ``make
 check``, together with the mirror, cap-array and follower-gain rows and the
 planted fault that removes one ring segment. The own checks for matching,
 rings, latch-up and wide metal run on every built cell. The hand analysis of
 the multiplier reads a table of kit parameters made by single-device decks,
 and the multiplier's benches with their post steps run end to end on a
-behavioural stand-in in the tests. Not built yet are the multiplier and the
-memristor, the blocks' layouts, the other planted faults, the Verilog-A models
-and the corner crossings.
+behavioural stand-in in the tests. Not built yet are the memristor, the
+blocks' layouts, the other planted faults and the Verilog-A models. Of the
+corner crossings, only the multiplier's runs at ss, -40 C, 3.0 V and at ff,
+125 C, 3.0 V have been made.
 
 Findings of the first review
 ----------------------------
@@ -56,15 +58,22 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        up and why.
      - The fqam dc bench at the three corners and at the ss cold crossing,
        and a pair-only case with the fixed gate that must show the fault.
-     - Partly closed. ``test_pair_alone_nonlinearity`` in
+     - Partly closed. The multiplier's dc bench judges the nonlinearity row
+       on the schematic, and it reads 0.67, 1.32 and 1.86% of full scale at
+       tt, ss_hot and ff_cold against 2% in the signoff run of the change
+       that added the multiplier. ``test_pair_alone_nonlinearity`` in
        ``tests/test_triode_drive.py`` keeps the pair alone with ideal sources
-       and VG from the kit table. The fixed-gate drive leaves 3.86, 4.00 and
-       5.00% of full scale at tt, ss_hot and ff_cold and must stay above 2%.
-       The antiphase drive leaves 1.45 and 1.41% at tt and ss_hot, but 2.15%
-       at ff_cold with the first sizing (12u/5u, VG 1.33 V), a strict xfail
-       listed as ``miss:drive:antiphase_ff_cold``. The dc bench
-       (``benches/fqam/dc.sch``) is built and runs on the stand-in; the
-       multiplier schematic it will judge is not built yet.
+       and VG from the kit table. The fixed-gate drive must stay above 2% at
+       every corner and the antiphase drive under it. With the first sizing
+       (12u/5u, VG 1.33 V) the antiphase drive left 2.15% at ff_cold. With
+       the present sizing (10u/8.5u, VG 1.41 V) it leaves 1.46% in the test
+       run of this change and passes,
+       so its strict xfail and the row ``miss:drive:antiphase_ff_cold`` are
+       removed. At ss, -40 C and 3.0 V the constant misses at −26.2% and the
+       nonlinearity at 2.99% of full scale in ``benches/review/crossing.sh`` in that
+       change, because the peak gate rises above VDD (The multiplier,
+       Crossings). Both stand in ``signoff/pending`` under
+       ``release1:study:crossings``.
    * - DR-2
      - A PMOS gate follower with its n-well on VDD has a gain of 0.68 to 0.72.
        The gate difference is then 0.7 v2 and k lands 28 to 32% under the
@@ -83,13 +92,17 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        project's row ``follower_gain`` (at least 0.99) runs the ``follower``
        bench on the extracted split-well cell at the three corners; it read
        0.99896, 0.99885 and 0.99902 at tt, ss_hot and ff_cold in the
-       ``make check`` of this change (Primitive datasheet). A run of the
-       multiplier's own follower size (9u/5.5u, its current tracking K_N, into
+       ``make check`` of the change that added the Primitive datasheet. A run
+       of the first sizing's follower (9u/5.5u, its current tracking K_N, into
        the 12u/5u triode gate) on the kit's models,
        ``benches/review/dr2_gate_follower.spice`` through ``run.sh``, reads
        0.9996, 0.9997 and 0.9996 at tt, ss_hot and ff_cold, and 0.69, 0.68 and
-       0.69 with the well on VDD. The gate followers of the multiplier are not
-       built yet.
+       0.69 with the well on VDD. The multiplier's gate followers (9u/6.7u)
+       each sit in an n-well on their own source, and its constant row reads
+       −6.63, +9.65 and +2.57% at tt, ss_hot and ff_cold in the signoff run
+       of the change that added the multiplier, where a gain near 0.7 would
+       put it about 30% low. The multiplier's layout, which would hold the
+       followers in the split-well pair, is not built yet.
    * - DR-3
      - Every mV of pair or follower mismatch costs 0.5% of full scale, every
        mV of V_P - V_N costs 1.3 to 1.6% and every mV of OTA offset about 1%.
@@ -106,8 +119,9 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
      - Each budget coefficient checked against a second simulation at one
        point, and a 40-sample schematic Monte Carlo at the three corners
        before layout.
-     - Partly closed. ``titmouse.analysis`` keeps every term (Hand analysis
-       of the multiplier). The coefficient per mV of V_P - V_N is held within
+     - Closed on the schematic. ``titmouse.analysis`` keeps every term (Hand
+       analysis of the multiplier), now with one for the followers' PMOS
+       copies. The coefficient per mV of V_P - V_N is held within
        10% of a second simulation
        (``test_offset_per_mv_of_source_difference_matches_the_pair``, 1.452
        against 1.454% FS), and so are the coefficients per mV at MP's gate
@@ -115,15 +129,18 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        ``test_offset_per_percent_of_width_matches_the_pair``), and the copy
        mismatch is held within 25% of a 100-sample Monte Carlo of the copy
        mirror (``test_copy_mismatch_matches_a_monte_carlo_of_the_mirror``,
-       0.224 against 0.234%). With the first
-       sizing the terms add to 4.92% at 3 sigma at tt before any mean. The
-       40-sample Monte Carlo of the CDTA's schematic at the three corners
-       reads V_P − V_N within ±1.38 mV, the OTA offset within ±2.09 mV and
-       the copy mismatch within ±0.87% (mean ± 3 sigma), against 1.75 mV,
-       2.40 mV and 0.95% (The CDTA and the bias block), once the NMOS
-       copies were cascoded; before that the sinking copies reached
-       1.23%. The multiplier's
-       Monte Carlo is not run yet.
+       0.224 against 0.234%). With the first sizing the terms add to 4.92%
+       at 3 sigma at tt before any mean. In the signoff run of the change
+       that added the multiplier, with 40 samples at each corner, the
+       multiplier's offset reads −4.38 to +4.36, −3.47 to +4.19 and −4.73 to
+       +3.70% of full scale at tt, ss_hot and ff_cold (mean ± 3 sigma), and
+       offset_v2 stays within −4.04 and +3.45%, against ±5%. No correction
+       is used. The CDTA's own rows read V_P − V_N within ±1.38 mV, the OTA
+       offset within ±1.11 mV and the copy mismatch within ±0.85% in the
+       same run, against 1.75 mV, 2.40 mV and 0.95% (The CDTA and the bias
+       block). ``python -m titmouse.offset_terms`` in that change mismatches
+       one group of devices at a time, and every group's 3 sigma lies within
+       1.5 times its budget term (The multiplier, Offset, term by term).
    * - DR-4
      - The first offset figure was the signed largest magnitude of the fitted
        a v1 + b v2 + c. Its sign came from round-off and it folded a
@@ -156,11 +173,16 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
      - Partly closed. The bias block takes the replica's threshold from an
        NMOS diode and its overdrive from VDD/3 (The CDTA and the bias block).
        The ratio bench reads k at 3.0 V and at 3.3 V at every corner against
-       the row ``bias_constant`` (±25%): +2.3 and −10.8% at tt, +4.4 and
-       −10.2% at ss_hot, +11.0 and −2.3% at ff_cold, k rising 13.5 to 16.3%
-       from 3.3 V to 3.0 V. The run of ``benches/review/crossing.sh`` at ss,
-       -40 C and 3.0 V reads +9.7%. The constant row of the multiplier is not
-       judged yet.
+       the row ``bias_constant`` (±25%), +6.6 and −7.4% at tt, +8.7 and
+       −7.0% at ss_hot and +17.0 and +2.6% at ff_cold in the signoff run of
+       the change that added the multiplier. The review run of the
+       multiplier's dc bench at both supply ends in that change (The
+       multiplier, Review runs) reads its constant at +6.2 and −6.6% at tt,
+       +9.7 and −6.2% at ss_hot and +9.3 and +2.6% at ff_cold (3.0 V, then
+       3.3 V). At ss, -40 C and 3.0 V ``benches/review/crossing.sh`` in that
+       change reads the bias block's constant at +14.9%, but the multiplier's
+       at −26.2%, missed for the gate headroom of DR-1 and listed under
+       ``release1:study:crossings``.
    * - DR-6
      - Eq. (3) with the triode K_N of MP overstates the OTA's gm, which
        measures 0.66 to 0.85 of that value at 1 to 30 µA per square. The
@@ -193,13 +215,15 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        and an OTA at 1 to 3 µA per square once DR-6 is fixed. The supply
        bench reads the worst input state (IS-5).
      - The supply rows at ff_cold at schematic level before layout.
-     - Open. The supply budget of ``titmouse.analysis`` gives 643 µA at
-       ff_cold with the first sizing, 260 µA of it the pair's signal current
-       at tt, so the budget does not close (Hand analysis of the
-       multiplier). The supply bench reads the largest current over the
-       square and is built. The CDTA's own row reads 386 µA at ff_cold with
-       the pair's largest current (382 µA before the copies' cascodes), against its 342 µA share (review case
-       CR-4). The multiplier's schematic is not built yet.
+     - Closed on the schematic. The supply budget of ``titmouse.analysis``
+       gave 643 µA at ff_cold with the first sizing (Hand analysis of the
+       multiplier). The drawn multiplier, with a smaller pair, meets the row
+       (The multiplier, Sizing study). The supply bench reads the largest
+       VDD current over the 9 × 9 input square, 249.9, 140.1 and 384.1 µA
+       at tt, ss_hot and ff_cold against 400 µA in the signoff run of the
+       change that added the multiplier, the last at v1 = v2 = −200 mV. The
+       CDTA's own row reads 288.9 µA at ff_cold in the same run, under its
+       342 µA share (review case CR-4).
    * - DR-8
      - The two-NMOS inverting buffer of the memristor has no bias current for
        PD to gate and draws 14 to 837 µA with PD asserted. At the paper's
@@ -310,7 +334,14 @@ adopted are stated as requirements of the design in Blocks.
      - Corner crossings
      - Every bench that holds a binding row runs at every crossing, and the
        memristor loop bench runs there too. These runs stay outside CI.
-     - Not built yet, listed in ``signoff/pending`` under
+     - Partly run. ``benches/review/crossing.sh`` in the change that added
+       the multiplier ran every bench of the multiplier and the blocks'
+       operating, ratio and start-up benches on the schematics at ss, -40 C,
+       3.0 V and at ff, 125 C, 3.0 V, without mismatch and outside CI (The
+       multiplier, Crossings). At ss, -40 C and 3.0 V the followers' V_SG is
+       1.49 V, the peak gate would sit at 3.09 V, and the constant (−26.2%)
+       and the nonlinearity (2.99%) miss. The sf, fs and capacitor crossings
+       and the memristor's runs are not made yet. Both stand under
        ``release1:study:crossings``.
    * - IS-3
      - An offset cancelled once at power-down release and held on a
@@ -321,8 +352,13 @@ adopted are stated as requirements of the design in Blocks.
      - Offset is cancelled only by a correction that does not droop (static
        trim bits) or by one refreshed during operation. The offset rows are
        also read after a long active hold.
-     - Not built yet, listed in ``signoff/pending`` under
-       ``fqam:spec:offset``.
+     - Met on the schematic. The dc bench holds the inputs at zero for 10 ms
+       after the release before it reads the offset points, and nothing in
+       the multiplier holds a correction. In the signoff run of the change
+       that added the multiplier the offset row is met at every corner, and
+       the output at zero input moves by at most 0.015 mV over the hold. The
+       row stays in ``signoff/pending`` under ``fqam:spec:offset`` until the
+       layout exists.
    * - IS-4
      - One IB biases the current followers, the servo and the OTA. Tuning
        the memristor from 1 MHz down to 1 kHz needs IB 1000 times lower,
@@ -343,8 +379,13 @@ adopted are stated as requirements of the design in Blocks.
        input square, taken at least at the corners and the centre of the
        9 × 9 grid. For the memristor it is the largest over the ±50 mV input
        range.
-     - Not built yet, listed in ``signoff/pending`` under
-       ``fqam:spec:supply_active`` and ``memristor:spec:supply_active``.
+     - Met for the multiplier on the schematic. Its supply bench reads the
+       largest VDD current over the 9 × 9 grid, 384.1 µA at ff_cold at
+       v1 = v2 = −200 mV against 296.9 µA at the centre, in the signoff run
+       of the change that added the multiplier. The row stays in
+       ``signoff/pending`` under ``fqam:spec:supply_active`` until the layout
+       exists. The memristor's bench is not built yet
+       (``memristor:spec:supply_active``).
    * - IS-6
      - The bandwidth bench names no input. Driving v1 with v2 at 200 mV
        bypasses the gate followers, whose pole (25 µS into about 0.4 pF,
@@ -356,8 +397,13 @@ adopted are stated as requirements of the design in Blocks.
      - Bandwidth is measured from v1 with v2 at +200 mV and from
        differential v2 with v1 at +200 mV, and bandwidth_mhz prints the
        lower of the two.
-     - Not built yet, listed in ``signoff/pending`` under
-       ``fqam:spec:bandwidth``.
+     - Built, and the row is missed. The ac bench prints the lower of the
+       two paths, and in the signoff run of the change that added the
+       multiplier the v2 path is the lower at every corner, 1.88, 0.93 and
+       2.75 MHz at tt, ss_hot and ff_cold against 7.70 MHz from v1 at tt. The
+       row stands in ``signoff/pending`` under ``fqam:spec:bandwidth`` and,
+       with its best figure, ``fqam:spec:bandwidth/schematic`` (The
+       multiplier, Rows not met).
 
 
 Review of the block rules
@@ -487,9 +533,15 @@ square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
      - Short copies at a higher standing current and faster follower loops,
        traded against the copy-mismatch and supply rows in the multiplier's
        sizing study.
-     - Open. ``test_difference_reaches_z_at_20_mhz`` reads 0.07 of the
-       difference at 20 MHz and is a strict expected failure, listed as
-       ``miss:cdta:difference_at_20_mhz``.
+     - Open. The multiplier's bandwidth row reads 1.88, 0.93 and 2.75 MHz at
+       tt, ss_hot and ff_cold against 20 MHz in the signoff run of the change
+       that added the multiplier (The multiplier, Rows not met).
+       ``test_difference_reaches_z_at_20_mhz`` (this case) and
+       ``test_common_mode_stays_out_of_z_at_1_mhz`` (CR-2) stay strict
+       expected failures, listed as ``miss:cdta:difference_at_20_mhz`` and
+       ``miss:cdta:common_mode_at_1_mhz``. The failing tests read 0.06 of the
+       difference at 20 MHz and 59% of a common-mode current at 1 MHz in the
+       test run of this change.
    * - CR-2
      - P's current reaches Z through the copies into N and N's follower, so
        the common-mode current no longer cancels once the copies lag. With
@@ -499,9 +551,12 @@ square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
        85% of full scale.
      - Binding (thd, nonlinearity)
      - Matched paths from P and from N to Z, or a matched delay in N's path.
-     - Open. ``test_common_mode_stays_out_of_z_at_1_mhz`` reads 48% of a
-       common-mode current at Z at 1 MHz and is a strict expected failure,
-       listed as ``miss:cdta:common_mode_at_1_mhz``.
+     - Open. The multiplier's THD reads 7.69, 9.67 and 8.04% at tt, ss_hot
+       and ff_cold with v1 carrying the sine, and 1.27, 1.25 and 1.08% with
+       v2, against 2%, in the signoff run of the change that added the
+       multiplier. ``test_common_mode_stays_out_of_z_at_1_mhz`` is a strict
+       expected failure, listed as ``miss:cdta:common_mode_at_1_mhz``, and
+       its reading in the test run of this change is given under CR-1.
    * - CR-3
      - In the memristor, IB is tuned down 1000 times with IBF fixed, and the
        CDTA's common-mode lag of CR-2 then dominates: the pinch error is 1.8
@@ -518,9 +573,12 @@ square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
        124 µA.
      - Binding (supply_active)
      - One OTA with a second, mirrored output, and a lower tail ratio.
-     - Open. The row ``cdta_supply`` reads 386 µA against 342 µA at ff_cold
-       (382 µA before the copies' cascodes added their gate branch) and
-       stands in ``signoff/pending`` with that figure.
+     - Closed on the schematic. With the smaller pair stand-in (10u/8.5u)
+       the row ``cdta_supply`` reads 186.7, 87.6 and 288.9 µA at tt, ss_hot
+       and ff_cold against 342 µA in the signoff run of the change that added
+       the multiplier, and its pending row is dropped. With the 12u/5u
+       stand-in it read 386 µA at ff_cold. The multiplier's own supply row
+       is met at 384.1 µA at ff_cold in the same run (DR-7).
    * - CR-5
      - With IB at 1 / 1000 and 1 pF on XN, a power-down of 100 µs moves the
        stored voltage by +88 to +101 mV. The OTA outputs float in power-down,
@@ -540,4 +598,7 @@ square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
        the hand value.
      - Closed for the bias block. The row ``bias_constant`` reads the
        constant at 3.0 V and at 3.3 V at every corner against the hand value
-       (−10.8 to +11.0%), and The CDTA and the bias block gives the VDD term.
+       (−7.4 to +17.0% in the signoff run of the change that added the
+       multiplier), and The CDTA and the bias block gives the VDD term. The
+       multiplier's constant at both supply ends is read by its DR-5 run in
+       that change (The multiplier, Review runs).
