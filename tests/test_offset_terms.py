@@ -89,9 +89,9 @@ def test_a_short_record_fails():
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("", "header"),
-    ("time vo\n0 0\n1 1\n", "header"),
-    ("time vout\n0 0\n1 x\n", "cannot be read"),
+    ("", "empty file"),
+    ("time vo\n0 0\n1 1\n", "no vector 'vout'"),
+    ("time vout\n0 0\n1 x\n", "not a number"),
     ("time vout\n0 0\n", "fewer than two"),
 ])
 def test_garbled_records_fail(tmp_path, text, reason):

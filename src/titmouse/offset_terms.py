@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from .kit import CORNERS
+from .measure import MeasureError
+from .measure.wrdata import read
 
 NETLIST = Path("build/spice/fqam.spice")
 SPAN = 0.2
@@ -137,18 +139,12 @@ def offsets(ends):
 def read_record(path):
     """time and vout of a wrdata file"""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise TermError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0].split() != ["time", "vout"]:
-        raise TermError(f"{path}: the header is not 'time vout'")
-    try:
-        rows = np.array([[float(cell) for cell in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise TermError(f"{path}: a line cannot be read as numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 2:
-        raise TermError(f"{path}: fewer than two rows of two numbers")
-    return rows[:, 0], rows[:, 1]
+        data = read(path, "time", ["vout"])
+    except MeasureError as error:
+        raise TermError(f"{path}: {error}") from None
+    if len(data["time"]) < 2:
+        raise TermError(f"{path}: fewer than two rows")
+    return data["time"], data["vout"]
 
 
 def run_sample(folder, text, cells, spiceinit):
