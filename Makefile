@@ -17,7 +17,7 @@ FQAM_BENCHES := $(wildcard benches/fqam/*.sch)
 BLOCK_BENCHES := $(wildcard benches/cdta/*.sch benches/bias/*.sch)
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all kit analysis blocks benches cace-templates checks check-ring check-latchup check-widemetal check-matching check clean
+.PHONY: all kit analysis blocks benches cace-templates checks check-ring check-ties check-latchup check-widemetal check-matching check clean
 
 all: $(foreach name,$(NAMES),$(call VIEWS,$(name)))
 
@@ -82,17 +82,18 @@ build/cace/fqam/%.spice: build/benches/fqam/%.spice benches/cace_template.py
 	$(PYTHON) benches/cace_template.py $< -o $@
 
 # run the own layout checks on every built cell
-checks: check-ring check-latchup check-widemetal check-matching
+checks: check-ring check-ties check-latchup check-widemetal check-matching
 
 check-ring check-latchup check-widemetal: check-%: all
 	@status=0; \
 	for name in $(NAMES); do $(PYTHON) -m titmouse.checks $* build/gds/$$name.gds || status=1; done; \
 	exit $$status
 
-check-matching: all
+# matching and ties read each cell's description beside its layout
+check-matching check-ties: check-%: all
 	@status=0; \
 	for name in $(NAMES); do \
-	  $(PYTHON) -m titmouse.checks matching build/gds/$$name.gds --description tests/cases/$$name.yaml || status=1; \
+	  $(PYTHON) -m titmouse.checks $* build/gds/$$name.gds --description tests/cases/$$name.yaml || status=1; \
 	done; \
 	exit $$status
 

@@ -107,3 +107,83 @@ matching check found the two centroids 0.2625 um apart.
 A capacitor plate on the ring's net, a split-well member's drain or gate on
 its own source, and any net shared by two groups other than the ring's are
 refused in the description, because nothing joins them yet.
+
+Placement and tie nets
+----------------------
+
+Two faults pass DRC, LVS and a check of centroids alone: a unit moved along
+its row while the centroids stay within 5 nm, and a ring or well that carries
+the other supply's label where no device terminal shows the swap. The
+matching check and the ``ties`` check hold them.
+
+The matching check holds every row on one pitch. A device is on its place
+when its gate centre (a MIM's centre in a cap array) lies less than half the
+5 nm grid from it, so a unit one grid step off fails. The pitch is the median
+step between neighbouring devices, dummies included, and the check names
+each device off its place with its signed distance. Every device of the row
+must also lie on one line.
+
+A tap strip breaks the pitch on purpose (by 0.96 um in tap_rows), so the
+pitch is held on the units between strips, and the places after each strip
+are set by the devices of that run. Where a row has two or more strips the
+steps across them must be alike. Because most rows have a single strip, each
+strip must also stand midway between the gates beside it, and a row must
+carry the described count of strips (its unit places over ``taps``, less
+one). The four wells of a split-well pair are held the same way, each well a
+run, with the three steps from one well to the next alike.
+
+A cap array's end dummies stand further out than its pitch (1.18 um further
+for 5 um units), so the pitch is held on the member units, and the two end
+dummies must stand alike. The dummy ring must be complete on all four sides.
+The row above and the row below the units each hold the units' count plus two
+dummies, one on each column of the core row and all on one line, and the two
+rows stand alike above and below. The end dummies of the core row are held by
+the dummy count at each end.
+
+The ``ties`` check reads the cell's description and the layout's
+connectivity, with the devices sorted into units as the matching check sorts
+them. It gathers each label by the net of the metal under it and then holds
+every tie region to the net that the description gives it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Described net
+   * - every p+ tap in the substrate (the substrate ring, a plain NMOS
+       group's ring and its tap strips)
+     - the ring's net
+   * - each isolated p-well, with its p+ ring and strips
+     - the body of the units in it (the group's ``isolated.pwell``)
+   * - each n-well that holds PMOS units, with its n+ ring and strips
+     - their body (the group's ``nwell``, or a split-well member's source)
+   * - each n-well wall around an isolated group's units
+     - that group's ``isolated.nwell``
+
+A region fails when its net carries no label, another label or two labels,
+and when it holds no described unit and walls none, because no net is
+described for it then. A tap strip merges with its ring in Activ, so it is
+judged with the ring. The check names the units by labels, or by the
+reference netlist where labels are missing. A label swap that also reaches a
+unit's terminals leaves those units unplaced, and the check then fails on the
+unplaced devices rather than on a tie line (LVS sees such a swap too).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Test that finds it
+   * - substrate ring and n-well wall of triode_pair with each other's labels
+     - ``test_supplies_swapped_on_isolated_pair`` in
+       ``tests/test_check_ties.py``
+   * - one unit of nmos_row, pmos_follower or isolated_follower moved 0.3 um
+       along its row
+     - ``test_row_unit_off_pitch`` in ``tests/test_check_matching.py``
+   * - one dummy of cap_array's ring removed
+     - ``test_cap_ring_dummy_removed`` in ``tests/test_check_matching.py``
+
+Three older tests of the centroid limits (``test_centroid_limit``,
+``test_interdigitated_limit`` and ``test_tap_row_limit``) move one unit by
+8 nm or 12 nm and used to expect no finding. That unit is now off its row's
+pitch, so each of these cases expects the one pitch finding for the moved
+unit by the moved distance, and still no centroid finding.

@@ -19,7 +19,7 @@ from titmouse.layout.group import sequence
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTIONS = sorted((ROOT / "tests" / "cases").glob("*.yaml"))
 CASES = ROOT / "tests" / "cases" / "checks"
-ACTIV, GATPOLY, NWELL, MIM = (1, 0), (5, 0), (31, 0), (36, 0)
+ACTIV, GATPOLY, PSD, NWELL, MIM = (1, 0), (5, 0), (14, 0), (31, 0), (36, 0)
 MIRROR = ROOT / "tests" / "cases" / "nmos_mirror.yaml"
 SPLIT = ROOT / "tests" / "cases" / "split_well_pair.yaml"
 CAPS = ROOT / "tests" / "cases" / "cap_array.yaml"
@@ -42,6 +42,14 @@ def figure(findings, pattern):
     found = [float(match.group(1)) for match in map(re.compile(pattern).search, findings) if match]
     assert len(found) == 1, (pattern, findings)
     return found[0]
+
+
+def off_pitch(findings, group, name, move):
+    """The one finding of a unit off its row's pitch, checked to be off by the move"""
+    lines = [line for line in findings if line.startswith(f"{group}: {name} at ") and " off its place " in line]
+    assert len(lines) == 1, findings
+    assert figure(lines, r"um is ([+-][0-9.]+) um off its place") == pytest.approx(move / 1000)
+    return lines[0]
 
 
 class Edit:
@@ -118,6 +126,26 @@ class Edit:
         for shape in shapes:
             shape.transform(db.Trans(dx, dy))
         return self
+
+    def move_unit(self, unit, dx, dy=0):
+        shapes = self.shapes(unit)
+        print(f"moving {len(shapes)} shapes of the unit at {unit.center()} by ({dx}, {dy}) nm")
+        for shape in shapes:
+            shape.transform(db.Trans(dx, dy))
+        return self
+
+    def remove_unit(self, unit):
+        shapes = self.shapes(unit)
+        print(f"removing {len(shapes)} shapes of the unit at {unit.center()}")
+        for shape in shapes:
+            shape.delete()
+        return self
+
+    def line(self, side):
+        """A cap array's row of dummies above or below its units, left to right"""
+        rows = sorted({box.center().y for box in self.units})
+        level = rows[-1] if side == "above" else rows[0]
+        return sorted((box for box in self.units if box.center().y == level), key=lambda box: box.left)
 
     def swap(self, first, second):
         """Exchange two units of the row, each moved onto the other's place"""
@@ -239,7 +267,7 @@ def test_centroid_limit(built, move, offset):
     edit = Edit(built / "nmos_common_centroid.gds", "nmos_common_centroid")
     findings = run(edit.move(edit.index("MA"), move).save(f"limit_{move}nm"), "nmos_common_centroid")
     if offset is None:
-        assert findings == []
+        assert findings == [off_pitch(findings, "pair", "MA", move)]
     else:
         assert figure(findings, r"centroids of MA and MB are ([0-9.]+) um apart") == pytest.approx(offset)
 
@@ -250,7 +278,7 @@ def test_interdigitated_limit(built, move, offset):
     edit = Edit(built / "nmos_interdigitated.gds", "nmos_interdigitated")
     findings = run(edit.move(edit.index("MA"), -move).save(f"interdigitated_{move}nm"), "nmos_interdigitated")
     if offset is None:
-        assert findings == []
+        assert findings == [off_pitch(findings, "pair", "MA", -move)]
     else:
         assert figure(findings, r"centroids of MA and MB are off the pattern by ([0-9.]+) um") == pytest.approx(offset)
 
@@ -261,7 +289,7 @@ def test_tap_row_limit(built, move, offset):
     edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
     findings = run(edit.move(edit.index("MA"), move).save(f"tap_row_{move}nm"), "tap_rows")
     if offset is None:
-        assert findings == []
+        assert findings == [off_pitch(findings, "nrow", "MA", move)]
     else:
         assert figure(findings, r"nrow: centroids of MA and MB are off the pattern by ([0-9.]+) um") == \
             pytest.approx(offset)
@@ -467,3 +495,138 @@ def test_command_line(built):
         result = subprocess.run(command, capture_output=True, text=True, env=ENV, cwd=ROOT, timeout=300)
         print(result.stdout.strip())
         assert result.returncode == code
+
+
+# A unit moved 0.3 um along a row pattern's row keeps every centroid rule quiet, and only the
+# pitch rule finds it. One unit a cell: the 1:2:1 NMOS row and the two follower cells.
+ROWS = {"nmos_row": "MB", "pmos_follower": "MF", "isolated_follower": "MB"}
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_row_unit_off_pitch(built, name):
+    edit = Edit(built / f"{name}.gds", name)
+    member = ROWS[name]
+    findings = run(edit.move(edit.index(member), 300).save(f"row_moved_{name}"), name)
+    assert findings == [off_pitch(findings, "row" if name == "nmos_row" else "follower", member, 300)]
+
+
+# on the place passes; a move under half the 5 nm grid passes, one past it fails, one grid step fails
+@pytest.mark.parametrize("move", [0, 2, 3, 5, -5])
+def test_row_pitch_limit(built, move):
+    edit = Edit(built / "nmos_row.gds", "nmos_row")
+    findings = run(edit.move(edit.index("MB"), move).save(f"row_pitch_{move}nm"), "nmos_row")
+    if abs(move) < 2.5:
+        assert findings == []
+    else:
+        assert findings == [off_pitch(findings, "row", "MB", move)]
+
+
+# two units moved by unequal amounts, then the amounts swapped between them
+@pytest.mark.parametrize("moves", [{"MA": 300, "MC": 100}, {"MA": 100, "MC": 300}], ids=["MA_more", "MC_more"])
+def test_row_two_units_off_pitch(built, moves):
+    edit = Edit(built / "nmos_row.gds", "nmos_row")
+    for member, move in moves.items():
+        edit.move(edit.index(member), move)
+    findings = run(edit.save("row_two_" + "_".join(f"{member}{move}" for member, move in moves.items())), "nmos_row")
+    assert len(findings) == 2
+    for member, move in moves.items():
+        off_pitch(findings, "row", member, move)
+
+
+# a unit at the end of a run between two tap strips
+def test_tap_row_unit_beside_strip_off_pitch(built):
+    group = load(TAPS, "ihp-sg13g2").groups[0]
+    edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
+    index = group.taps - 1
+    name = edit.order[index]
+    print("place", index, "before the first strip holds", name or "a dummy")
+    findings = run(edit.move(index, -300).save("tap_row_beside_strip"), "tap_rows")
+    assert findings == [off_pitch(findings, "nrow", name or "a dummy", -300),
+                        "nrow: the tap strip at x 9.300 um stands 1.920 um from the gate on its left "
+                        "and 1.620 um from the one on its right, not midway"]
+
+
+def test_split_well_dummy_off_pitch(built):
+    edit = Edit(built / "split_well_pair.gds", "split_well_pair")
+    findings = run(edit.move(0, 300).save("split_dummy_moved"), "split_well_pair")
+    assert findings == [off_pitch(findings, "followers", "a dummy", 300)]
+
+
+# The left end dummy of the core row moved out 0.1 um leaves the ring's left column behind.
+def test_cap_end_dummy_moved_out(built):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    findings = run(edit.move(0, -100).save("cap_end_dummy_out"), "cap_array")
+    assert findings == ["caps: its end dummies stand 8.080 and 7.980 um from the end units, not alike",
+                        "caps: no dummy above the place at x 1.220 um",
+                        "caps: a dummy at (1.320, 28.780) um is +0.100 um off the column of the place at x 1.220 um",
+                        "caps: no dummy below the place at x 1.220 um",
+                        "caps: a dummy at (1.320, 15.180) um is +0.100 um off the column of the place at x 1.220 um"]
+
+
+# One dummy of the cap array's ring removed leaves every centroid where it was.
+@pytest.mark.parametrize("side, column", [("above", 4), ("below", 4), ("above", 0), ("below", -1)])
+def test_cap_ring_dummy_removed(built, side, column):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    line = edit.line(side)
+    assert len(line) == len(edit.order) == 9
+    unit = line[column]
+    findings = run(edit.remove_unit(unit).save(f"cap_ring_{side}_{column}_removed"), "cap_array")
+    assert findings == [f"caps: 8 dummies in the row {side} its units, described 9",
+                        f"caps: no dummy {side} the place at x {unit.center().x / 1000:.3f} um"]
+
+
+# a ring dummy moved under half the 5 nm grid passes, one past it fails
+@pytest.mark.parametrize("move", [2, 3, 300])
+def test_cap_ring_dummy_moved(built, move):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    unit = edit.line("above")[4]
+    findings = run(edit.move_unit(unit, move).save(f"cap_ring_moved_{move}nm"), "cap_array")
+    if move < 2.5:
+        assert findings == []
+    else:
+        assert len(findings) == 2
+        assert figure(findings, r"a dummy at .* is ([+-][0-9.]+) um off the column") == pytest.approx(move / 1000)
+        assert "caps: no dummy above the place at x" in findings[0]
+
+
+# The last of the four wells moved 0.3 um out, every device in it alike.
+def test_split_well_gap_off(built):
+    edit = Edit(built / "split_well_pair.gds", "split_well_pair")
+    wells = load(SPLIT, "ihp-sg13g2").groups[0]
+    count = wells.members[0].units // 2 + 2 * wells.dummies
+    for index in range(-1, -count - 1, -1):
+        edit.move(index, 300)
+    findings = run(edit.save("split_well_gap"), "split_well_pair")
+    gaps = [line for line in findings if " off the other gaps" in line]
+    assert len(gaps) == 1 and re.search(r"along its n-wells is \+0\.300 um off the other gaps", gaps[0])
+    assert not any(" off its place " in line for line in findings)
+
+
+# With one tap strip in a row there is no second gap to hold the first against, so the strip is
+# held midway between the gates beside it: the run after it moved 0.3 um out, every unit alike.
+def test_tap_row_run_moved_off_strip(built):
+    group = load(TAPS, "ihp-sg13g2").groups[0]
+    edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
+    for index in range(len(edit.order) - 1, group.taps - 1, -1):
+        edit.move(index, 300)
+    findings = run(edit.save("tap_row_run_moved"), "tap_rows")
+    strips = [line for line in findings if "tap strip" in line]
+    assert len(strips) == 1 and strips[0].endswith("not midway")
+    assert figure(strips, r"and ([0-9.]+) um from the one on its right") - \
+        figure(strips, r"stands ([0-9.]+) um from the gate on its left") == pytest.approx(0.3)
+    assert not any(" off its place " in line for line in findings)
+
+
+def test_tap_strip_removed(built):
+    edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
+    row = edit.row()
+    taps = load(TAPS, "ihp-sg13g2").groups[0].taps
+    gap = db.Region(db.Box(row[taps - 1].right, row[0].bottom, row[taps].left, row[0].top))
+    strip = ((edit.region(ACTIV) & edit.region(PSD)) & gap).bbox()
+    print("tap strip across the row at", strip)
+    activ = edit.top.shapes(edit.layout.layer(*ACTIV))
+    cut = db.Region(activ) - db.Region(strip)
+    activ.clear()
+    activ.insert(cut)
+    findings = run(edit.save("tap_strip_removed"), "tap_rows")
+    assert findings == ["nrow: 0 tap strips across its row, described 1"]

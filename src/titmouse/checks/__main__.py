@@ -7,14 +7,14 @@ from pathlib import Path
 
 from . import CheckError
 
-CHECKS = ("matching", "ring", "latchup", "widemetal")
+CHECKS = ("matching", "ring", "ties", "latchup", "widemetal")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m titmouse.checks")
     parser.add_argument("check", choices=CHECKS)
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--description", type=Path, help="the cell's YAML, which matching needs")
+    parser.add_argument("--description", type=Path, help="the cell's YAML, which matching and ties need")
     args = parser.parse_args(argv)
 
     # print one line a finding and fail on any finding or unreadable input

@@ -89,6 +89,7 @@ class Extraction:
         }
         for name, region in shapes.items():
             lvs.register(region, name)
+        self.regions = dict(shapes, nwell=nwell, **{f"{spec[0]}/{spec[1]}": region for spec, region in by_spec.items()})
 
         # extract the transistors, then MIM over Metal5
         lvs.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_hv_nmos"), {
@@ -151,6 +152,10 @@ class Extraction:
             record = Device(kind, nets, boxes, size, id=device.id())
             record.well = self.well_of(record)
             self.devices.append(record)
+
+    def net_at(self, name, point):
+        """The net of a registered layer at a point, or None where the layer is not drawn"""
+        return self.lvs.probe_net(self.regions[name], point)
 
     def well_of(self, device):
         x, y = device.centre

@@ -4,13 +4,19 @@ import math
 import statistics
 from dataclasses import dataclass, field
 
-from ..description import KIT, DescriptionError, load
-from . import CheckError, read_gds
+import klayout.db as db
+
+from ..description import GRID_NM, KIT, DescriptionError, load, unit_places
+from . import CheckError, layers, read_gds, region
 from .extract import Extraction
 from .matching_reference import body_nets, compare
 
 LIMIT_NM = 5
 CENTRED = ("common_centroid", "split_well")    # patterns whose members share one centroid
+
+# A device is on its place when its centre lies less than half the 5 nm manufacturing grid from
+# it, so a unit one grid step off its row's pitch fails.
+PLACE_TOLERANCE_NM = GRID_NM / 2
 
 
 @dataclass
@@ -46,22 +52,42 @@ def check(gds_path, description=None):
 
 
 def inspect(gds_path, description=None):
+    cell, extraction = read(gds_path, description)
+    report = Report()
+    units, dummies, names = sort_devices(cell, extraction, report)
+    taps = tap_regions(extraction)
+    for group in cell.groups:
+        rules(cell, group, units, dummies[group.name], names, report, taps)
+    return report
+
+
+def tap_regions(extraction):
+    """Tap Activ by device: p+ outside an n-well beside NMOS units, n+ in an n-well beside PMOS units"""
+    layout, top = extraction.layout, extraction.top
+    activ, psd, nwell = (region(layout, top, spec) for spec in (layers.ACTIV, layers.PSD, layers.NWELL))
+    return {"sg13_hv_nmos": (activ & psd) - nwell, "sg13_hv_pmos": (activ & nwell) - psd}
+
+
+def read(gds_path, description):
+    """The described cell and the extracted layout, or a CheckError"""
     if description is None:
-        raise CheckError("matching needs the cell's description (--description CELL.yaml)")
+        raise CheckError("the check needs the cell's description (--description CELL.yaml)")
     try:
         cell = load(description, KIT)
     except DescriptionError as error:
         raise CheckError(str(error)) from None
-    # read the layout and extract it
     layout, top = read_gds(gds_path)
     if top.name != cell.name:
         raise CheckError(f"the top cell is {top.name}, but the description is of {cell.name}")
     extraction = Extraction(layout, top)
     if not extraction.devices:
         raise CheckError("no devices extracted")
+    return cell, extraction
 
-    # name the nets by their labels, or by the reference netlist where labels are missing
-    report = Report(naming="labels")
+
+def sort_devices(cell, extraction, report):
+    """Member units and group dummies, with the nets named by labels or by the reference netlist"""
+    report.naming = "labels"
     names, owners = label_names(extraction), {}
     if not described_nets(cell) <= set(names.values()):
         names, owners, matched = compare(extraction, cell)
@@ -69,12 +95,8 @@ def inspect(gds_path, description=None):
         if not matched:
             report.findings.append("the layout's netlist differs from the description's, and its nets "
                                    "carry too few labels to assign the units by")
-
-    # sort the devices into units and dummies, then apply each group's rules
     units, dummies = assign(cell, extraction.devices, names, owners, report.findings)
-    for group in cell.groups:
-        rules(cell, group, units, dummies[group.name], names, report)
-    return report
+    return units, dummies, names
 
 
 def label_names(extraction):
@@ -155,7 +177,7 @@ def assign(cell, devices, names, owners, findings):
     return units, dummies
 
 
-def rules(cell, group, units, dummies, names, report):
+def rules(cell, group, units, dummies, names, report, taps):
     findings = report.findings
     mine = {member.name: units[member.name] for member in group.members}
     counts(group, mine, findings)
@@ -168,8 +190,12 @@ def rules(cell, group, units, dummies, names, report):
         wells(group, mine, dummies, names, findings)
     elif row:
         ends(group, [name for _, name in row], "its row", findings)
+        spacing(group, row, strip_runs(group, row), "its row", findings)
+        if group.is_mos:
+            strips(group, row, taps[group.device], findings)
     if not group.is_mos and group.dummies:
         boundary(group, mine, dummies, findings)
+        ring_rows(group, mine, dummies, row, findings)
 
 
 def counts(group, mine, findings):
@@ -374,6 +400,10 @@ def wells(group, mine, dummies, names, findings):
         findings.append(f"{group.name}: n-wells hold {' '.join(held)} from left to right, "
                         f"described {' '.join(expected)}")
 
+    # hold every well on one pitch, and the steps from one well to the next alike
+    row = [item for run in runs for item in run]
+    spacing(group, row, [index for index, run in enumerate(runs) for _ in run], "its n-wells", findings)
+
 
 def boundary(group, mine, dummies, findings):
     """With a dummy ring, no member MIM on the array's outer edge"""
@@ -387,3 +417,135 @@ def boundary(group, mine, dummies, findings):
         if edge:
             findings.append(f"{group.name}: {name} has {counted(len(edge), 'unit')} on the array's outer edge, at "
                             + " ".join(at(device) for device in edge))
+
+
+def strip_runs(group, row):
+    """Run of each place of a row between tap strips, or None when the row is not of its described length"""
+    if not group.taps:
+        return [0] * len(row)
+    units = [member.units for member in group.members]
+    if len(row) != unit_places(group.device, group.pattern, units, group.dummies):
+        return None
+    return [index // group.taps for index in range(len(row))]
+
+
+def spacing(group, row, runs, where, findings):
+    """Every unit of a row on one pitch, and every step across a tap strip or between wells alike
+
+    A cap array's end dummies stand further out than its pitch, so there the rule holds the
+    member units, and the two end dummies only to stand alike. A row whose places cannot be
+    told (the wrong length with tap strips) is left to the count and dummy findings.
+    """
+    if runs is None or len(row) < 2:
+        return
+    held = [index for index, (_, name) in enumerate(row) if group.is_mos or name is not None]
+    xs = {index: row[index][0].centre[0] for index in held}
+
+    # take the pitch as the median step within runs
+    pairs = [(index, index + 1) for index in held if index + 1 in xs and runs[index] == runs[index + 1]]
+    steps = [xs[after] - xs[before] for before, after in pairs]
+    pitch = statistics.median(steps) if steps else 0
+
+    # set each run where most of its devices sit and name each device off its place
+    starts = {}
+    for run in sorted({runs[index] for index in held}):
+        starts[run] = statistics.median(xs[index] - index * pitch for index in held if runs[index] == run)
+    for index in held:
+        error = xs[index] - index * pitch - starts[runs[index]]
+        if abs(error) >= PLACE_TOLERANCE_NM:
+            device, name = row[index]
+            findings.append(f"{group.name}: {name or 'a dummy'} at {at(device)} um is {signed(error)} um "
+                            f"off its place along {where}, at a pitch of {um(pitch)} um")
+
+    # hold the steps across tap strips, or from one well to the next, alike
+    order = sorted(starts)
+    gaps = [(first, starts[second] - starts[first]) for first, second in zip(order, order[1:])]
+    if len(gaps) > 1:
+        usual = statistics.median(gap for _, gap in gaps)
+        for run, gap in gaps:
+            if abs(gap - usual) >= PLACE_TOLERANCE_NM:
+                last = max(index for index in held if runs[index] == run)
+                findings.append(f"{group.name}: the gap after {row[last][1] or 'a dummy'} at {at(row[last][0])} um "
+                                f"along {where} is {signed(gap - usual)} um off the other gaps")
+
+    # hold every device of the row on one line
+    middle = statistics.median(device.centre[1] for device, _ in row)
+    for device, name in row:
+        error = device.centre[1] - middle
+        if abs(error) >= PLACE_TOLERANCE_NM:
+            findings.append(f"{group.name}: {name or 'a dummy'} at {at(device)} um is {signed(error)} um "
+                            f"off the line of {where}")
+
+    # hold a cap array's two end dummies alike
+    if not group.is_mos and held and row[0][1] is None and row[-1][1] is None:
+        left = xs[held[0]] - row[0][0].centre[0]
+        right = row[-1][0].centre[0] - xs[held[-1]]
+        if abs(left - right) >= PLACE_TOLERANCE_NM:
+            findings.append(f"{group.name}: its end dummies stand {um(left)} and {um(right)} um "
+                            f"from the end units, not alike")
+
+
+def strips(group, row, taps, findings):
+    """The described count of tap strips across a row, each midway between the gates beside it"""
+    boxes = [device.extent for device, _ in row]
+    band = db.Box(min(box.left for box in boxes), min(box.bottom for box in boxes),
+                  max(box.right for box in boxes), max(box.top for box in boxes))
+    found = sorted((polygon.bbox() for polygon in (taps & db.Region(band)).each_merged()
+                    if polygon.bbox().height() == band.height()), key=lambda box: box.left)
+    units = [member.units for member in group.members]
+    places = unit_places(group.device, group.pattern, units, group.dummies)
+    described = places // group.taps - 1 if group.taps else 0
+    if len(found) != described:
+        findings.append(f"{group.name}: {counted(len(found), 'tap strip')} across its row, described {described}")
+    xs = [device.centre[0] for device, _ in row]
+    for strip in found:
+        middle = strip.center().x
+        left = max((x for x in xs if x < middle), default=None)
+        right = min((x for x in xs if x > middle), default=None)
+        if left is None or right is None:
+            continue
+        if abs((middle - left) - (right - middle)) >= PLACE_TOLERANCE_NM:
+            findings.append(f"{group.name}: the tap strip at x {um(middle)} um stands {um(middle - left)} um from the "
+                            f"gate on its left and {um(right - middle)} um from the one on its right, not midway")
+
+
+def ring_rows(group, mine, dummies, row, findings):
+    """A cap array's rows of dummies above and below its units, full, on the units' columns"""
+    inside = {id(device) for device, _ in row}
+    placed = [device for devices in mine.values() for device in devices]
+    if not placed:
+        return
+    middle = statistics.median(device.centre[1] for device in placed)
+    described = sum(member.units for member in group.members) + 2 * group.dummies
+    columns = [device.centre[0] for device, _ in row] if len(row) == described else None
+    heights = []
+    for side, sign in (("above", 1), ("below", -1)):
+        found = sorted((device for device in dummies
+                        if id(device) not in inside and sign * (device.centre[1] - middle) > 0),
+                       key=lambda device: device.centre[0])
+        if len(found) != described:
+            findings.append(f"{group.name}: {counted(len(found), 'dummy')} in the row {side} its units, "
+                            f"described {described}")
+        if not found:
+            continue
+        level = statistics.median(device.centre[1] for device in found)
+        heights.append(abs(level - middle))
+        for device in found:
+            if abs(device.centre[1] - level) >= PLACE_TOLERANCE_NM:
+                findings.append(f"{group.name}: a dummy at {at(device)} um is {signed(device.centre[1] - level)} um "
+                                f"off the line of the row {side} its units")
+
+        # name each column of the units' row with no dummy, and each dummy off every column
+        if columns is None:
+            continue
+        for x in columns:
+            if not any(abs(device.centre[0] - x) < PLACE_TOLERANCE_NM for device in found):
+                findings.append(f"{group.name}: no dummy {side} the place at x {um(x)} um")
+        for device in found:
+            nearest = min(columns, key=lambda x: abs(device.centre[0] - x))
+            if abs(device.centre[0] - nearest) >= PLACE_TOLERANCE_NM:
+                findings.append(f"{group.name}: a dummy at {at(device)} um is {signed(device.centre[0] - nearest)} um "
+                                f"off the column of the place at x {um(nearest)} um")
+    if len(heights) == 2 and abs(heights[0] - heights[1]) >= PLACE_TOLERANCE_NM:
+        findings.append(f"{group.name}: the rows of dummies stand {um(heights[0])} um above and "
+                        f"{um(heights[1])} um below its units, not alike")

@@ -48,7 +48,7 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 | `benches/review/study.sh POINT` | runs every multiplier bench at the three corners on one point of the sizing study, in a copy of the tree under `build/study` |
 | `python -m titmouse.offset_terms` | runs the multiplier's offset over mismatch of one group of devices at a time, beside the offset budget |
 | `titmouse build FILE.yaml` | builds one cell after `pip install .`; `python -m titmouse build FILE.yaml` with `PYTHONPATH=src` does the same from the source tree |
-| `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` also needs `--description FILE.yaml` |
+| `python -m titmouse.checks CHECK FILE.gds` | runs one own check on one layout; `matching` and `ties` also need `--description FILE.yaml` |
 | `python -m titmouse.measure BENCH --dir DIR` | forms one bench's figures from the data files in a run folder |
 
 `.ci/run` does what CI does: it makes a fresh virtual environment with the Python packages, installs the library into it with `pip install .` and runs `make check`. It passes with an empty HOME.
@@ -159,12 +159,13 @@ A cap array places its units in one core row in the order of its pattern, 1.8 um
 
 ## Own layout checks
 
-`make checks` runs four checks of the layout that signoff does not make, on every built cell. Each prints one line a finding and exits non-zero on any finding, and an input that it cannot read (a missing or garbled GDS, a missing description) fails it.
+`make checks` runs five checks of the layout that signoff does not make, on every built cell. Each prints one line a finding and exits non-zero on any finding, and an input that it cannot read (a missing or garbled GDS, a missing description) fails it.
 
 | Check | Fails when |
 |---|---|
-| `matching` | a described member is not found among the devices extracted with klayout.db (LayoutToNetlist), or members of a group differ in unit size, orientation, centroid (beyond 5 nm) or dummy count |
+| `matching` | a described member is not found among the devices extracted with klayout.db (LayoutToNetlist), or members of a group differ in unit size, orientation, centroid (beyond 5 nm) or dummy count, a unit or dummy lies half a 5 nm grid step or more off its row's pitch or line, a tap strip is missing or not midway between the gates beside it, or a cap array's dummy ring is not full on all four sides |
 | `ring` | a device is outside a closed, contacted p+ substrate ring, an NMOS device outside a closed p+ ring of its own p-region, a PMOS device outside a closed n+ ring in its own n-well, a ring is not covered by Metal1, or an nBuLay is not enclosed by a closed n-well wall with its tap ring |
+| `ties` | a p+ tap in the substrate, an isolated p-well or an n-well (with the rings and strips on it), or an n-well wall, is on a net whose labels are not exactly the one the description gives it, read from the layout's connectivity and labels |
 | `latchup` | a part of an N+ area outside a well lies more than 20 um from a contacted p+ tie of the same p-region (the kit's LU.b, tested at every point) |
 | `widemetal` | the space beside a wide line is under 0.22 um on Metal1 (wider than 0.3 um) or 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, under 0.6 um where width and run pass 10 um, or under 5 um on TopMetal2 (wider than 5 um, run above 50 um) |
 
