@@ -18,7 +18,7 @@ applies. Their sixteen test cells
 pass the drc, lvs, pex and lef checks of the ``signoff`` command in ``make
 check``, together with the mirror, cap-array and follower-gain rows and the
 planted fault that removes one ring segment. The own checks for matching,
-rings, latch-up and wide metal run on every built cell. The hand analysis of
+rings, tie nets, latch-up and wide metal run on every built cell. The hand analysis of
 the multiplier reads a table of kit parameters made by single-device decks,
 and the multiplier's benches with their post steps run end to end on a
 behavioural stand-in in the tests. Not built yet are the memristor, the
@@ -602,3 +602,151 @@ square (under 0.19 mV) and the followers' headroom at ss_hot and 3.0 V.
        multiplier), and The CDTA and the bias block gives the VDD term. The
        multiplier's constant at both supply ends is read by its DR-5 run in
        that change (The multiplier, Review runs).
+
+Review of the placement and tie-net rules
+-----------------------------------------
+
+The matching check gained the pitch, strip, well-outline and dummy-ring rules,
+and the ``ties`` check was added (Primitive datasheet, Placement and tie
+nets). One fresh reading, given only the specification, the plan and the
+first wording of these rules with the README's layout conventions, worked
+cases through them by hand. It read no source and ran no tool. It found that
+every case it was given fails or passes as a designer would want: the
+swapped supplies of the isolated pair, a unit moved 0.3 um, 5 nm and two
+units by unequal amounts, a ring dummy of the cap array removed, a run moved
+off its strip, a split well moved whole, swapped labels in a cell of three
+groups and a well on an output labelled only on a Metal2 track. Its other
+findings follow. Where it read an ambiguity that the code already settles,
+the row says how.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - TR-1
+     - A well on a net that is not a port (the multiplier's follower wells
+       on the follower outputs) carries no label and would fail.
+     - Fails a good layout
+     - None needed now: the description refuses a tie net that is not a
+       port, so every tie net carries a label.
+     - Open for the block layouts, whose inner tie nets need another way to
+       be named.
+   * - TR-2
+     - A ring labelled VSS twice could read as two labels.
+     - Ambiguous
+     - Labels are compared as a set of names.
+     - Closed. ``test_ring_labelled_twice_with_one_name`` passes.
+   * - TR-3
+     - Read through the substrate, a plain NMOS group's ring whose Metal1
+       tie to the substrate ring is cut still reads VSS.
+     - Passes a bad layout
+     - Taps are read through contacts and metal alone.
+     - Closed. ``test_group_ring_tie_cut`` fails the cut ring.
+   * - TR-4
+     - The clause "holds no described unit" read on substrate taps would fail
+       triode_pair.
+     - Ambiguous
+     - The clause applies to wells only, and every substrate tap takes the
+       ring's net.
+     - Closed. ``test_built_cell_passes[triode_pair]`` of the ties check.
+   * - TR-5
+     - One well whose units are described on two nets.
+     - Ambiguous
+     - The well fails with a line naming both nets.
+     - The generator draws no such well; the branch has no test.
+   * - TR-6
+     - A label off its metal is dropped without a word, and a tie net's
+       label on a signal's track passes while the ring keeps its own.
+     - Passes a bad layout
+     - A label on no metal of its layer fails, and so does a tie net's label
+       on a net with no tap of that net.
+     - Closed. ``test_label_off_metal`` and ``test_tie_label_on_a_signal_net``.
+   * - TR-7
+     - Parallel devices merged in extraction would make one device of a
+       member's units.
+     - Ambiguous
+     - The extraction keeps each gate as a device, and the generator's unit
+       is a one-finger PCell.
+     - Closed. ``test_built_cell_passes`` of the matching check on the cells
+       with two fingers a member.
+   * - TR-8
+     - The origin of the places, the median of an even count and the sign are
+       not written. In a run of three devices a 5 nm move can name a
+       neighbour.
+     - Ambiguous
+     - The pitch is pooled over the row, each run starts where most of its
+       devices sit, and the sign is positive to the right. The naming of a
+       neighbour in a three-device run stands, written down.
+     - Closed by the datasheet's wording; the finding still fails the row.
+   * - TR-9
+     - In a row with strips, the end dummies might be left out of the pitch.
+     - Ambiguous
+     - The end dummies belong to the first and last runs.
+     - Closed. ``test_tap_row_end_dummy_off_pitch``.
+   * - TR-10
+     - Midway, alike and on a column had no tolerance.
+     - Ambiguous
+     - Each fails at half the 5 nm grid or more, as the places do.
+     - Closed. ``test_cap_ring_dummy_moved`` (2 nm passes, 3 nm fails).
+   * - TR-11
+     - Both end columns of the cap array moved out 0.1 um alike pass. The
+       end units then see more bare bottom plate than the inner units.
+     - Passes a bad layout
+     - Hold the end step at the pitch plus the offset that gives the end
+       units the inner units' bare plate.
+     - Open. ``test_cap_end_columns_moved_out_alike`` is a strict expected
+       failure, listed in ``signoff/pending``.
+   * - TR-12
+     - The conventions did not say that the dummy rows cover the end columns.
+     - Ambiguous
+     - The README's conventions now say so.
+     - Closed. ``test_built_cell_passes[cap_array]``.
+   * - TR-13
+     - "One line" at any angle admits a staircase row.
+     - Passes a bad layout under one reading
+     - Every gate centre of a row lies at one height, the four split wells
+       included.
+     - Closed. ``test_row_unit_off_line`` moves one unit 5 nm up.
+   * - TR-14
+     - A split well's n-well edge moved with no gate moved passes.
+     - Passes a bad layout
+     - Each well's n-well and n+ ring stand alike about its own gates in all
+       four wells.
+     - Closed. ``test_split_well_edge_moved``.
+   * - TR-15
+     - What a tap strip is, and the strip count of a row whose places are not
+       whole runs.
+     - Ambiguous
+     - A strip is tap Activ across the whole height of the gates. The
+       description refuses places that do not cut into equal runs.
+     - Closed. ``test_tap_strip_removed``.
+   * - TR-16
+     - On a drawn layout the centroid limit's inside case now also carries a
+       pitch finding.
+     - Test gap
+     - The inside cases expect no centroid finding and exactly the pitch
+       finding; the cases just past expect the centroid finding.
+     - Closed. ``test_centroid_limit``, ``test_interdigitated_limit``,
+       ``test_tap_row_limit``.
+   * - TR-17
+     - A unit moved 2 nm passes both rules.
+     - Passes a bad layout unless DRC fails it
+     - The kit's DRC fails an off-grid shape (rule 3.1, Offgrid).
+     - Closed. A ``signoff run --only drc`` of nmos_row and cap_array with
+       the 2 nm moved unit and dummy of these tests failed both cells on the
+       Offgrid rules.
+   * - TR-18
+     - A cap array's dummy frame cut from the ring.
+     - Passes a bad layout unless a check holds the dummies' net
+     - The matching check already takes a dummy only on a labelled body net.
+     - Closed. ``test_cap_dummy_frame_cut_from_ring``.
+   * - TR-19
+     - The README's rows were narrower than the datasheet.
+     - Minor
+     - The rows now list the same conditions.
+     - Closed.

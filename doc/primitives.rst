@@ -118,55 +118,76 @@ matching check and the ``ties`` check hold them.
 
 The matching check holds every row on one pitch. A device is on its place
 when its gate centre (a MIM's centre in a cap array) lies less than half the
-5 nm grid from it, so a unit one grid step off fails. The pitch is the median
-step between neighbouring devices, dummies included, and the check names
-each device off its place with its signed distance. Every device of the row
-must also lie on one line.
+5 nm grid from it, so a unit one grid step off fails. Every other comparison
+below (midway, alike, on a column, on one line) fails at the same half grid
+step. The pitch is the median step between neighbouring devices, dummies
+included, pooled over the whole row. Each run of places starts where most of
+its devices sit, and the check names each device off its place with its
+signed distance, positive to the right. Every gate centre of the row must also
+lie at one height. A move smaller than half the grid is off the 5 nm grid,
+which the kit's DRC (rule 3.1, Offgrid) fails in ``signoff run``. In a row of
+three devices a move cannot be told from a change of pitch, so the finding may
+name a neighbour of the moved device, and a row of two devices has no second
+step to hold.
 
 A tap strip breaks the pitch on purpose (by 0.96 um in tap_rows), so the
-pitch is held on the units between strips, and the places after each strip
-are set by the devices of that run. Where a row has two or more strips the
-steps across them must be alike. Because most rows have a single strip, each
-strip must also stand midway between the gates beside it, and a row must
-carry the described count of strips (its unit places over ``taps``, less
-one). The four wells of a split-well pair are held the same way, each well a
-run, with the three steps from one well to the next alike.
+pitch is held on the devices between strips, the end dummies included. Where a
+row has two or more strips the steps across them must be alike. Because most
+rows have a single strip, each strip must also stand midway between the gates
+beside it, and a row must carry the described count of strips (its unit places
+over ``taps``, less one). A strip is a column of tap Activ across the whole
+height of the row's gates. The four wells of a split-well pair are held the
+same way, each well a run, with the three steps from one well to the next
+alike. Each well's n-well and n+ ring must also stand the same distance from
+its own first and last gate, and above and below them, in all four wells, so
+that every unit sees the same well edge.
 
 A cap array's end dummies stand further out than its pitch (1.18 um further
 for 5 um units), so the pitch is held on the member units, and the two end
 dummies must stand alike. The dummy ring must be complete on all four sides.
 The row above and the row below the units each hold the units' count plus two
-dummies, one on each column of the core row and all on one line, and the two
-rows stand alike above and below. The end dummies of the core row are held by
-the dummy count at each end.
+dummies, one on each column of the core row (the end columns included) and
+all at one height, and the two rows stand alike above and below. The end
+dummies of the core row are held by the dummy count at each end. Both end
+columns moved out alike still pass, because nothing in the array gives the
+offset that the generator draws. That case is a listed miss in
+``signoff/pending``. A dummy whose plates are cut from the ring's net fails
+as a device that is no described unit or dummy.
 
-The ``ties`` check reads the cell's description and the layout's
-connectivity, with the devices sorted into units as the matching check sorts
-them. It gathers each label by the net of the metal under it and then holds
-every tie region to the net that the description gives it:
+The ``ties`` check reads the cell's description and sorts the devices into
+units as the matching check sorts them. It then reads the net of every tap
+through contacts and metal alone, so that neither the substrate nor a well
+joins two taps, and gathers each label by the net of the metal of its own
+layer under it. Every tap is held to the net that the description gives the
+region it sits in:
 
 .. list-table::
    :header-rows: 1
 
-   * - Region
+   * - Taps
      - Described net
    * - every p+ tap in the substrate (the substrate ring, a plain NMOS
        group's ring and its tap strips)
      - the ring's net
-   * - each isolated p-well, with its p+ ring and strips
+   * - the p+ taps of each isolated p-well
      - the body of the units in it (the group's ``isolated.pwell``)
-   * - each n-well that holds PMOS units, with its n+ ring and strips
+   * - the n+ taps of each n-well that holds PMOS units
      - their body (the group's ``nwell``, or a split-well member's source)
-   * - each n-well wall around an isolated group's units
+   * - the n+ taps of each n-well wall around an isolated group's units
      - that group's ``isolated.nwell``
 
-A region fails when its net carries no label, another label or two labels,
-and when it holds no described unit and walls none, because no net is
-described for it then. A tap strip merges with its ring in Activ, so it is
-judged with the ring. The check names the units by labels, or by the
-reference netlist where labels are missing. A label swap that also reaches a
-unit's terminals leaves those units unplaced, and the check then fails on the
-unplaced devices rather than on a tie line (LVS sees such a swap too).
+A tap fails when its net carries no label, another label or two labels, so a
+group's ring that reaches the substrate ring only through the substrate fails
+too. Two texts of one name are one label. A label that lies on no metal of its
+layer fails, and so does a label of a tie net on a net that holds no tap of
+that net. A well fails when it holds no described unit and walls none, or when
+its units are described on two nets, because no single net is described for
+it then. A tap strip merges with its ring in Activ, so it is judged with the
+ring. The check names the units by labels, or by the reference netlist where
+labels are missing. A label swap that also reaches a unit's terminals leaves
+those units unplaced, and the check then fails on the unplaced devices rather
+than on a tie line (LVS sees such a swap too). Every tie net is a port, which
+the description requires, so every tie net carries a label.
 
 .. list-table::
    :header-rows: 1
@@ -186,4 +207,5 @@ Three older tests of the centroid limits (``test_centroid_limit``,
 ``test_interdigitated_limit`` and ``test_tap_row_limit``) move one unit by
 8 nm or 12 nm and used to expect no finding. That unit is now off its row's
 pitch, so each of these cases expects the one pitch finding for the moved
-unit by the moved distance, and still no centroid finding.
+unit by the moved distance, and still no centroid finding. The cases just past
+the centroid limit still expect the centroid finding.

@@ -27,3 +27,11 @@ def findings_of(check, path, **options):
     findings = check(path, **options)
     print(path.name, findings or "pass")
     return findings
+
+
+def cut(layout, top, spec, box):
+    """Remove one layer's shapes within a box from a flat top cell"""
+    shapes = top.shapes(layout.layer(*spec))
+    kept = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(kept)

@@ -16,6 +16,8 @@ from titmouse.checks.matching import check, inspect
 from titmouse.description import load
 from titmouse.layout.group import sequence
 
+from gds_cases import cut
+
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTIONS = sorted((ROOT / "tests" / "cases").glob("*.yaml"))
 CASES = ROOT / "tests" / "cases" / "checks"
@@ -533,7 +535,9 @@ def test_row_two_units_off_pitch(built, moves):
         off_pitch(findings, "row", member, move)
 
 
-# a unit at the end of a run between two tap strips
+# A unit at the end of the run before the strip. By hand the strip stands midway across the
+# 2.28 um pitch plus its own 0.36 um and one 0.6 um unit gap, 1.62 um from each gate, so the
+# unit moved 0.3 um left leaves 1.92 um on the strip's left.
 def test_tap_row_unit_beside_strip_off_pitch(built):
     group = load(TAPS, "ihp-sg13g2").groups[0]
     edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
@@ -549,10 +553,17 @@ def test_tap_row_unit_beside_strip_off_pitch(built):
 def test_split_well_dummy_off_pitch(built):
     edit = Edit(built / "split_well_pair.gds", "split_well_pair")
     findings = run(edit.move(0, 300).save("split_dummy_moved"), "split_well_pair")
-    assert findings == [off_pitch(findings, "followers", "a dummy", 300)]
+
+    # the moved dummy is its well's first gate, so the well's left edges read 0.3 um farther
+    edges = [line for line in findings if " off the other wells" in line]
+    assert findings == [off_pitch(findings, "followers", "a dummy", 300)] + edges
+    assert [re.sub(r"stands [0-9.]+ um", "stands", line) for line in edges] == [
+        f"followers: the left edge of the {part} of n-well 1 stands from its gates, +0.300 um off the other wells"
+        for part in ("n-well", "n+ ring")]
 
 
-# The left end dummy of the core row moved out 0.1 um leaves the ring's left column behind.
+# The left end dummy of the core row moved out 0.1 um leaves the ring's left column behind. By
+# hand an end dummy stands the 6.8 um pitch (5 um unit, 1.8 um gap) plus 1.18 um out, 7.98 um.
 def test_cap_end_dummy_moved_out(built):
     edit = Edit(built / "cap_array.gds", "cap_array")
     findings = run(edit.move(0, -100).save("cap_end_dummy_out"), "cap_array")
@@ -624,9 +635,58 @@ def test_tap_strip_removed(built):
     gap = db.Region(db.Box(row[taps - 1].right, row[0].bottom, row[taps].left, row[0].top))
     strip = ((edit.region(ACTIV) & edit.region(PSD)) & gap).bbox()
     print("tap strip across the row at", strip)
-    activ = edit.top.shapes(edit.layout.layer(*ACTIV))
-    cut = db.Region(activ) - db.Region(strip)
-    activ.clear()
-    activ.insert(cut)
+    cut(edit.layout, edit.top, ACTIV, strip)
     findings = run(edit.save("tap_strip_removed"), "tap_rows")
     assert findings == ["nrow: 0 tap strips across its row, described 1"]
+
+
+# The first well's n-well drawn 0.3 um wider on its outer side moves no gate, yet its units see
+# a farther well edge than those of the other wells.
+def test_split_well_edge_moved(built):
+    edit = Edit(built / "split_well_pair.gds", "split_well_pair")
+    wells = sorted((polygon.bbox() for polygon in edit.region(NWELL).each()), key=lambda box: box.left)
+    first = wells[0]
+    edit.top.shapes(edit.layout.layer(*NWELL)).insert(db.Box(first.left - 300, first.bottom, first.left + 10, first.top))
+    findings = run(edit.save("split_well_edge"), "split_well_pair")
+    assert len(findings) == 1
+    assert re.fullmatch(r"followers: the left edge of the n-well of n-well 1 stands [0-9.]+ um from its gates, "
+                        r"\+0\.300 um off the other wells", findings[0])
+
+
+# A cap array's dummy frame cut from the substrate ring leaves every dummy's plates on a net
+# with no label, so no dummy is on the ring's net.
+def test_cap_dummy_frame_cut_from_ring(built):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    edit.top.shapes(edit.layout.layer(19, 0)).clear()
+    findings = run(edit.save("cap_frame_cut"), "cap_array")
+    loose = [line for line in findings if line.endswith("(top=?, bottom=?) is no described unit or dummy")]
+    assert len(loose) == 2 * len(edit.order) + 2 and len(findings) > len(loose)
+
+
+# Both end columns of the cap array moved out 0.1 um alike: the end units then see more bare
+# bottom plate than the inner units, but the ends still stand alike and the ring stays full, so
+# no rule holds the end step to its drawn offset (review finding TR-11).
+@pytest.mark.xfail(strict=True, reason="the end dummies are held only to stand alike, not at the pitch plus "
+                                       "the offset that gives the end units the inner units' bare plate")
+def test_cap_end_columns_moved_out_alike(built):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    ends = [edit.row()[0], edit.row()[-1]] + [unit for side in ("above", "below")
+                                              for unit in (edit.line(side)[0], edit.line(side)[-1])]
+    for unit in ends:
+        edit.move_unit(unit, -100 if unit.center().x < edit.row()[1].center().x else 100)
+    findings = run(edit.save("cap_end_columns_out"), "cap_array")
+    assert findings
+
+
+# the outer dummy of a row with a tap strip belongs to the first run
+def test_tap_row_end_dummy_off_pitch(built):
+    edit = Edit(built / "tap_rows.gds", "tap_rows", group=0)
+    findings = run(edit.move(0, -300).save("tap_row_end_dummy"), "tap_rows")
+    assert findings == [off_pitch(findings, "nrow", "a dummy", -300)]
+
+
+def test_row_unit_off_line(built):
+    edit = Edit(built / "nmos_row.gds", "nmos_row")
+    findings = run(edit.move(edit.index("MB"), 0, 5).save("row_off_line"), "nmos_row")
+    assert len(findings) == 1
+    assert re.fullmatch(r"row: MB at \([0-9.]+, [0-9.]+\) um is \+0\.005 um off the line of its row", findings[0])

@@ -12,12 +12,12 @@ import pytest
 from titmouse.checks import CheckError
 from titmouse.checks.ties import check
 
-from gds_cases import CASES
+from gds_cases import CASES, cut
 
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTIONS = sorted((ROOT / "tests" / "cases").glob("*.yaml"))
 ENV = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT / "src"))
-METAL1, METAL1_LABEL = (8, 0), (8, 25)
+ACTIV, METAL1, METAL1_LABEL, PSD, NWELL, NBULAY = (1, 0), (8, 0), (8, 25), (14, 0), (31, 0), (32, 0)
 
 
 def description(name):
@@ -73,7 +73,8 @@ def run(path, name):
 
 
 def place(finding):
-    return re.sub(r" \(.*?\)-\(.*?\)", "", finding)
+    """A finding without its boxes and points, which the generator's numbers set"""
+    return re.sub(r" \([-0-9., ]+\)(-\([-0-9., ]+\))?", "", finding)
 
 
 # every described cell passes
@@ -91,7 +92,9 @@ def test_supplies_swapped_on_isolated_pair(built):
     findings = run(path, "triode_pair")
     assert [place(line) for line in findings] == [
         "p+ tap in the substrate: on the net labelled VDD, described VSS",
-        "n-well wall: on the net labelled VSS, described VDD",
+        "n+ tap on the n-well wall: on the net labelled VSS, described VDD",
+        "label VSS at is on a net of no tap described on VSS",
+        "label VDD at is on a net of no tap described on VDD",
     ]
 
 
@@ -109,26 +112,28 @@ def test_wall_label_moved_along_its_own_net(built):
 
 def test_wall_label_removed(built):
     findings = run(Labels(built / "triode_pair.gds").delete("VDD").save("wall_unlabelled"), "triode_pair")
-    assert [place(line) for line in findings] == ["n-well wall: its net carries no label, described VDD"]
+    assert [place(line) for line in findings] == ["n+ tap on the n-well wall: its net carries no label, described VDD"]
 
 
 # A label of a net the description does not know leaves the units to the reference netlist.
 def test_pwell_labelled_as_other_net(built):
     findings = run(Labels(built / "triode_pair.gds").rename({"VREF": "VX"}).save("pwell_renamed"), "triode_pair")
-    assert [place(line) for line in findings] == ["isolated p-well: on the net labelled VX, described VREF"]
+    assert [place(line) for line in findings] == [
+        "p+ tap in the isolated p-well: on the net labelled VX, described VREF"]
 
 
 # A PMOS group's well labelled as the ring's net carries both the ring's and its own label.
 def test_nwell_labelled_as_ring_net(built):
     findings = run(Labels(built / "pmos_mirror.gds").rename({"VDD": "VSS"}).save("nwell_as_ring"), "pmos_mirror")
-    assert [place(line) for line in findings] == ["n-well: on the net labelled VSS, described VDD"]
+    assert [place(line) for line in findings] == ["n+ tap in the n-well: on the net labelled VSS, described VDD",
+                                                  "label VSS at is on a net of no tap described on VSS"]
 
 
 # Each of the four wells of a split-well pair is held to its own member's source.
 def test_split_wells_renamed(built):
     findings = run(Labels(built / "split_well_pair.gds").rename({"SA": "SX"}).save("split_renamed"),
                    "split_well_pair")
-    assert [place(line) for line in findings] == ["n-well: on the net labelled SX, described SA"] * 2
+    assert [place(line) for line in findings] == ["n+ tap in the n-well: on the net labelled SX, described SA"] * 2
 
 
 def test_substrate_with_a_second_label(built):
@@ -136,7 +141,48 @@ def test_substrate_with_a_second_label(built):
     shape = edit.texts("VSS")[0]
     edit.top.shapes(edit.layout.find_layer(*METAL1_LABEL)).insert(db.Text("S", shape.text_trans))
     findings = run(edit.save("substrate_two_labels"), "nmos_row")
-    assert "p+ tap in the substrate: on the net labelled S and VSS, described VSS" in [place(line) for line in findings]
+    assert [place(line) for line in findings] == ["p+ tap in the substrate: on the net labelled S and VSS, described VSS"]
+
+
+# a second text of the same name on the same ring is one label
+def test_ring_labelled_twice_with_one_name(built):
+    edit = Labels(built / "triode_pair.gds")
+    shape = edit.texts("VSS")[0]
+    edit.top.shapes(edit.layout.find_layer(*METAL1_LABEL)).insert(
+        db.Text("VSS", db.Trans(shape.text_trans.disp + db.Vector(-2000, 0))))
+    assert run(edit.save("ring_labelled_twice"), "triode_pair") == []
+
+
+def test_label_off_metal(built):
+    edit = Labels(built / "triode_pair.gds")
+    findings = run(edit.move("VDD", 5000).save("label_off_metal"), "triode_pair")
+    assert [place(line) for line in findings] == ["label VDD at lies on no Metal1",
+                                                  "n+ tap on the n-well wall: its net carries no label, described VDD"]
+
+
+# a tie net's name on a signal's track, while the ring keeps its own label
+def test_tie_label_on_a_signal_net(built):
+    edit = Labels(built / "triode_pair.gds")
+    track = edit.texts("V1")[0]
+    edit.top.shapes(track.layer).insert(db.Text("VSS", track.text_trans))
+    findings = run(edit.save("tie_label_on_signal"), "triode_pair")
+    assert [place(line) for line in findings] == ["label VSS at is on a net of no tap described on VSS"]
+
+
+# A plain NMOS group's ring joined to the substrate ring only through the substrate has a
+# metal net of its own, with no label.
+def test_group_ring_tie_cut(built):
+    edit = Labels(built / "mixed_groups.gds")
+    edit.top.flatten(-1, True)
+    activ, psd = (db.Region(edit.top.begin_shapes_rec(edit.layout.layer(*spec))).merged() for spec in (ACTIV, PSD))
+    nwell, nbulay = (db.Region(edit.top.begin_shapes_rec(edit.layout.layer(*spec))).merged() for spec in (NWELL, NBULAY))
+    rings = sorted(((activ & psd) - nwell - nbulay).each_merged(), key=lambda polygon: -polygon.area())
+    outer, group = rings[0].bbox(), rings[1].bbox()
+    gap = db.Box(outer.left + 360, group.bottom, group.left, group.top)
+    print("cutting Metal1 in", gap)
+    cut(edit.layout, edit.top, METAL1, gap)
+    findings = run(edit.save("group_ring_tie_cut"), "mixed_groups")
+    assert [place(line) for line in findings] == ["p+ tap in the substrate: its net carries no label, described VSS"]
 
 
 # inputs that cannot be read fail, never pass
@@ -179,3 +225,22 @@ def test_command_line(built):
         result = subprocess.run(command, capture_output=True, text=True, env=ENV, cwd=ROOT, timeout=300)
         print(result.stdout.strip())
         assert result.returncode == code
+
+
+# Labels swapped onto the units' own terminals leave the p-well and its wall with no unit to
+# give them a net.
+def test_isolated_units_unplaced(built):
+    findings = run(Labels(built / "triode_pair.gds").rename({"VREF": "V1", "V1": "VREF"}).save("units_unplaced"),
+                   "triode_pair")
+    places = [place(line) for line in findings if "no net is described" in line]
+    assert places == ["isolated p-well: holds no described unit, so no net is described for it",
+                      "n-well: holds no described PMOS unit and walls no isolated group's units, "
+                      "so no net is described for it"]
+
+
+def test_no_substrate_tap(built):
+    edit = Labels(built / "nmos_row.gds")
+    edit.top.flatten(-1, True)
+    edit.top.shapes(edit.layout.layer(*PSD)).clear()
+    findings = run(edit.save("no_substrate_tap"), "nmos_row")
+    assert "no p+ tap in the substrate, so no ring carries the ring's net VSS" in findings

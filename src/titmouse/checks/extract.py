@@ -18,6 +18,19 @@ CMIM_F_PER_UM2 = 1.5e-15
 SUBSTRATE = "SUBSTRATE"
 
 
+def connect_stack(lvs, layout):
+    """Contact to TopMetal2 each joined to the next, and each metal named by its labels"""
+    stack = {spec: lvs.make_polygon_layer(layout.layer(*spec), f"{spec[0]}/{spec[1]}") for spec in STACK}
+    regions = list(stack.values())
+    for region in regions:
+        lvs.connect(region)
+    for lower, upper in zip(regions, regions[1:]):
+        lvs.connect(lower, upper)
+    for metal, label in LABELS.items():
+        lvs.connect(stack[metal], lvs.make_text_layer(layout.layer(*label), f"{label[0]}/{label[1]}"))
+    return stack
+
+
 @dataclass
 class Device:
     """One extracted device with its nets and the geometry the matching rules read"""
@@ -69,8 +82,7 @@ class Extraction:
         nwell, nbulay = self.polygons(layers.NWELL), self.polygons(layers.NBULAY)
         thick = self.polygons(layers.THICKGATEOX)
         mim, vmim = self.polygons(layers.MIM), self.polygons(layers.VMIM)
-        stack = [self.polygons(spec) for spec in STACK]
-        by_spec = dict(zip(STACK, stack))
+        by_spec = connect_stack(lvs, self.layout)
         substrate = self.lvs.make_polygon_layer(self.layout.layer(), "substrate")
 
         # derive the diffusions, gates and wells
@@ -89,7 +101,6 @@ class Extraction:
         }
         for name, region in shapes.items():
             lvs.register(region, name)
-        self.regions = dict(shapes, nwell=nwell, **{f"{spec[0]}/{spec[1]}": region for spec, region in by_spec.items()})
 
         # extract the transistors, then MIM over Metal5
         lvs.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_hv_nmos"), {
@@ -103,7 +114,7 @@ class Extraction:
 
         # connect the diffusions, wells and poly up to TopMetal2
         contacted = [shapes[name] for name in ("n_diffusion", "p_diffusion", "well_tap", "substrate_tap", "pwell_tap")]
-        for region in [poly, nwell, pwell, mim, vmim] + stack + contacted:
+        for region in [poly, nwell, pwell, mim, vmim] + contacted:
             lvs.connect(region)
         contact = by_spec[layers.CONT]
         for region in contacted:
@@ -111,17 +122,10 @@ class Extraction:
         lvs.connect(poly, contact)
         lvs.connect(shapes["well_tap"], nwell)
         lvs.connect(shapes["pwell_tap"], pwell)
-        for lower, upper in zip(stack, stack[1:]):
-            lvs.connect(lower, upper)
         lvs.connect(mim, vmim)
         lvs.connect(vmim, by_spec[layers.TOPMETAL1])
         lvs.connect_global(substrate, SUBSTRATE)
         lvs.connect_global(shapes["substrate_tap"], SUBSTRATE)
-
-        # name the nets from the labels on each metal
-        for metal, label in LABELS.items():
-            text = self.lvs.make_text_layer(self.layout.layer(*label), f"{label[0]}/{label[1]}")
-            lvs.connect(by_spec[metal], text)
 
         lvs.extract_netlist()
         self.nwells = list(db.Region(self.top.begin_shapes_rec(self.layout.layer(*layers.NWELL))).merged().each())
@@ -152,10 +156,6 @@ class Extraction:
             record = Device(kind, nets, boxes, size, id=device.id())
             record.well = self.well_of(record)
             self.devices.append(record)
-
-    def net_at(self, name, point):
-        """The net of a registered layer at a point, or None where the layer is not drawn"""
-        return self.lvs.probe_net(self.regions[name], point)
 
     def well_of(self, device):
         x, y = device.centre

@@ -55,17 +55,20 @@ def inspect(gds_path, description=None):
     cell, extraction = read(gds_path, description)
     report = Report()
     units, dummies, names = sort_devices(cell, extraction, report)
-    taps = tap_regions(extraction)
+    drawn = Drawn(extraction)
     for group in cell.groups:
-        rules(cell, group, units, dummies[group.name], names, report, taps)
+        rules(cell, group, units, dummies[group.name], names, report, drawn)
     return report
 
 
-def tap_regions(extraction):
-    """Tap Activ by device: p+ outside an n-well beside NMOS units, n+ in an n-well beside PMOS units"""
-    layout, top = extraction.layout, extraction.top
-    activ, psd, nwell = (region(layout, top, spec) for spec in (layers.ACTIV, layers.PSD, layers.NWELL))
-    return {"sg13_hv_nmos": (activ & psd) - nwell, "sg13_hv_pmos": (activ & nwell) - psd}
+class Drawn:
+    """Tap Activ beside each device kind, and the merged n-wells that the devices' well indices name"""
+
+    def __init__(self, extraction):
+        layout, top = extraction.layout, extraction.top
+        activ, psd, nwell = (region(layout, top, spec) for spec in (layers.ACTIV, layers.PSD, layers.NWELL))
+        self.taps = {"sg13_hv_nmos": (activ & psd) - nwell, "sg13_hv_pmos": (activ & nwell) - psd}
+        self.nwells = extraction.nwells
 
 
 def read(gds_path, description):
@@ -177,7 +180,7 @@ def assign(cell, devices, names, owners, findings):
     return units, dummies
 
 
-def rules(cell, group, units, dummies, names, report, taps):
+def rules(cell, group, units, dummies, names, report, drawn):
     findings = report.findings
     mine = {member.name: units[member.name] for member in group.members}
     counts(group, mine, findings)
@@ -187,12 +190,12 @@ def rules(cell, group, units, dummies, names, report, taps):
     row = row_of(group, mine, dummies)
     centroids(group, mine, row, report)
     if group.split:
-        wells(group, mine, dummies, names, findings)
+        wells(group, mine, dummies, names, findings, drawn)
     elif row:
         ends(group, [name for _, name in row], "its row", findings)
         spacing(group, row, strip_runs(group, row), "its row", findings)
         if group.is_mos:
-            strips(group, row, taps[group.device], findings)
+            strips(group, row, drawn.taps[group.device], findings)
     if not group.is_mos and group.dummies:
         boundary(group, mine, dummies, findings)
         ring_rows(group, mine, dummies, row, findings)
@@ -361,7 +364,7 @@ def ends(group, labels, where, findings):
         findings.append(f"{group.name}: {counted(among, 'dummy')} between the units of {where}")
 
 
-def wells(group, mine, dummies, names, findings):
+def wells(group, mine, dummies, names, findings, drawn):
     """Split-well pair: each member in two n-wells on its own source, wells A B B A"""
     first, second = group.members
 
@@ -403,6 +406,31 @@ def wells(group, mine, dummies, names, findings):
     # hold every well on one pitch, and the steps from one well to the next alike
     row = [item for run in runs for item in run]
     spacing(group, row, [index for index, run in enumerate(runs) for _ in run], "its n-wells", findings)
+    if len(runs) == 4:
+        outlines(group, runs, drawn, findings)
+
+
+def outlines(group, runs, drawn, findings):
+    """Each n-well and its n+ ring drawn the same about the well's own gates in all four wells"""
+    sides = ("left", "right", "bottom", "top")
+    measured = []
+    for run in runs:
+        well = run[0][0].well
+        if well is None:
+            return
+        polygon = drawn.nwells[well]
+        ring = (drawn.taps["sg13_hv_pmos"] & db.Region(polygon)).bbox()
+        (first_x, y), last_x = run[0][0].centre, run[-1][0].centre[0]
+        measured.append({(part, side): distance for part, box in (("n-well", polygon.bbox()), ("n+ ring", ring))
+                         for side, distance in zip(sides, (first_x - box.left, box.right - last_x,
+                                                           y - box.bottom, box.top - y))})
+    for key in measured[0]:
+        usual = statistics.median(edges[key] for edges in measured)
+        for index, edges in enumerate(measured):
+            if abs(edges[key] - usual) >= PLACE_TOLERANCE_NM:
+                part, side = key
+                findings.append(f"{group.name}: the {side} edge of the {part} of n-well {index + 1} stands "
+                                f"{um(edges[key])} um from its gates, {signed(edges[key] - usual)} um off the other wells")
 
 
 def boundary(group, mine, dummies, findings):

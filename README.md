@@ -155,7 +155,7 @@ A tap strip is a contacted Activ and Metal1 column, p+ in an NMOS row and n+ in 
 
 A split-well pair is drawn as four one-member rows side by side, A B B A, 1.8 um apart (NW.b1). Each row has its own n-well and n+ ring on its member's source, with its dummies at both ends. Metal2 risers at the same place in every well take the drain, the gate and the source (from the ring) to Metal3 buses above and below the wells, where the ports are labelled (30/25). A net on a gate and on a drain or source has a bus on both sides, the outermost ones, joined by a Metal3 link left of the wells.
 
-A cap array places its units in one core row in the order of its pattern, 1.8 um apart, inside a ring of dummy units (a row above, a row below and one unit at each end). The members' bottom plates form one Metal5 plane under the core row, brought out on Metal4 at both ends and labelled there (50/25). The dummies have both plates on the ring's net, on a Metal5 frame of their own 0.6 um from the plane and tied through via stacks and Metal1 to the substrate ring, so that a member's top plate sees no bottom-plate net beside it. The end dummies stand further out than the pitch (1.18 um for 5 um units), so that the end units see as much bare plane beside them as the inner units. Each member unit's top plate goes through TopVia2 to a 2 um TopMetal2 strap of the same length for every unit, up or down over the dummy row to its member's TopMetal1 bus, where the port is labelled (126/25).
+A cap array places its units in one core row in the order of its pattern, 1.8 um apart, inside a ring of dummy units (a row above and a row below, each with a dummy over every column of the core row, and one unit at each end). The members' bottom plates form one Metal5 plane under the core row, brought out on Metal4 at both ends and labelled there (50/25). The dummies have both plates on the ring's net, on a Metal5 frame of their own 0.6 um from the plane and tied through via stacks and Metal1 to the substrate ring, so that a member's top plate sees no bottom-plate net beside it. The end dummies stand further out than the pitch (1.18 um for 5 um units), so that the end units see as much bare plane beside them as the inner units. Each member unit's top plate goes through TopVia2 to a 2 um TopMetal2 strap of the same length for every unit, up or down over the dummy row to its member's TopMetal1 bus, where the port is labelled (126/25).
 
 ## Own layout checks
 
@@ -163,9 +163,9 @@ A cap array places its units in one core row in the order of its pattern, 1.8 um
 
 | Check | Fails when |
 |---|---|
-| `matching` | a described member is not found among the devices extracted with klayout.db (LayoutToNetlist), or members of a group differ in unit size, orientation, centroid (beyond 5 nm) or dummy count, a unit or dummy lies half a 5 nm grid step or more off its row's pitch or line, a tap strip is missing or not midway between the gates beside it, or a cap array's dummy ring is not full on all four sides |
+| `matching` | a described member is not found among the devices extracted with klayout.db (LayoutToNetlist), or members of a group differ in unit size, orientation, centroid (beyond 5 nm) or dummy count, a device lies half a 5 nm grid step or more off its row's pitch or height, the steps across tap strips or between split wells differ, a tap strip is not midway between the gates beside it or the row has not the described count of strips, a split well's n-well or n+ ring stands otherwise about its gates than the other wells', or a cap array's rows of dummies above and below are not full and on the core row's columns |
 | `ring` | a device is outside a closed, contacted p+ substrate ring, an NMOS device outside a closed p+ ring of its own p-region, a PMOS device outside a closed n+ ring in its own n-well, a ring is not covered by Metal1, or an nBuLay is not enclosed by a closed n-well wall with its tap ring |
-| `ties` | a p+ tap in the substrate, an isolated p-well or an n-well (with the rings and strips on it), or an n-well wall, is on a net whose labels are not exactly the one the description gives it, read from the layout's connectivity and labels |
+| `ties` | a tap (in the substrate, in an isolated p-well, in an n-well or on an n-well wall) is on a metal net whose labels are not exactly the net the description gives its region, a label lies on no metal of its layer, a tie net's label is on a net with no tap of that net, or a well holds no described unit or units of two described nets |
 | `latchup` | a part of an N+ area outside a well lies more than 20 um from a contacted p+ tie of the same p-region (the kit's LU.b, tested at every point) |
 | `widemetal` | the space beside a wide line is under 0.22 um on Metal1 (wider than 0.3 um) or 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, under 0.6 um where width and run pass 10 um, or under 5 um on TopMetal2 (wider than 5 um, run above 50 um) |
 
