@@ -695,10 +695,12 @@ the row says how.
      - Closed. ``test_cap_ring_dummy_moved`` (2 nm passes, 3 nm fails).
    * - TR-11
      - Both end columns of the cap array moved out 0.1 um alike pass. The
-       end units then see more bare bottom plate than the inner units.
+       review read that the end units would then see more bare bottom plate
+       than the inner units. In the generator the members' plate runs past
+       the end units by a length set by the units alone, so that does not
+       follow, but the end dummies' distance from the end units is unheld.
      - Passes a bad layout
-     - Hold the end step at the pitch plus the offset that gives the end
-       units the inner units' bare plate.
+     - Hold the end dummies at their drawn distance from the end units.
      - Open. ``test_cap_end_columns_moved_out_alike`` is a strict expected
        failure, listed in ``signoff/pending``.
    * - TR-12

@@ -150,7 +150,7 @@ dummies, one on each column of the core row (the end columns included) and
 all at one height, and the two rows stand alike above and below. The end
 dummies of the core row are held by the dummy count at each end. Both end
 columns moved out alike still pass, because nothing in the array gives the
-offset that the generator draws. That case is a listed miss in
+distance that the generator draws. That case is a listed miss in
 ``signoff/pending``. A dummy whose plates are cut from the ring's net fails
 as a device that is no described unit or dummy.
 

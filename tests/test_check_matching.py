@@ -663,11 +663,11 @@ def test_cap_dummy_frame_cut_from_ring(built):
     assert len(loose) == 2 * len(edit.order) + 2 and len(findings) > len(loose)
 
 
-# Both end columns of the cap array moved out 0.1 um alike: the end units then see more bare
-# bottom plate than the inner units, but the ends still stand alike and the ring stays full, so
-# no rule holds the end step to its drawn offset (review finding TR-11).
-@pytest.mark.xfail(strict=True, reason="the end dummies are held only to stand alike, not at the pitch plus "
-                                       "the offset that gives the end units the inner units' bare plate")
+# Both end columns of the cap array moved out 0.1 um alike: the ends still stand alike and the
+# ring stays full, so no rule holds the end dummies' distance from the end units (review
+# finding TR-11). The members' bottom plate does not move with them.
+@pytest.mark.xfail(strict=True, reason="the end dummies are held only to stand alike, not at their drawn "
+                                       "distance from the end units")
 def test_cap_end_columns_moved_out_alike(built):
     edit = Edit(built / "cap_array.gds", "cap_array")
     ends = [edit.row()[0], edit.row()[-1]] + [unit for side in ("above", "below")
@@ -690,3 +690,23 @@ def test_row_unit_off_line(built):
     findings = run(edit.move(edit.index("MB"), 0, 5).save("row_off_line"), "nmos_row")
     assert len(findings) == 1
     assert re.fullmatch(r"row: MB at \([0-9.]+, [0-9.]+\) um is \+0\.005 um off the line of its row", findings[0])
+
+
+def test_cap_ring_dummy_off_line(built):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    findings = run(edit.move_unit(edit.line("above")[4], 0, 5).save("cap_ring_off_line"), "cap_array")
+    assert len(findings) == 1
+    assert re.fullmatch(r"caps: a dummy at \([0-9.]+, [0-9.]+\) um is \+0\.005 um off the line of the row above "
+                        r"its units", findings[0])
+
+
+# The whole row of dummies above the units moved 0.1 um up, every dummy alike. By hand the rows
+# stand one 6.8 um pitch (5 um unit, 1.8 um gap) from the units, so 6.9 um above and 6.8 um below.
+def test_cap_ring_rows_not_alike(built):
+    edit = Edit(built / "cap_array.gds", "cap_array")
+    for unit in reversed(edit.line("above")):
+        edit.move_unit(unit, 0, 100)
+    findings = run(edit.save("cap_ring_row_up"), "cap_array")
+    assert findings == ["caps: the rows of dummies stand 6.900 um above and 6.800 um below its units, not alike"]
+    assert figure(findings, r"stand ([0-9.]+) um above") - figure(findings, r"and ([0-9.]+) um below") == \
+        pytest.approx(0.1)
