@@ -111,10 +111,11 @@ refused in the description, because nothing joins them yet.
 Placement and tie nets
 ----------------------
 
-Two faults pass DRC, LVS and a check of centroids alone: a unit moved along
-its row while the centroids stay within 5 nm, and a ring or well that carries
-the other supply's label where no device terminal shows the swap. The
-matching check and the ``ties`` check hold them.
+Three faults pass DRC, LVS and a check of centroids alone: a unit moved along
+its row while the centroids stay within 5 nm, a dummy missing from a cap
+array's ring, and a ring or well that carries the other supply's label where
+no device terminal shows the swap. The matching check holds the first two and
+the ``ties`` check the third.
 
 The matching check holds every row on one pitch. A device is on its place
 when its gate centre (a MIM's centre in a cap array) lies less than half the
