@@ -123,11 +123,8 @@ class Edit:
         return found
 
     def move(self, index, dx, dy=0):
-        shapes = self.shapes(self.row()[index])
-        print(f"moving {len(shapes)} shapes of place {index} by ({dx}, {dy}) nm")
-        for shape in shapes:
-            shape.transform(db.Trans(dx, dy))
-        return self
+        print(f"place {index} of the row:", end=" ")
+        return self.move_unit(self.row()[index], dx, dy)
 
     def move_unit(self, unit, dx, dy=0):
         shapes = self.shapes(unit)
@@ -167,9 +164,7 @@ class Edit:
         return self
 
     def remove(self, index):
-        for shape in self.shapes(self.row()[index]):
-            shape.delete()
-        return self
+        return self.remove_unit(self.row()[index])
 
     def remove_column(self, spec, x):
         """Delete a layer's shapes over one column of units"""
