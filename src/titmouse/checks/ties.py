@@ -7,7 +7,6 @@ from .extract import LABELS, connect_stack
 from .geometry import box_text, p_wells, point_text
 from .matching import Report, read, sort_devices
 
-
 METAL_NAMES = {layers.METAL1: "Metal1", layers.METAL2: "Metal2", layers.METAL3: "Metal3", layers.METAL4: "Metal4",
                layers.METAL5: "Metal5", layers.TOPMETAL1: "TopMetal1", layers.TOPMETAL2: "TopMetal2"}
 
@@ -50,7 +49,7 @@ class MetalNets:
         return net.cluster_id
 
     def labels(self):
-        """Every label text as (text, point, metal name, net id or None where no metal of its layer lies under it)"""
+        """Every label text as (text, point, its metal layer, net id or None where no metal of that layer lies under it)"""
         found = []
         for metal, label in LABELS.items():
             index = self.layout.find_layer(*label)
