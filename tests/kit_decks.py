@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-PROCESS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", -40, 3.3)}
+PROCESS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", -40, 3.3),
+           "ss_cold_3v0": ("ss", -40, 3.0), "ss_cold_3v3": ("ss", -40, 3.3), "ff_hot_3v0": ("ff", 125, 3.0)}
 
 
 def header(corner, section=""):
@@ -45,8 +46,11 @@ def control(body):
 
 
 def triode_pair(corner, w, l, vg, drive="antiphase", source_offset=0.0, source_resistance=0.0,
-                gate_offset=0.0, mp_width=None):
-    """MP and MN with ideal sources, P and N at VREF (or offset, or behind a resistance)"""
+                gate_offset=0.0, mp_width=None, well="d"):
+    """MP and MN with ideal sources, P and N at VREF (or offset, or behind a resistance)
+
+    The wells sit on the drains as drawn, or on another node such as vref.
+    """
     text, _ = header(corner)
     if drive == "antiphase":
         gates = ("egp gp 0 vol='vref + {vg} + {offset} + 0.5 * v(v2)'\n"
@@ -55,16 +59,32 @@ def triode_pair(corner, w, l, vg, drive="antiphase", source_offset=0.0, source_r
         gates = "egp gp 0 vol='vref + {vg} + {offset} + v(v2)'\nvgn gn 0 {{vref + {vg}}}\n"
     text += gates.format(vg=vg, offset=gate_offset)
     text += (
+        ".options reltol=1e-6 abstol=1e-15\n"
         "v1 v1 0 0\nv2 v2 0 0\nvref vref 0 {vref}\n"
         "ed d 0 vol='vref + v(v1)'\n"
         f"vsp sp 0 {{vref + {source_offset / 2}}}\nvsn sn 0 {{vref - {source_offset / 2}}}\n"
         f"rp sp p {max(source_resistance, 1e-3)}\nrn sn n {max(source_resistance, 1e-3)}\n"
-        f"xmp d gp p vref sg13_hv_nmos w={mp_width or w} l={l} ng=1\n"
-        f"xmn d gn n vref sg13_hv_nmos w={w} l={l} ng=1\n")
+        f"xmp d gp p {well} sg13_hv_nmos w={mp_width or w} l={l} ng=1\n"
+        f"xmn d gn n {well} sg13_hv_nmos w={w} l={l} ng=1\n")
     text += control(
         "dc v2 -0.2 0.2 0.05 v1 -0.2 0.2 0.05\n"
         "let difference = i(vsp) - i(vsn)\nlet v1 = v(v1)\n"
         "wrdata pair.txt v1 difference")
+    return text
+
+
+def gate_follower(corner, w, l, source_w, source_l, current, gate, source="copy"):
+    """One gate follower on its own well, fed from VDD by a PMOS copy of current or by an ideal source"""
+    text, vdd = header(corner)
+    text += f"vdd vdd 0 {vdd}\nvg g 0 {gate}\n"
+    if source == "copy":
+        text += (f"ibias fp 0 dc {current}\nxd fp fp vdd vdd sg13_hv_pmos w={source_w} l={source_l} ng=1\n"
+                 f"xs s fp vdd vdd sg13_hv_pmos w={source_w} l={source_l} ng=1\n")
+    else:
+        text += f"ifeed vdd s dc {current}\n"
+    text += f"xf 0 g s s sg13_hv_pmos w={w} l={l} ng=1\n"
+    text += control("dc vg {} {} 0.05\nlet out = v(s)\nlet gate = v(g)\nwrdata follower.txt gate out".format(
+        gate - 0.1, gate + 0.1))
     return text
 
 

@@ -117,7 +117,7 @@ def follower(corner, current, state):
     deck.held_gate("XMG5", "fp", current, "vdd", "vdd", cell="fqam")
     deck.device("XMG5", "gp", "fp", "vdd", "vdd", cell="fqam")
     deck.device("XFP", "0", "v2p", "gp", "gp", cell="fqam")
-    deck.device("XMP", "d", "gp", "vref", "vref", cell="fqam")
+    deck.device("XMP", "d", "gp", "vref", "d", cell="fqam")
     deck.add(f"vd d 0 {{vref + {v1!r}}}", f"vin v2p 0 dc {{vref + {v2 / 2!r}}} ac 1")
     body = "\n".join(["op", SWEEP, complex_output("gate", "v(gp)"), "wrdata follower.txt gate_re gate_im"])
     return deck.deck(body)
@@ -143,7 +143,7 @@ def input_node(corner, currents, gate_drive, cascode_vsb, state="v1"):
     deck.device("XPD2", "dpq", "dpp", "0", "0")
 
     # hang the pair's device on an ideal V1
-    deck.device("XMP", "v1", "gmp", "p", "vref", cell="fqam")
+    deck.device("XMP", "v1", "gmp", "p", "v1", cell="fqam")
     deck.add(f"vv1 v1 0 {{vref + {v1!r}}}", f"vgmp gmp 0 {{vref + {gate_drive + v2 / 2!r}}}")
 
     # Hold each amplifier output at its diode's voltage through an inductor and ground it for AC,

@@ -6,7 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+import yaml
 
 from titmouse import kit
 from titmouse.kit import KitError, Row
@@ -245,6 +247,94 @@ def test_read_table_refuses_a_garbled_value(tmp_path):
         kit.read_table(path)
 
 
+# the pair's residual over the input square
+
+def grid(function, steps=8):
+    first = np.tile(np.linspace(-0.2, 0.2, steps + 1), steps + 1)
+    second = np.repeat(np.linspace(-0.2, 0.2, steps + 1), steps + 1)
+    return first, function(first, second)
+
+
+def test_residual_of_a_pure_product_is_nil():
+    first, current = grid(lambda v1, v2: 100e-6 * v1 * v2 + 3e-6 * v1 - 2e-6 * v2 + 1e-6)
+    assert kit.residual_pct(first, current, 0.2, 8) == pytest.approx(0, abs=1e-9)
+
+
+def test_residual_by_hand():
+    # v1^2 v2 projects onto v2 with mean(v1^2) = 0.015 V^2 over the grid; its largest residual is
+    # at v1 = +-0.2, v2 = +-0.2: 1e-3 x 0.2 x (0.04 - 0.015) = 5e-6 A, against 100e-6 x 0.04
+    first, current = grid(lambda v1, v2: 100e-6 * v1 * v2 + 1e-3 * v1 ** 2 * v2)
+    mean_square = np.mean(np.linspace(-0.2, 0.2, 9) ** 2)
+    expected = 100 * 1e-3 * 0.2 * (0.04 - mean_square) / (100e-6 * 0.04)
+    print(f"mean v1^2 {mean_square:.5f} V^2, residual {expected:.3f} % FS")
+    assert kit.residual_pct(first, current, 0.2, 8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_residual_refuses_a_short_grid_and_no_product():
+    first, current = grid(lambda v1, v2: 100e-6 * v1 * v2)
+    with pytest.raises(KitError, match="80 points, expected 81"):
+        kit.residual_pct(first[:-1], current[:-1], 0.2, 8)
+    with pytest.raises(KitError, match="no product"):
+        kit.residual_pct(first, np.zeros_like(first), 0.2, 8)
+
+
+class Floor:
+    """The gate floor's search on a residual given as a function of VG"""
+
+    def __init__(self, residual, share=1.5):
+        self.residual, self.residual_share, self.calls = residual, share, []
+
+    def pair_residual(self, corner, vg):
+        self.calls.append(vg)
+        return self.residual(vg)
+
+    def floor(self, vg):
+        return kit.Characterisation.gate_floor(self, kit.CORNERS[0], vg, self.residual(vg))
+
+
+# crossings under the drawn VG of 1.2 V are searched below it, those over it stepwise above it
+@pytest.mark.parametrize("crossing", [0.95, 1.18, 1.21, 1.57])
+def test_floor_on_either_side_of_the_drawn_gate(crossing):
+    search = Floor(lambda vg: 1.5 + 10 * (crossing - vg))
+    found = search.floor(1.2)
+    print(f"crossing {crossing} V, found {found:.4f} V in {len(search.calls)} runs")
+    assert crossing <= found <= crossing + kit.FLOOR_RESOLUTION
+
+
+def test_floor_refuses_a_residual_that_never_crosses():
+    with pytest.raises(KitError, match="below the search"):
+        Floor(lambda vg: 0.5).floor(1.2)
+    with pytest.raises(KitError, match="exceeds 1.5 % FS from VG"):
+        Floor(lambda vg: 3.0).floor(1.2)
+
+
+def sizes_with(old, new):
+    text = (ROOT / "design" / "fqam.yaml").read_text()
+    assert old in text
+    return yaml.safe_load(text.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("tracks: bias", "tracks: vdd", "follower.tracks is 'vdd', not kn or bias"),
+    ("netlist: ../xschem/bias.cir", "netlist: ../xschem/absent.cir", "absent.cir is missing"),
+    ("residual_share: 1.5", "residual_share: 0", "not a percentage between 0 and 100"),
+    ("residual_share: 1.5", "residual_share: 100", "not a percentage between 0 and 100"),
+    ("netlist: ../xschem/bias.cir\n", "", "bias.netlist is missing"),
+    ("well: drain", "well: source", "triode.well is 'source', not drain or vref"),
+])
+def test_characterisation_refuses_bad_sizes(old, new, reason):
+    memristor = kit.load_yaml(ROOT / "design" / "memristor.yaml")
+    with pytest.raises(KitError, match=reason):
+        kit.Characterisation(None, sizes_with(old, new), memristor, ROOT / "design")
+
+
+def test_characterisation_reads_the_drawn_sizes():
+    memristor = kit.load_yaml(ROOT / "design" / "memristor.yaml")
+    found = kit.Characterisation(None, sizes_with("", ""), memristor, ROOT / "design")
+    assert found.follower_tracks == "bias" and found.bias_netlist == ROOT / "xschem" / "bias.cir"
+    assert found.residual_share == 1.5
+
+
 # command line failures write no table
 
 def test_missing_ngspice_fails_clearly(tmp_path):
@@ -258,7 +348,8 @@ def test_missing_ngspice_fails_clearly(tmp_path):
 def test_garbled_ngspice_output_keeps_the_old_table(tmp_path):
     fake = tmp_path / "bin" / "ngspice"
     fake.parent.mkdir()
-    fake.write_text("#!/bin/sh\necho 'vsg = 1.2x'\necho 'vds = 2.9'\necho 'vdss = 0.4'\necho kit-end\n")
+    fake.write_text("#!/bin/sh\necho 'iout = 1.2x'\necho 'vsg = 1.2x'\necho 'vds = 2.9'\necho 'vdss = 0.4'\n"
+                    "echo kit-end\n")
     fake.chmod(0o755)
     out = tmp_path / "kit_parameters.csv"
     out.write_text("old\n")

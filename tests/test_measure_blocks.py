@@ -168,7 +168,7 @@ def write_ratio(folder, rows, header="vdd gm kn_wl"):
 
 def test_hand_ratio_of_the_committed_table():
     found = analysis.hand_ratio(ROOT / "design" / "fqam.yaml", ROOT / "design" / "kit_parameters.csv")
-    expected = 167.004e-6 / (164.053e-6 * 10 / 8.5)
+    expected = 167.004e-6 / (162.045e-6 * 10 / 8.5)
     print("hand ratio", found, "V, from the tt rows", expected, "V")
     assert found == pytest.approx(expected, rel=1e-3)
 

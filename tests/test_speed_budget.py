@@ -23,9 +23,9 @@ AC_VALUES = ROOT / "build" / "signoff" / "fqam.sim.ac" / "spec" / "values.csv"
 TOLERANCE = 0.25
 MARGIN_TOLERANCE_DEG = 10.0
 
-# ac bench on the drawing in the signoff run of the change that added the multiplier
-MEASURED_V2_BANDWIDTH_MHZ = {"tt": 1.88, "ss_hot": 0.93, "ff_cold": 2.75}
-MEASURED_V1_PEAKING = 2.06
+# ac bench on the drawing in the signoff run of the change that put the pair's well on its drains
+MEASURED_V2_BANDWIDTH_MHZ = {"tt": 1.78, "ss_hot": 0.92, "ff_cold": 2.56}
+MEASURED_V1_PEAKING = 1.62
 BANDWIDTH_FACTOR = 1.5
 PEAKING_TOLERANCE_DB = 3.0
 

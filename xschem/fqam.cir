@@ -16,11 +16,11 @@ XMG7 IB FP VDD VDD sg13_hv_pmos w=80u l=4u ng=1 m=1
 XMG5 GP FP VDD VDD sg13_hv_pmos w=128u l=8u ng=1 m=1
 XMG6 GN FP VDD VDD sg13_hv_pmos w=128u l=8u ng=1 m=1
 * gate followers, each in a well on its own source
-XFP VSS V2P GP GP sg13_hv_pmos w=9u l=6.7u ng=1 m=1
-XFN VSS V2N GN GN sg13_hv_pmos w=9u l=6.7u ng=1 m=1
-* triode pair in one p-well on VREF
-XMP V1 GP P VREF sg13_hv_nmos w=10u l=8.5u ng=1 m=1
-XMN V1 GN N VREF sg13_hv_nmos w=10u l=8.5u ng=1 m=1
+XFP VSS V2P GP GP sg13_hv_pmos w=16u l=6.7u ng=1 m=1
+XFN VSS V2N GN GN sg13_hv_pmos w=16u l=6.7u ng=1 m=1
+* triode pair in one p-well on the drains, so that the body never raises the threshold
+XMP V1 GP P V1 sg13_hv_nmos w=10u l=8.5u ng=1 m=1
+XMN V1 GN N V1 sg13_hv_nmos w=10u l=8.5u ng=1 m=1
 * CDTA, Z held at VO by XN
 XCD VDD VSS VREF PD IBF IB P N VO IO VO cdta
 * power-down switches

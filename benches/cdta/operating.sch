@@ -72,16 +72,17 @@ C {devices/isource.sym} 500 100 0 0 {name=IN value="dc 0 ac 0"}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l49 lab=vref}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l50 lab=n}
 C {devices/code_shown.sym} 700 -300 0 0 {name=standin only_toplevel=false value="
-* pair stand-in: a gate follower on its own well carrying 0.8 of a bias output, and one triode device
+* pair stand-in: a gate follower on its own well carrying 0.8 of a bias output, and one triode device on
+* a well on its drain
 VMG gfi gfd 0
 XGD gfd gfd 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 FGF vdd gf VMG 0.8
 VGF gfg vref 0
-XGF 0 gfg gf gf sg13_hv_pmos w=9u l=6.7u ng=1 m=1
+XGF 0 gfg gf gf sg13_hv_pmos w=16u l=6.7u ng=1 m=1
 VGT tg gf 0
 VTS ts vref 0
 VTD td vref 0
-XTR td tg ts vref sg13_hv_nmos w=10u l=8.5u ng=1 m=1"}
+XTR td tg ts td sg13_hv_nmos w=10u l=8.5u ng=1 m=1"}
 C {devices/code_shown.sym} 700 100 0 0 {name=measure only_toplevel=false value="
 .options reltol=1e-6 abstol=1e-14 rshunt=1e12
 .control

@@ -235,8 +235,9 @@ def offset_coefficients(kit, intent, corner):
     w, l = intent.aspect("triode")
     beta = kn.value * w / l
     gate = kit.get(corner, "follower_vsg")
-    vt = kit.get(corner, "triode_vt0")
-    source = kit.get(corner, "triode_gsource")
+    # Read at v1 = +full scale, where a well on V1 sits above the sources and lowers the threshold.
+    source = kit.get(corner, "triode_gsource_offset")
+    vt = kit.get(corner, "triode_vt_offset")
     overdrive = gate.value - vt.value
     common = overdrive * v1 - v1 ** 2 / 2
 
@@ -391,21 +392,58 @@ def bandwidth(kit, intent, corner):
 
 
 def headroom(kit, intent, corner):
-    """peak gate against VDD, and the triode condition at the square's corner"""
-    v1, v2 = full_scale_inputs(intent)
+    """peak gate against VDD and the followers' copies, and VG against the pair's floor"""
+    _, v2 = full_scale_inputs(intent)
     vdd = kit.get(corner, "vdd")
     vsg = kit.get(corner, "follower_vsg")
-    vt = kit.get(corner, "triode_vt0")
+    vdsat = kit.get(corner, "follower_source_vdsat")
+    droop = kit.get(corner, "follower_source_droop")
+    gm_over_id = kit.get(corner, "follower_gm_over_id")
+    floor = kit.get(corner, "triode_vg_floor")
+    residual = kit.get(corner, "triode_residual")
     gate = vdd.value / 2 + vsg.value + v2 / 2
     gate_margin = vdd.value - gate
-    triode_margin = vsg.value - v2 / 2 - vt.value - v1
     return [
         Figure(corner, "gate_headroom", gate_margin, "V", [
             f"VDD - (VREF + V_G + v2/2), peak gate {gate:.4g} V, V_G = {vsg.text()}",
             f"VDD {vdd.text()}"]),
-        Figure(corner, "triode_margin", triode_margin, "V", [
-            f"V_G - v2/2 - V_t - v1, V_t {vt.text()}"]),
+        Figure(corner, "source_headroom", gate_margin - vdsat.value, "V", [
+            f"gate headroom less the copy's saturation voltage {vdsat.text()}"], ">= 0"),
+        Figure(corner, "gate_droop", 1e3 * droop.value / gm_over_id.value, "mV", [
+            f"the copy's current lost over the gate swing {droop.text(100, '%')} over the follower's "
+            f"gm/I_D {gm_over_id.text()}"]),
+        Figure(corner, "gate_floor_margin", vsg.value - floor.value, "V", [
+            f"V_G less the lowest V_G at which the pair alone stays within its share, {floor.text()}",
+            f"the pair's residual at V_G {residual.text()}"], ">= 0"),
     ]
+
+
+def follower_widths(kit, intent):
+    """follower widths that keep V_G inside the window at every corner, from the square law"""
+    w, _ = intent.aspect("follower")
+    _, v2 = full_scale_inputs(intent)
+    narrowest, widest = 0.0, math.inf
+    sources = []
+    for corner in kit.corners():
+        vsg = kit.get(corner, "follower_vsg").value
+        vt = kit.get(corner, "follower_vt").value
+        ceiling = kit.get(corner, "vdd").value / 2 - v2 / 2 - kit.get(corner, "follower_source_vdsat").value
+        floor = kit.get(corner, "triode_vg_floor").value
+        overdrive = vsg - vt
+        if overdrive <= 0 or ceiling <= vt or floor <= vt:
+            raise AnalysisError(f"{corner}: V_G {vsg:.4g} V, floor {floor:.4g} V and ceiling {ceiling:.4g} V "
+                                f"leave no overdrive over V_t {vt:.4g} V")
+
+        # V_G = V_t + overdrive sqrt(W / W'), at the same current
+        low = w * (overdrive / (ceiling - vt)) ** 2
+        high = w * (overdrive / (floor - vt)) ** 2
+        narrowest, widest = max(narrowest, low), min(widest, high)
+        sources.append(f"{corner}: V_G {vsg:.4g} V in {floor:.4g} to {ceiling:.4g} V, "
+                       f"width {low * 1e6:.3g}u to {high * 1e6:.3g}u")
+    sources.append(f"drawn {w * 1e6:.3g}u; V_G - V_t scaled as 1 / sqrt(W) at the corner's current")
+    return [Figure("all", "follower_width_least", narrowest * 1e6, "um", sources),
+            Figure("all", "follower_width_most", widest * 1e6, "um",
+                   [f"the drawn {w * 1e6:.3g}u lies {'inside' if narrowest <= w <= widest else 'outside'}"])]
 
 
 def pinch_frequency(kit, memristor, corner):
@@ -584,6 +622,7 @@ def analyse(sizes=SIZES, memristor=MEMRISTOR, table=TABLE):
                 found.insert(place + 1, figure)
             found.extend(speed.speed_budget(kit, intent, corner))
         figures.extend(found)
+    figures.extend(follower_widths(kit, intent))
     figures.extend(block_budgets(kit, intent))
     figures.extend(speed.supply_bounds(kit, intent))
     return figures

@@ -33,6 +33,16 @@ MISMATCH_CURRENT = 0.1e-6
 AGREEMENT = 0.15
 TIMEOUT = 120
 
+# the pair's residual over the input square: grid steps a side, and the gate floor's search
+GRID_STEPS = 8
+FLOOR_SPAN = 0.4
+FLOOR_STEP = 0.05
+FLOOR_RESOLUTION = 0.005
+
+# the pair's well and the deck node that it sits on
+WELLS = {"drain": "d", "vref": "b"}
+WELL_WORDS = {"drain": "wells on the drains", "vref": "wells on VREF"}
+
 # the speed budget's corners and the two points of the ac bench, as (v1, v2) in V
 SPEED_CORNERS = ("tt", "ss_hot", "ff_cold")
 SPEED_STATES = {"v1": (0.0, 0.2), "v2": (0.2, 0.0)}
@@ -74,6 +84,7 @@ CORNERS = (
     Corner("ss_hot", "mos_ss", 125, 3.0),
     Corner("ff_cold", "mos_ff", -40, 3.3),
     Corner("ss_cold_3v0", "mos_ss", -40, 3.0),
+    Corner("ss_cold_3v3", "mos_ss", -40, 3.3),
     Corner("ff_hot_3v0", "mos_ff", 125, 3.0),
 )
 
@@ -256,6 +267,23 @@ def steepest_tangent(gate, current, drain):
     return gate[peak] - current[peak] / slope[peak] - drain / 2
 
 
+def residual_pct(first, current, second_full_scale, steps):
+    """Largest residual of a bilinear fit k v1 v2 + a v1 + b v2 + c, in % of |k| v1 v2 at full scale
+
+    The points run with v1 inner and v2 outer, v2 from -full scale to +full scale in equal steps.
+    """
+    points = (steps + 1) ** 2
+    if first.shape != (points,) or current.shape != (points,):
+        raise KitError(f"the pair's grid has {first.size} points, expected {points}")
+    second = np.repeat(np.linspace(-second_full_scale, second_full_scale, steps + 1), steps + 1)
+    basis = np.column_stack([first * second, first, second, np.ones_like(first)])
+    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    full_scale = abs(coefficients[0]) * np.max(np.abs(first)) * second_full_scale
+    if not full_scale > 0:
+        raise KitError("the pair's grid holds no product")
+    return float(100 * np.max(np.abs(current - basis @ coefficients)) / full_scale)
+
+
 def larger_magnitude(first, second):
     return first if abs(first) >= abs(second) else second
 
@@ -336,7 +364,7 @@ class Kit:
 class Characterisation:
     """Measures every figure of one set of intended sizes"""
 
-    def __init__(self, kit, sizes, memristor):
+    def __init__(self, kit, sizes, memristor, folder=Path(".")):
         self.kit = kit
         self.triode = device(sizes, "triode")
         self.follower = device(sizes, "follower")
@@ -351,9 +379,25 @@ class Characterisation:
         self.drain_swing = quantity(entry(sizes, "inputs", "v1"), "inputs.v1")
         self.gate_swing = quantity(entry(sizes, "inputs", "v2"), "inputs.v2") / 2
         self.memristor_tail = quantity(entry(memristor, "ota", "tail"), "memristor ota.tail")
-        for name in ("follower", "ota"):
-            if entry(sizes, name).get("tracks") != "kn":
-                raise KitError(f"{name}.tracks is not kn, which the kn_ratio scaling assumes")
+        self.residual_share = quantity(entry(sizes, "triode", "residual_share"), "triode.residual_share")
+        self.well = entry(sizes, "triode", "well")
+        if self.well not in WELLS:
+            raise KitError(f"triode.well is {self.well!r}, not {' or '.join(WELLS)}")
+        if not 0 < self.residual_share < 100:
+            raise KitError(f"triode.residual_share: {self.residual_share:g} is not a percentage between 0 and 100")
+        if entry(sizes, "ota").get("tracks") != "kn":
+            raise KitError("ota.tracks is not kn, which the kn_ratio scaling assumes")
+
+        # the followers' current scales with K_N, or with the drawn bias block's own output
+        self.follower_tracks = entry(sizes, "follower").get("tracks")
+        if self.follower_tracks not in ("kn", "bias"):
+            raise KitError(f"follower.tracks is {self.follower_tracks!r}, not kn or bias")
+        if self.follower_tracks == "bias":
+            self.bias_netlist = (Path(folder) / str(entry(sizes, "bias", "netlist"))).resolve()
+            if not self.bias_netlist.is_file():
+                raise KitError(f"bias.netlist: {self.bias_netlist} is missing")
+            self.bias_load = device(sizes, "bias", "load")
+            self.tt_bias = None
         self.speed_currents, self.speed_devices = speed_devices(sizes)
         self.notes = []
         self.tt_kn = None
@@ -368,18 +412,19 @@ class Characterisation:
 
     def triode_point(self, corner, vg):
         vref, gate = corner.vref, corner.vref + vg
-        values = dict(self.triode.values(), gate=repr(gate), vref=repr(vref),
+        values = dict(self.triode.values(), gate=repr(gate), vref=repr(vref), well=WELLS[self.well],
                       gate_high=repr(gate + STEP), gate_low=repr(gate - STEP),
                       drain_high=repr(vref + STEP), drain_low=repr(vref - STEP),
                       source_high=repr(vref + STEP), source_low=repr(vref - STEP),
                       peak_gate=repr(gate + self.gate_swing), peak_drain_high=repr(vref + self.drain_swing),
                       peak_drain_low=repr(vref - self.drain_swing))
-        names = ("id_hh", "id_hl", "id_lh", "id_ll", "is_high", "is_low", "ipeak_high", "vds_high",
-                 "vdss_high", "ipeak_low", "vds_low", "vdss_low")
+        names = ("id_hh", "id_hl", "id_lh", "id_ll", "is_high", "is_low", "is_offset_high", "is_offset_low",
+                 "ipeak_high", "vds_high", "vdss_high", "ipeak_low", "vds_low", "vdss_low")
         result = self.kit.run("triode.cir", corner, values, names)
         mixed = (result["id_hh"] - result["id_hl"] - result["id_lh"] + result["id_ll"]) / (4 * STEP**2)
         return dict(result, kn=mixed / self.triode.squares,
                     gsource=(result["is_high"] - result["is_low"]) / (2 * STEP),
+                    gsource_offset=(result["is_offset_high"] - result["is_offset_low"]) / (2 * STEP),
                     peak=abs(larger_magnitude(result["ipeak_high"], result["ipeak_low"])))
 
     def check_regions(self, corner, vg, follower, triode):
@@ -425,6 +470,63 @@ class Characterisation:
         result = self.kit.run("diode.cir", corner, values, ("gm", "ids"))
         return result["gm"] / abs(result["ids"])
 
+    def bias_output(self, corner):
+        """Output current of the drawn bias block into the multiplier's NMOS diode"""
+        values = dict(self.bias_load.values(), netlist=self.bias_netlist, vdd=repr(corner.vdd),
+                      vref=repr(corner.vref))
+        current = self.kit.run("bias.cir", corner, values, ("iout",))["iout"]
+        if current <= 0:
+            raise KitError(f"bias.cir at {corner.name}: the bias block gives {current:g} A")
+        return current
+
+    def source_copy(self, corner, vg, current):
+        """The follower's PMOS copy with its drain at the highest and at the lowest gate"""
+        values = dict(self.follower_source.values(), vdd=repr(corner.vdd), current=repr(current),
+                      peak=repr(corner.vref + vg + self.gate_swing), low=repr(corner.vref + vg - self.gate_swing))
+        result = self.kit.run("source.cir", corner, values, ("i_peak", "vds_peak", "vdss_peak", "i_low"))
+        if result["i_low"] <= 0 or result["i_peak"] <= 0:
+            raise KitError(f"source.cir at {corner.name}: the copy carries no current")
+        result["droop"] = 1 - result["i_peak"] / result["i_low"]
+        return result
+
+    def pair_residual(self, corner, vg):
+        """Largest residual of the pair alone over the input square, in % of its full scale"""
+        second = 2 * self.gate_swing
+        values = dict(self.triode.values(), vref=repr(corner.vref), vg=repr(vg), well=WELLS[self.well],
+                      v1_start=repr(-self.drain_swing), v1_stop=repr(self.drain_swing),
+                      v1_step=repr(2 * self.drain_swing / GRID_STEPS),
+                      v2_start=repr(-second), v2_stop=repr(second), v2_step=repr(2 * second / GRID_STEPS))
+        points = (GRID_STEPS + 1) ** 2
+        result = self.kit.run("pair.cir", corner, values, ("grid_v1", "grid_current"), repeat=points)
+        return residual_pct(np.array(result["grid_v1"]), np.array(result["grid_current"]), second, GRID_STEPS)
+
+    def gate_floor(self, corner, vg, at_vg):
+        """Lowest VG near the drawn one at which the pair's residual stays within its share"""
+        share = self.residual_share
+        if at_vg <= share:
+            low, high = vg - FLOOR_SPAN, vg
+            if self.pair_residual(corner, low) <= share:
+                raise KitError(f"{corner.name}: the pair's residual stays within {share:g} % FS down to "
+                               f"VG {low:.3f} V, below the search")
+        else:
+            # the drawn VG lies under the floor: step up to the first VG within the share
+            low = vg
+            for step in range(1, round(FLOOR_SPAN / FLOOR_STEP) + 1):
+                high = vg + step * FLOOR_STEP
+                if self.pair_residual(corner, high) <= share:
+                    break
+                low = high
+            else:
+                raise KitError(f"{corner.name}: the pair's residual exceeds {share:g} % FS from VG {vg:.3f} V "
+                               f"to {vg + FLOOR_SPAN:.3f} V")
+        while high - low > FLOOR_RESOLUTION:
+            middle = (low + high) / 2
+            if self.pair_residual(corner, middle) <= share:
+                high = middle
+            else:
+                low = middle
+        return high
+
     def corner_rows(self, corner):
         rows = []
 
@@ -433,11 +535,20 @@ class Characterisation:
             rows.append(Row(corner.name, name, float(value), unit, label, bias, source))
             self.kit.log(f"{corner.name}: {name} = {number(value)} {unit}")
 
+        # the followers' current scale, from the bias block when it sets them
+        if self.follower_tracks == "bias":
+            bias_current = self.bias_output(corner)
+            if corner.name == "tt":
+                self.tt_bias = bias_current
+            elif self.tt_bias is None:
+                raise KitError("tt must be characterised before the other corners")
+
         # settle kn_ratio, VG and K_N together
         ratio = 1.0
         for attempt in range(1, PASSES + 1):
             used = ratio
-            follower = self.follower_vsg(corner, self.follower_current * used)
+            scale = bias_current / self.tt_bias if self.follower_tracks == "bias" else used
+            follower = self.follower_vsg(corner, self.follower_current * scale)
             vg = follower["vsg"]
             triode = self.triode_point(corner, vg)
             if corner.name == "tt":
@@ -457,9 +568,15 @@ class Characterisation:
         add("temp", corner.temp, "C", source=f"corner {corner.section}")
         triode_bias = f"Vgs={vg:.3f} V, Vds=0, Vsb=0"
         add("kn_ratio", ratio, "1", self.triode, triode_bias, "triode.cir, triode_kn over triode_kn at tt")
-        follower_current = self.follower_current * used
-        add("follower_current", follower_current, "A", self.follower, "",
-            f"fqam.yaml follower.current x kn_ratio, settled to {SETTLED:g}")
+        follower_current = self.follower_current * scale
+        if self.follower_tracks == "bias":
+            add("bias_current", bias_current, "A", self.bias_load, "PD low, into the diode",
+                f"bias.cir, {self.bias_netlist.name}")
+            add("follower_current", follower_current, "A", self.follower, "",
+                "follower.current x bias_current over bias_current at tt")
+        else:
+            add("follower_current", follower_current, "A", self.follower, "",
+                f"follower.current x kn_ratio, settled to {SETTLED:g}")
         add("follower_vsg", vg, "V", self.follower,
             f"Isd={amperes(follower_current)}, Vg={volts(vref)}, Vd=0, Vbs=0", "follower.cir")
         add("follower_vt", self.threshold(corner, self.follower, vref, vref), "V", self.follower,
@@ -469,15 +586,35 @@ class Characterisation:
         add("follower_source_gm_over_id",
             self.gm_over_id(corner, self.follower_source, corner.vdd, follower_current), "1/V",
             self.follower_source, f"diode, Id={amperes(follower_current)}, Vs=Vb={volts(corner.vdd)}", "diode.cir")
+        source = self.source_copy(corner, vg, follower_current)
+        source_bias = (f"mirrored Id={amperes(follower_current)}, Vd={volts(vref + vg + self.gate_swing)} "
+                       f"and {volts(vref + vg - self.gate_swing)}")
+        add("follower_source_vdsat", source["vdss_peak"], "V", self.follower_source, source_bias,
+            "source.cir, PSP vdss at the highest gate")
+        add("follower_source_droop", source["droop"], "1", self.follower_source, source_bias,
+            "source.cir, 1 - I(highest gate) / I(lowest gate)")
         add("triode_kn", triode["kn"], "A/V2", self.triode, triode_bias,
             "triode.cir, d2I/dVgdVd x L/W, 10 mV steps")
         add("triode_gsource", triode["gsource"], "S", self.triode, triode_bias, "triode.cir, dI/dVs")
+        add("triode_gsource_offset", triode["gsource_offset"], "S", self.triode,
+            f"Vgs={vg:.3f} V, Vds=+{self.drain_swing:g} V, {WELL_WORDS[self.well]}", "triode.cir, dI/dVs at the offset point")
         add("triode_vt0", self.threshold(corner, self.triode, vref, vref), "V", self.triode,
             f"Vds={THRESHOLD_DRAIN} V, Vsb=0", "threshold.cir, steepest tangent")
         add("triode_vt_body", self.threshold(corner, self.triode, vref, 0.0), "V", self.triode,
             f"Vds={THRESHOLD_DRAIN} V, Vsb={volts(vref)}", "threshold.cir, steepest tangent")
+        offset_well = vref + self.drain_swing if self.well == "drain" else vref
+        add("triode_vt_offset", self.threshold(corner, self.triode, vref, offset_well), "V", self.triode,
+            f"Vds={THRESHOLD_DRAIN} V, Vsb={volts(vref - offset_well)} as at the offset point",
+            "threshold.cir, steepest tangent")
         add("triode_peak_current", triode["peak"], "A", self.triode,
-            f"Vgs={vg + self.gate_swing:.3f} V, Vds=+-{self.drain_swing:g} V, Vsb=0", "triode.cir")
+            f"Vgs={vg + self.gate_swing:.3f} V, Vds=+-{self.drain_swing:g} V, {WELL_WORDS[self.well]}", "triode.cir")
+        pair_bias = f"VG={vg:.3f} V, {WELL_WORDS[self.well]}"
+        residual = self.pair_residual(corner, vg)
+        add("triode_residual", residual, "% FS", self.triode, pair_bias,
+            f"pair.cir, bilinear fit over a {GRID_STEPS + 1} x {GRID_STEPS + 1} grid")
+        add("triode_vg_floor", self.gate_floor(corner, vg, residual), "V", self.triode,
+            f"residual share {self.residual_share:g} % FS, {WELL_WORDS[self.well]}",
+            f"pair.cir, bisection to {FLOOR_RESOLUTION * 1e3:g} mV")
 
         # measure the OTA input device and its load
         ota_current = self.ota_tail / 2 * ratio
@@ -528,12 +665,13 @@ class Characterisation:
         # the pair at each bandwidth point, gates in antiphase about VREF + VG
         vref = corner.vref
         for state, (v1, v2) in SPEED_STATES.items():
+            bulk = vref + v1 if self.well == "drain" else vref
             for member, sign in (("MP", 1), ("MN", -1)):
                 gate = vref + vg + sign * v2 / 2
                 result = self.speed_point(corner, self.triode, "speed_fixed.cir",
-                                          {"gate": gate, "drain": vref + v1, "source": vref, "bulk": vref})
-                add(member, self.triode.label, state, result, f"Vg={volts(gate)}, Vd={volts(vref + v1)}, Vs=Vb={volts(vref)}",
-                    "speed_fixed.cir")
+                                          {"gate": gate, "drain": vref + v1, "source": vref, "bulk": bulk})
+                add(member, self.triode.label, state, result,
+                    f"Vg={volts(gate)}, Vd={volts(vref + v1)}, Vs={volts(vref)}, Vb={volts(bulk)}", "speed_fixed.cir")
 
         for item in self.speed_devices:
             transistor = item.device
@@ -597,10 +735,11 @@ class Characterisation:
 
 def characterise(sizes, memristor, ngspice="ngspice", log=None):
     """Measure the whole table for the intended sizes and return its rows"""
+    folder = Path(sizes).parent
     sizes, memristor = load_yaml(sizes), load_yaml(memristor)
     with tempfile.TemporaryDirectory(prefix="titmouse-kit-") as scratch:
         kit = Kit(scratch, ngspice, log)
-        return Characterisation(kit, sizes, memristor).rows()
+        return Characterisation(kit, sizes, memristor, folder).rows()
 
 
 def write_table(rows, path):

@@ -1,4 +1,4 @@
-Triode device on an isolated p-well at VREF
+Triode device on an isolated p-well, on its drain or on VREF
 .lib {{models}}/cornerMOShv.lib {{section}}
 .temp {{temp}}
 
@@ -6,7 +6,7 @@ vg g 0 {{gate}}
 vd d 0 {{vref}}
 vs s 0 {{vref}}
 vb b 0 {{vref}}
-xm d g s b {{model}} w={{w}} l={{l}} ng=1
+xm d g s {{well}} {{model}} w={{w}} l={{l}} ng=1
 
 .control
 pre_osdi {{osdi}}
@@ -43,6 +43,17 @@ alter vs dc = {{source_low}}
 op
 let is_low = -i(vs)
 print is_low
+
+* the same with the drain at the offset point, v1 = +full scale
+alter vd dc = {{peak_drain_high}}
+alter vs dc = {{source_high}}
+op
+let is_offset_high = -i(vs)
+print is_offset_high
+alter vs dc = {{source_low}}
+op
+let is_offset_low = -i(vs)
+print is_offset_low
 
 * current at both ends of the input square
 alter vs dc = {{vref}}
