@@ -27,13 +27,13 @@ the corners below are those of the first sizing.
      - First sizing, at tt
      - Drawn, at tt
      - Reason for the first sizing
-   * - Triode pair MP, MN (isolated p-well on VREF)
+   * - Triode pair MP, MN (isolated p-well, first on VREF, drawn on the drains)
      - 12u/5u each (60 um²)
      - 10u/8.5u each (85 um²)
      - the offset budget asks for about 60 um² of gate
    * - Gate followers (split wells)
      - 9u/5.5u, 8 uA each
-     - 9u/6.7u, 8 uA each from 128u/8u PMOS copies
+     - 16u/6.7u, 8 uA each from 128u/8u PMOS copies
      - VG = V_SG is 1.26 V at tt
    * - OTA input pair, PMOS load
      - 40u/4u, 20u/8u, 36 uA tail
@@ -149,9 +149,8 @@ Offset
 Gate headroom at the ss cold crossing
    VG is 1.41 V at ss, -40 C and 3.0 V, so the peak gate lies 14 mV above VDD.
    The followers' current tracks K_N, which rises there while the PMOS
-   threshold rises too. With the drawn followers V_SG is 1.49 V there in
-   ``benches/review/crossing.sh`` in the change that added the multiplier,
-   and the constant and nonlinearity rows miss (The multiplier, Crossings).
+   threshold rises too. The drawn multiplier closes this with the window of
+   Gate drive below.
 
 Follower input resistance
    The pair's source resistance is 29 times the intended 150 ohm at tt and 18
@@ -171,6 +170,107 @@ Linearity of the pair at ff_cold
 Lowest pinched frequency
    A 10 nA tail gives 1.24 kHz at tt and 1.61 kHz at ff_cold, so the 1 kHz
    setting of the memristor needs about 6 nA.
+
+Gate drive
+----------
+
+The followers set VG, and VG has to sit inside a window at every corner and
+crossing. The peak gate, VREF + VG + v2/2, must leave the follower's PMOS copy
+its saturation voltage under VDD, or the copy's current falls as the gate
+rises and the gate drive compresses. VG must also stay above the lowest VG at
+which the pair alone, with ideal sources and its well on its drains, leaves
+1.5% FS of residual over the input square (``triode.residual_share`` in
+``design/fqam.yaml``), because the rest of the nonlinearity row's 2% belongs
+to the CDTA. ``python -m titmouse.kit`` measures both ends: the copy's PSP
+saturation voltage with its drain at the peak gate (``source.cir``), the
+current it loses between the lowest and the highest gate, the pair's residual
+at VG and its floor by bisection to 5 mV (``pair.cir``). The followers'
+current is a copy of the drawn bias block's output, which the kit also runs
+(``bias.cir``), so VG at 3.0 V carries the block's own fall below K_N.
+
+``make analysis`` prints the window at each corner as ``gate_headroom``,
+``source_headroom`` (the gate headroom less the copy's saturation voltage),
+``gate_droop`` (the copy's lost current over the follower's gm/I_D) and
+``gate_floor_margin``, and then the range of follower widths that keeps VG
+inside the window everywhere, scaling VG − V_t as 1/√W at each corner's
+current. The figures below are those of ``make analysis`` in the change that
+put the pair's well on its drains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold_3v0
+     - ss_cold_3v3
+     - ff_hot_3v0
+   * - followers' current (uA)
+     - 8.00
+     - 3.54
+     - 12.18
+     - 8.65
+     - 10.68
+     - 3.99
+   * - VG (V)
+     - 1.156
+     - 0.974
+     - 1.205
+     - 1.243
+     - 1.296
+     - 0.886
+   * - gate headroom (V)
+     - 0.394
+     - 0.426
+     - 0.345
+     - 0.157
+     - 0.254
+     - 0.514
+   * - copy's saturation voltage (V)
+     - 0.170
+     - 0.176
+     - 0.163
+     - 0.148
+     - 0.159
+     - 0.178
+   * - source headroom (V)
+     - +0.224
+     - +0.251
+     - +0.182
+     - +0.009
+     - +0.096
+     - +0.336
+   * - gate droop over the swing (mV)
+     - 0.29
+     - 0.21
+     - 0.36
+     - 1.70
+     - 0.49
+     - 0.18
+   * - pair's residual at VG (% FS)
+     - 0.48
+     - 1.10
+     - 0.93
+     - 1.03
+     - 0.56
+     - 1.39
+   * - VG floor for 1.5% FS (V)
+     - 1.043
+     - 0.939
+     - 1.140
+     - 1.199
+     - 1.199
+     - 0.877
+
+The headroom bounds the width from below at ss, −40 C, 3.0 V (15.4u) and the
+floor bounds it from above at ff, 125 C, 3.0 V (16.8u), so the followers are
+16u/6.7u. Both ends are near the drawn width because the two crossings pull
+VG in opposite directions: the cold one on slow silicon at 3.0 V has the
+highest PMOS threshold and the least room, and the hot one on fast silicon has
+the lowest threshold and the pair's floor close under it. With the well on
+VREF the floor at −40 C lies above 1.43 V, over the ceiling at 3.0 V, so no
+width would do.
 
 Budgets of the blocks
 ---------------------
@@ -451,7 +551,8 @@ Checks against second simulations
 
 Each kind of figure was compared at tt with a circuit in ngspice that the
 analysis does not use (``tests/test_analysis.py``). The figures below are
-those of the test run in the change that added them. The supply budget, the
+those of the test run in the change that added them, and the last four rows
+those of the change that put the pair's well on its drains. The supply budget, the
 bandwidth, the headroom and eq. (25) are checked against hand calculations in
 the same file.
 
@@ -490,6 +591,22 @@ the same file.
      - 0.224%
      - 0.234%
      - 25%
+   * - the pair's residual at VG, at every corner and crossing
+     - 0.478% FS at tt (kit)
+     - 0.478% FS (``tests/kit_decks.py``)
+     - 2%
+   * - the pair's residual 10 mV either side of the VG floor
+     - 1.5% FS
+     - 1.61 and 1.38% FS at tt
+     - the share between them
+   * - gate droop, the follower on its copy against an ideal source
+     - 1.70 and 0.36 mV
+     - 1.55 and 0.35 mV (ss_cold_3v0, ff_cold)
+     - 30%
+   * - VG at each end of the follower widths
+     - 1.252 and 0.877 V
+     - 1.252 and 0.875 V (15.39u at ss_cold_3v0, 16.84u at ff_hot_3v0)
+     - a quarter of the distance from the drawn VG
 
 The gm agreement is close because ``ota_ksat`` is defined from the same
 device's gm at the same bias. The check still catches a wrong tail share,
@@ -500,6 +617,15 @@ read 0.685 against a simulated 0.466. The width check found that eq. (30)
 drops the V_DS²/2 term of eq. (4), which at v1 = 200 mV lowers the
 coefficient from (V_G - V_t) to (V_G - V_t - v1/2). The first version read
 2.82% against a simulated 2.30% for 1% of width.
+
+With the well on V1, the offset point v1 = +200 mV puts the well 200 mV above
+the sources, which lowers the threshold and raises the source conductance
+there. The coefficients of V_P − V_N, of the pair's W/L and of the CDU copies
+therefore read ``triode_gsource_offset`` and ``triode_vt_offset``, both
+measured at that point. Read at v1 = 0 they were 14% and 18% low against the
+pair (1.219 against 1.419% FS per mV, 1.82 against 2.20% FS per 1% of width).
+In the test run of the change that put the well on the drains they read 1.409
+against 1.419% FS per mV and 2.168 against 2.204% FS per 1% of width.
 
 The gm of eq. (3) read with the triode K_N is 1.5 to 1.6 times the gm of the
 OTA device's own saturation parameter and slope factor, as finding DR-6 of the

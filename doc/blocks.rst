@@ -109,8 +109,9 @@ in power-down still has an operating point. The supply bench sets IB to its
 1 MHz value, fixes MODE and holds the state node while it sweeps IN, because
 the integrator would otherwise carry the state to a rail.
 
-The corner crossings (ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, sf and
-fs at 27 C, ss with the bcs capacitors and ff with the wcs capacitors) run
+The corner crossings (ss at -40 C at 3.0 V and at 3.3 V, ff at 125 C and
+3.0 V, sf and fs at 27 C, ss with the bcs capacitors and ff with the wcs
+capacitors) run
 every bench that holds a binding row, and the memristor loop and retention
 benches as well. A row that the specification limits to named corners (the
 model rows) is left out of these runs. They stay outside CI.

@@ -147,8 +147,8 @@ Figures
 
 Each figure below is a row of ``signoff/fqam.toml``, judged on the schematics
 at the three corners of the specification. The figures are those of the
-``signoff run signoff/fqam.toml`` in the change that added the multiplier, with
-40 mismatch samples at each corner where a row says so (mean ± 3 sigma, the
+``signoff run signoff/fqam.toml`` in the change that put the multiplier's pair
+well on its drains, with 40 mismatch samples at each corner where a row says so (mean ± 3 sigma, the
 worse end). The budget column gives the row's limit and the figure of the hand
 analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
 
@@ -164,15 +164,15 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - Status
    * - pair's source resistance over the largest follower input resistance
      - at least 40, the plan's ratio
-     - 1012
-     - 975
-     - 921
+     - 1368
+     - 1310
+     - 1257
      - met
    * - largest input resistance at P or N (ohm), over the pair's current range
      - (printed)
-     - 7.81
-     - 16.8
-     - 5.39
+     - 7.79
+     - 16.9
+     - 5.44
      -
    * - V_P − V_N, both inputs sinking, and both sourcing within 0.01 mV of
        it (mV)
@@ -183,15 +183,15 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - met
    * - copy mismatch into Z, sinking (% of the common-mode current)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.55, +0.67
-     - −0.58, +0.70
-     - −0.38, +0.85
+     - −0.59, +0.72
+     - −0.62, +0.75
+     - −0.57, +0.70
      - met
    * - copy mismatch into Z, sourcing (%)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.47, +0.28
-     - −0.50, +0.29
-     - −0.76, +0.37
+     - −0.55, +0.36
+     - −0.58, +0.37
+     - −0.52, +0.34
      - met
    * - OTA input offset (mV)
      - ±2.40, budget_ota_offset_3sigma_mv
@@ -214,21 +214,21 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
    * - CDTA supply with the pair's largest current sunk, with none and
        with it sourced (µA)
      - at most 342, budget_cdta_supply_ua
-     - 127.1, 117.4, 186.7
-     - 56.5, 52.3, 87.6
-     - 193.0, 178.1, 288.9
+     - 127.1, 117.6, 168.2
+     - 56.5, 52.3, 77.7
+     - 193.0, 178.3, 257.4
      - met
    * - CDTA power-down current, VDD and VREF (µA)
      - at most 0.5, half of the supply_powerdown row
      - 0.0005
      - 0.0021
-     - 0.0010
+     - 0.0005
      - met
    * - constant error from gm over K_N W/L, at 3.0 V and 3.3 V (%)
      - ±25, the constant row
-     - +6.6, −7.4
-     - +8.7, −7.0
-     - +17.0, +2.6
+     - +5.4, −7.3
+     - +7.5, −6.9
+     - +13.0, +0.5
      - met
    * - one bias block's supply (µA)
      - at most 32, budget_bias_supply_ua
@@ -244,9 +244,9 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - met
    * - bias power-down current (µA)
      - at most 0.5, half of the supply_powerdown row
-     - 0.0001
-     - 0.0004
-     - 0.0001
+     - 0.0002
+     - 0.0005
+     - 0.0002
      - met
    * - bias release to 1% (µs)
      - at most 1, half of the settling row
@@ -258,9 +258,9 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
 The ratio bench also prints the change of k from 3.3 V to 3.0 V, gm over
 K_N W/L and the bias output current at both ends of the supply.
 
-The pair stand-in of the match, operating and ratio benches is a 10u/8.5u
-pair with 9u/6.7u gate followers, as drawn in the multiplier (The multiplier,
-Circuit), where it was 12u/5u with 9u/5.5u followers. Its currents and source
+The pair stand-in of the match, operating and ratio benches is one 10u/8.5u
+triode device with its well on its drain and a 16u/6.7u gate follower, as
+drawn in the multiplier (The multiplier, Circuit). Its currents and source
 resistance follow the multiplier's pair.
 
 What misses
@@ -273,13 +273,13 @@ OTA linear range
    A plain pair stays within 1% of its small-signal gm only to about 0.28 of
    its overdrive, so 44 to 56 mV here. The row keeps the 91.9 mV output full
    scale of the first sizing, because a limit is never eased. The multiplier's
-   full scale is now 44.5 mV, and its own nonlinearity row is met (The
+   full scale is now 44.4 mV, and its own nonlinearity row is met (The
    multiplier, Figures), but this row still misses. Twice the range takes
    twice the OTA current at the same gm.
 
 The CDTA supply row missed at 386 µA at ff_cold with the 12u/5u stand-in, in
 the change that cascoded the NMOS copies. With the present stand-in it reads
-288.9 µA against 342 µA, and its pending row is dropped.
+257.4 µA against 342 µA, and its pending row is dropped.
 
 The copy mismatch while sinking was missed before the NMOS copies were
 cascoded. Each copy's drain sat at VREF, 0.7 V above its diode's, and the
@@ -300,34 +300,40 @@ leaks into Z at 59% at 1 MHz (in the test run of the change that added the
 multiplier), because P's current passes through the copies
 into N and N's follower before it reaches Z. Both are kept as failing tests.
 
-The ss, -40 C, 3.0 V crossing
------------------------------
+The ss, −40 C crossings
+-----------------------
 
-``benches/review/crossing.sh`` ran the operating, ratio and start-up benches
-once at ss, -40 C and 3.0 V, together with every bench of the multiplier,
-without mismatch and outside CI, in the change that added the multiplier.
+``benches/review/crossing.sh ss_cold_3v0`` and ``crossing.sh ss_cold_3v3`` ran
+the operating, ratio and start-up benches once at ss and −40 C, together with
+every bench of the multiplier, without mismatch and outside CI, in the change
+that put the multiplier's pair well on its drains.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ss, -40 C, 3.0 V
+     - ss, −40 C, 3.0 V
+     - ss, −40 C, 3.3 V
    * - follower input resistance ratio
-     - 921
+     - 1260
+     - 1307
    * - OTA gm (µS)
      - 202.1
+     - 230.6
    * - OTA linear range (mV)
      - 50
+     - 56
    * - CDTA supply, quiescent to largest (µA)
-     - 125.2 to 213.8
+     - 125.3 to 188.3
+     - 155.4 to 224.3
    * - constant error at 3.0 V and 3.3 V (%)
-     - +14.9, +1.0
+     - +12.0, −0.02
+     - +12.0, −0.02
 
 With the replica's overdrive from a divider of VDD the plan's review found k
 32 to 58% high at this crossing (finding DR-5). The diode that cancels the
-threshold leaves +14.9% here at 3.0 V. The multiplier's own constant misses
-there at −26.2%, because the followers' V_SG of 1.49 V puts the peak gate
-above VDD (The multiplier, Crossings).
+threshold leaves +12.0% here at 3.0 V, and the multiplier's own constant reads
++12.2% there (The multiplier, Crossings).
 
 Second readings
 ---------------

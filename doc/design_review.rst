@@ -23,8 +23,8 @@ the multiplier reads a table of kit parameters made by single-device decks,
 and the multiplier's benches with their post steps run end to end on a
 behavioural stand-in in the tests. Not built yet are the memristor, the
 blocks' layouts, the other planted faults and the Verilog-A models. Of the
-corner crossings, only the multiplier's runs at ss, -40 C, 3.0 V and at ff,
-125 C, 3.0 V have been made.
+corner crossings, only the multiplier's runs at ss, −40 C on both supplies
+and at ff, 125 C, 3.0 V have been made.
 
 Findings of the first review
 ----------------------------
@@ -61,7 +61,8 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
      - Partly closed. The multiplier's dc bench judges the nonlinearity row
        on the schematic, and it reads 0.67, 1.32 and 1.86% of full scale at
        tt, ss_hot and ff_cold against 2% in the signoff run of the change
-       that added the multiplier. ``test_pair_alone_nonlinearity`` in
+       that added the multiplier, and 0.33, 1.05 and 0.77% since the pair's
+       well moved to its drains. ``test_pair_alone_nonlinearity`` in
        ``tests/test_triode_drive.py`` keeps the pair alone with ideal sources
        and VG from the kit table. The fixed-gate drive must stay above 2% at
        every corner and the antiphase drive under it. With the first sizing
@@ -69,11 +70,11 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        the present sizing (10u/8.5u, VG 1.41 V) it leaves 1.46% in the test
        run of this change and passes,
        so its strict xfail and the row ``miss:drive:antiphase_ff_cold`` are
-       removed. At ss, -40 C and 3.0 V the constant misses at −26.2% and the
-       nonlinearity at 2.99% of full scale in ``benches/review/crossing.sh`` in that
-       change, because the peak gate rises above VDD (The multiplier,
-       Crossings). Both stand in ``signoff/pending`` under
-       ``release1:study:crossings``.
+       removed. At ss, −40 C and 3.0 V the peak gate then rose above VDD, and
+       the constant missed at −26.2% and the nonlinearity at 2.99%. With the
+       well on the drains and 16u/6.7u followers ``benches/review/crossing.sh
+       rows`` reads +12.2% and 0.96% there, and 0.42% FS at 3.3 V (The
+       multiplier, Crossings, and PW-0 below).
    * - DR-2
      - A PMOS gate follower with its n-well on VDD has a gain of 0.68 to 0.72.
        The gate difference is then 0.7 v2 and k lands 28 to 32% under the
@@ -179,10 +180,10 @@ were worked on cut-down circuits with ideal sources, so each is a best case.
        multiplier's dc bench at both supply ends in that change (The
        multiplier, Review runs) reads its constant at +6.2 and −6.6% at tt,
        +9.7 and −6.2% at ss_hot and +9.3 and +2.6% at ff_cold (3.0 V, then
-       3.3 V). At ss, -40 C and 3.0 V ``benches/review/crossing.sh`` in that
-       change reads the bias block's constant at +14.9%, but the multiplier's
-       at −26.2%, missed for the gate headroom of DR-1 and listed under
-       ``release1:study:crossings``.
+       3.3 V). At ss, −40 C and 3.0 V ``benches/review/crossing.sh`` reads the
+       bias block's constant at +12.0% and the multiplier's at +12.2% since
+       the pair's well moved to its drains; before, the multiplier's read
+       −26.2% for the gate headroom of DR-1.
    * - DR-6
      - Eq. (3) with the triode K_N of MP overstates the OTA's gm, which
        measures 0.66 to 0.85 of that value at 1 to 30 µA per square. The
@@ -334,14 +335,13 @@ adopted are stated as requirements of the design in Blocks.
      - Corner crossings
      - Every bench that holds a binding row runs at every crossing, and the
        memristor loop bench runs there too. These runs stay outside CI.
-     - Partly run. ``benches/review/crossing.sh`` in the change that added
-       the multiplier ran every bench of the multiplier and the blocks'
-       operating, ratio and start-up benches on the schematics at ss, -40 C,
-       3.0 V and at ff, 125 C, 3.0 V, without mismatch and outside CI (The
-       multiplier, Crossings). At ss, -40 C and 3.0 V the followers' V_SG is
-       1.49 V, the peak gate would sit at 3.09 V, and the constant (−26.2%)
-       and the nonlinearity (2.99%) miss. The sf, fs and capacitor crossings
-       and the memristor's runs are not made yet. Both stand under
+     - Partly run. ``benches/review/crossing.sh`` runs every bench of the
+       multiplier and the blocks' operating, ratio and start-up benches on
+       the schematics at ss, −40 C on both supplies and at ff, 125 C, 3.0 V,
+       without mismatch and outside CI, and ``crossing.sh rows`` holds the dc
+       bench's rows there over 40 samples (The multiplier, Crossings). Every
+       dc row holds at those crossings. The sf, fs and capacitor crossings
+       and the memristor's runs are not made yet, and stand under
        ``release1:study:crossings``.
    * - IS-3
      - An offset cancelled once at power-down release and held on a
@@ -940,3 +940,92 @@ supply count (conservative by about 60 µA at ff_cold), the v2 path's step
 and the absence of peaking. It did not work through the follower, flip and
 cascode poles, the loops' margins, slewing, the power-down supply, the model
 and area rows, or any whole circuit, since the page has no netlist.
+
+Review of the triode pair's well and the gate drive
+---------------------------------------------------
+
+At ss, −40 C the followers' copies left saturation, so the plan was changed:
+the pair's well moves from VREF to its drains, and the followers widen from
+9u/6.7u to 16u/6.7u (The multiplier, Circuit). One fresh reviewer was given
+only the specification, the plan and the change, and worked cases with ngspice
+on cut-down circuits with ideal sources, with the followers' current scaled by
+the pair's K_N ratio because the bias block was not shown to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - PW-0
+     - At ss, −40 C the followers' copies left saturation: offset −7.6 and
+       −6.0% FS at 3.0 and 3.3 V, nonlinearity 4.0% FS at 3.3 V.
+     - Binding (crossing)
+     - Well on the drains, 16u followers.
+     - ``crossing.sh rows``: −4.81, −4.92 and 0.42% FS. Closed.
+   * - PW-1
+     - At the K_N-tracking current of 10.5 µA at ss, −40 C, 3.0 V the 16u
+       follower sits at VG = 1.289 V, the copy keeps 0.124 V against the
+       0.16 V it needs, and the residual with followers is 2.50% FS (1.21% at
+       8.4 µA, 2% at about 9.8 µA).
+     - Binding (nonlinearity at the crossing)
+     - The reviewer proposed 256u/8u copies (1.50% FS). The drawn bias block
+       gives 8.65 µA there, 19% under its 3.3 V figure, so the copies stay
+       128u/8u. The kit now runs the bias block for the followers' current
+       (``follower.tracks: bias``) and the analysis prints the copy's margin
+       (``source_headroom``) at every corner and crossing.
+     - ``source_headroom`` +9 mV at ss_cold_3v0; ``crossing.sh rows`` reads
+       0.85 to 1.20% FS over 40 samples there; the point ``copies256`` of
+       ``benches/review/study.sh`` (The multiplier, Gate drive study).
+       Closed, with the thin margin written down.
+   * - PW-2
+     - On the memristor the well would sit on the inverting buffer's output,
+       adding 0.42 pF, which takes about 2.4% of pinch at 1 MHz against 2%.
+     - Stretch (pinch)
+     - The change holds for the multiplier only. The memristor's pair keeps
+       its well on VREF, and each block's sizes file names its well
+       (``triode.well``).
+     - Not built yet (``memristor:*``).
+   * - PW-3
+     - V1 now carries the well's junction to the n-well and nBuLay: 0.73 pF
+       against 0.26 pF with the well on VREF, and 0.42 pF of it from VDD.
+     - Minor
+     - The benches add the well diode on V1, sized from the layout, when the
+       multiplier is laid out.
+     - Not built yet, with the layout (``fqam:spec:*``).
+   * - PW-4
+     - The triode-pair cell description keeps its VREF port, and a dummy with
+       its gate on the well that shares P leaks 9.2 nA at ff, 125 C.
+     - Minor (offset)
+     - The multiplier's layout description names the well V1 and ties the
+       dummies' gates to VSS. The primitives' test cell keeps VREF, because
+       it is a cell of its own.
+     - Not built yet, with the multiplier's layout.
+   * - PW-5
+     - At 125 C one device's source junction passes 20 nA at V1 = VREF +
+       0.4 V and 0.35 µA at +0.5 V, so V1 outside its ±200 mV range draws
+       power-down current.
+     - Minor
+     - V1's range is ±200 mV, over which the supply bench also sweeps with
+       PD asserted.
+     - ``supply_powerdown``, 0.0026 µA at ss_hot. V1's range is not yet
+       stated beside the port.
+   * - PW-6
+     - The 16u follower's pole is 5.0 MHz at ss_hot against 75 MHz a node in
+       the speed budget.
+     - Binding (bandwidth), present before the change
+     - The speed budget's own study.
+     - ``fqam:spec:bandwidth/schematic``.
+
+The reviewer also checked and found sound: the forward-biased source
+junctions (58 pA a device at 125 C), the power-down paths from V1 (at most
+0.08 µA to VREF and none to VDD at 125 C), the pair's residual with the well
+on the drains (0.53 and 1.47% FS at ss, −40 C at 1.3 and 1.2 V), the offset
+terms (the lower VG outweighs the body effect, 10 to 17% lower), the
+common-mode second harmonic (halved), the triode margin at ff, 125 C, 3.0 V,
+and a 2.14% FS miss of the earlier plan at ff_cold that the change removes. It
+did not check layout or extraction, the bias block, mismatch, the parasitic
+vertical NPN, the memristor's buffer, or THD and settling through the CDTA.

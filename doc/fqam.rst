@@ -32,21 +32,36 @@ its pins, so ``draw.py`` keeps it as it is. Nothing in the block is ideal.
 Circuit
 -------
 
-MP and MN are 10u/8.5u isolated NMOS devices in one p-well on VREF. Their
-drains share V1 and their sources are the CDTA's inputs P and N, which the
-CDTA holds at VREF. Their gates come from two 9u/6.7u PMOS source followers,
-each in an n-well on its own source, driven from V2P and V2N. VG is therefore
-the followers' source-gate voltage, 1.32 V at tt, 1.20 V at ss_hot and 1.41 V
-at ff_cold, and the gates move in antiphase by ±v2/2. The CDTA takes the
-difference of the two drain currents into Z, and its OTA to XN, tied to Z,
-turns it into VO.
+MP and MN are 10u/8.5u isolated NMOS devices in one p-well, which is tied to
+V1, their common drain. Their sources are the CDTA's inputs P and N, which the
+CDTA holds at VREF. With the well on the drains the body effect never raises
+the threshold: for v1 < 0 the V1 side is the source and the well sits on it,
+and for v1 > 0 the well lies up to 200 mV above the sources, a forward bias
+that passes about 60 pA a device at 125 °C. A well on VREF leaves the pair
+alone a residual of 4 to 5% FS at −40 °C at the VG that the followers'
+copies can carry at 3.0 V (``test_wells_on_vref_fail_at_the_cold_crossings``).
+
+The gates come from two 16u/6.7u PMOS source followers, each in an n-well on
+its own source, driven from V2P and V2N. VG is therefore the followers'
+source-gate voltage, 1.16 V at tt, 0.97 V at ss_hot and 1.21 V at ff_cold
+(1.24 V at ss, −40 °C, 3.0 V), and the gates move in antiphase by ±v2/2. The
+CDTA takes the difference of the two drain currents into Z, and its OTA to
+XN, tied to Z, turns it into VO.
 
 One bias block feeds an NMOS diode. A copy of it sets a PMOS diode, whose
 copies give the CDTA's IBF and IB (10.2 µA each at tt) and the followers'
-currents (8.2 µA each). The followers' copies are 128u/8u, so that their
+currents (8.0 µA each). The followers' copies are 128u/8u, so that their
 mismatch stays below the followers' own. Every current comes from the bias
-block and tracks K_N of the pair. PD stops the bias block, holds the two diode
-gates at their rails and powers the CDTA down.
+block, which tracks K_N of the pair at 3.3 V and gives about 19% less at
+3.0 V. PD stops the bias block, holds the two diode gates at their rails and
+powers the CDTA down.
+
+The followers' width comes from the gate-drive window of the hand analysis
+(Hand analysis of the multiplier, Gate drive). VG must leave each copy its
+saturation voltage under the peak gate VREF + VG + 0.1 V, and it must stay
+above the lowest VG at which the pair alone leaves 1.5% FS. The first bound
+is tightest at ss, −40 °C, 3.0 V and the second at ff, 125 °C, 3.0 V, and
+together they put the width between 15.4u and 16.8u.
 
 Figures
 -------
@@ -54,11 +69,8 @@ Figures
 Each row of the specification is judged on the schematics at the three
 corners, the offset rows over 40 mismatch samples at each corner (mean ± 3
 sigma, both ends given). The figures are those of ``signoff run
-signoff/fqam.toml`` on the change that added the multiplier, except the
-peaking row, which came later. Its figures are from ``signoff sim
-signoff/fqam.toml ac --corner CORNER --schematic --samples 0`` at each of the
-three corners, on the same drawing. The margin is the distance to the limit at
-the worst corner.
+signoff/fqam.toml`` in the change that put the pair's well on its drains. The
+margin is the distance to the limit at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -72,70 +84,70 @@ the worst corner.
      - Margin
    * - constant error (%)
      - ±25
-     - −6.63
-     - +9.65
-     - +2.57
-     - 15.3
+     - −6.87
+     - +8.00
+     - +0.81
+     - 17.0
    * - nonlinearity (% FS)
      - at most 2
-     - 0.67
-     - 1.32
-     - 1.86
-     - 0.14
+     - 0.33
+     - 1.05
+     - 0.77
+     - 0.95
    * - offset (% FS)
      - ±5
-     - −4.38, +4.36
-     - −3.47, +4.19
-     - −4.73, +3.70
-     - 0.27
+     - −4.12, +3.96
+     - −3.24, +3.88
+     - −4.29, +3.35
+     - 0.71
    * - offset_v2 (% FS)
      - ±5
-     - −3.92, +3.45
-     - −3.00, +3.31
-     - −4.04, +2.91
-     - 0.96
+     - −3.66, +3.09
+     - −2.80, +3.10
+     - −3.70, +2.69
+     - 1.30
    * - bandwidth (MHz)
      - at least 20
-     - 1.88
-     - 0.93
-     - 2.75
+     - 1.78
+     - 0.92
+     - 2.56
      - missed by 19.1
    * - peaking, v1 and v2 paths (dB)
      - at most 1
-     - 6.30, 0
-     - 4.12, 0
-     - 6.39, 0
-     - missed by 5.39
+     - 4.19, 0
+     - 2.33, 0
+     - 4.24, 0
+     - missed by 3.24
    * - THD, v1 and v2 carrying the sine (%)
      - at most 2
-     - 7.69, 1.27
-     - 9.67, 1.25
-     - 8.04, 1.08
-     - missed by 7.67
+     - 6.28, 1.30
+     - 7.93, 1.20
+     - 5.64, 1.17
+     - missed by 5.93
    * - supply, largest over the input square (µA)
      - at most 400
-     - 249.9
-     - 140.1
-     - 384.1
-     - 15.9
+     - 233.3
+     - 107.4
+     - 353.9
+     - 46.1
    * - supply in power-down (µA)
      - at most 1
      - 0.00001
      - 0.0026
-     - 0.0007
+     - 0.00005
      - 0.997
    * - settling after release (µs)
      - at most 2
-     - 5.64
-     - 7.28
-     - 0.81
-     - missed by 5.28
+     - 6.77
+     - 8.19
+     - 6.84
+     - missed by 6.19
    * - intermodulation (dB), stretch
      - at least 30
-     - 55.8
-     - 47.2
-     - 45.8
-     - 15.8
+     - 59.3
+     - 49.9
+     - 50.7
+     - 19.9
    * - area (µm²), stretch
      - at most 6000
      - not measured, no layout
@@ -144,8 +156,8 @@ the worst corner.
      -
 
 The model row needs the Verilog-A model and the extracted netlist, and is
-not run. The pair's source resistance is 921 to 1012 times the followers'
-input resistance, so the follower loss in k is under 0.3%.
+not run. The pair's source resistance is 1257 to 1368 times the followers'
+input resistance, so the follower loss in k is under 0.2%.
 
 Sizing study
 ------------
@@ -155,7 +167,10 @@ bench on the schematics at the three corners. Each point is a run of
 ``benches/review/study.sh POINT``, which edits the drawn netlists and the
 sizes file in a copy of the tree, so that the hand constant is the point's
 own. The table gives the worst corner of each figure (tt / ss_hot / ff_cold
-where it helps).
+where it helps). It was run in the change that drew the multiplier, when the
+pair's well sat on VREF and the followers were 9u/6.7u. The script's points
+are now edits of the present drawing, so a run of them today gives other
+figures, and the gate drive study below starts from the present drawing.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +232,8 @@ The offset needs a Monte Carlo, which the study runs only at the ends. The
 first drawing of the multiplier (the first sizing, with two bias blocks for
 IB and IBF and without the clamps of the CDTA's sourcing mirrors) gave an
 offset of ±5.06, ±4.43 and ±5.17% FS and an offset_v2 of ±3.72, ±3.29 and
-±3.78% FS (``signoff sim`` of the dc bench, 40 samples at each corner). The
-chosen point gives ±4.38, ±4.19 and ±4.73% FS (Figures).
+±3.78% FS (``signoff sim`` of the dc bench, 40 samples at each corner). That
+study's chosen point gave ±4.38, ±4.19 and ±4.73% FS.
 
 The pair's W/L sets the output full scale against the OTA's gm, and so three
 rows at once. At W/L 2.4 the full scale is 92 mV, twice what a plain OTA pair
@@ -229,16 +244,96 @@ OTA's offset is twice as large a part of the full scale. The OTA's input pair
 therefore has four times the gate area (112u/10u), which brings its term back
 to about 1% FS sigma, and the followers' PMOS copies have four times theirs,
 since a current error of the copy moves V_SG by dI/gm of the follower, 2.5
-times the copy's own threshold error. VG is raised by 0.07 V (followers
-9u/6.7u), because the antiphase drive's residual at ff_cold falls with VG
-(1.46% FS for the pair alone at 1.41 V) while ss_hot hardly moves. The peak
-gate then sits 0.16 V under VDD at ss_hot.
+times the copy's own threshold error. With the well on VREF, VG was raised by
+0.07 V (followers 9u/6.7u), because the antiphase drive's residual at ff_cold
+fell with VG (1.46% FS for the pair alone at 1.41 V) while ss_hot hardly
+moved, and the peak gate then sat 0.16 V under VDD at ss_hot. That left no
+room at −40 °C on slow silicon, which the gate drive study below closes.
 
 The larger OTA gates cost bandwidth and settling (the ota56x5 point), and
-neither row closes at any point of the study, so the chosen point keeps the
-rows that do close: constant, nonlinearity, offset, offset_v2, supply and
-power-down, with margins of 15.3%, 0.14% FS, 0.27% FS, 0.96% FS, 15.9 µA and
-1 µA.
+neither row closes at any point of the study, so that study's chosen point
+kept the rows that do close: constant, nonlinearity, offset, offset_v2, supply
+and power-down, with margins of 15.3%, 0.14% FS, 0.27% FS, 0.96% FS, 15.9 µA
+and 1 µA.
+
+Gate drive study
+~~~~~~~~~~~~~~~~
+
+The gate drive study starts from the present drawing and changes only the
+pair's well, the followers' width or the followers' copies. Each point is a
+pair of runs of ``benches/review/study.sh POINT --benches dc``, one without
+mismatch at the three corners and the three crossings (``--corners "tt ss_hot
+ff_cold ss_cold_3v0 ss_cold_3v3 ff_hot_3v0"``), and one over 40 samples at
+ss, −40 °C on both supplies (``--corners "ss_cold_3v0 ss_cold_3v3" --samples
+40``), in the change that put the pair's well on its drains. The offsets are
+the worse end of mean ± 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 18 18 12 12
+
+   * - Point
+     - What differs from the drawing
+     - nonlinearity tt / ss_hot / ff_cold (% FS)
+     - nonlinearity ss −40 °C 3.0 V / 3.3 V, ff 125 °C 3.0 V (% FS)
+     - offset ss −40 °C 3.0 V / 3.3 V (% FS)
+     - offset_v2 ss −40 °C 3.0 V / 3.3 V (% FS)
+   * - wells_vref
+     - the earlier drawing: well on VREF, 9u/6.7u followers
+     - 0.67 / 1.32 / 1.86
+     - 2.99 / 4.04 / 1.51, constant −26.2% at 3.0 V
+     - −7.49 / −6.06
+     - −6.68 / −5.29
+   * - follower9
+     - 9u/6.7u followers
+     - 0.82 / 0.58 / 0.66
+     - 1.42 / 3.23 / 0.58, constant −25.5% at 3.0 V
+     - −8.06 / −6.23
+     - −6.62 / −5.25
+   * - follower12
+     - 12u/6.7u followers
+     - 0.41 / 0.60 / 0.31
+     - 2.73 / 0.45 / 0.95
+     - −5.43 / −5.18
+     - −4.35 / −4.20
+   * - follower14
+     - 14u/6.7u followers
+     - 0.22 / 0.83 / 0.59
+     - 1.44 / 0.15 / 1.14
+     - −5.01 / −5.02
+     - −3.97 / −4.08
+   * - chosen
+     - the drawing: well on the drains, 16u/6.7u followers on 128u/8u copies
+     - 0.33 / 1.05 / 0.77
+     - 0.96 / 0.42 / 1.33
+     - −4.81 / −4.92
+     - −3.82 / −4.03
+   * - follower18
+     - 18u/6.7u followers
+     - 0.62 / 1.25 / 1.01
+     - 1.23 / 0.64 / 1.53
+     - −4.71 / −4.85
+     - −3.78 / −3.98
+   * - copies256
+     - the followers' copies at 256u/8u, with the PMOS diode and the CDTA's
+       bias copies at 160u/4u so that every current stays
+     - 0.32 / 1.05 / 0.80
+     - 1.00 / 0.44 / 1.33
+     - −4.80 / −4.90
+     - −3.80 / −4.04
+
+The well on VREF misses the nonlinearity row at −40 °C whatever VG the
+followers give: at 9u/6.7u the copies leave saturation, and at a lower VG the
+pair's own residual rises (``test_wells_on_vref_fail_at_the_cold_crossings``).
+With the well on the drains, widening the followers lowers VG. At 9u and 12u
+the copies still leave saturation at 3.0 V, at 14u the offset rows miss by a
+hair, and from 16u every row holds at the crossings. Wider followers move the
+offset only a little further, because its nominal part and the OTA's term do
+not depend on VG, while the nonlinearity at ss_hot and ff, 125 °C rises
+toward the pair's floor. Copies of
+twice the area add margin against a higher bias current at ss, −40 °C, 3.0 V
+(finding PW-1 of Design review) but move no row, so the drawing keeps the
+128u/8u copies.
 
 Offset, term by term
 --------------------
@@ -248,14 +343,16 @@ Offset, term by term
 in a short transient, with the kit's mismatch switched off (``mm_ok=0``) on
 every device outside one group. The seeds are signoff's, so the run with every
 device mismatched draws the same samples as the dc bench. Its first sample at
-tt reads +2.12 and +1.26% FS against the dc bench's +2.15 and +1.27% FS
-(``tests/test_offset_terms.py``).
+tt reads +1.37 and +0.66% FS against the dc bench's +1.47 and +0.62% FS in
+the change that put the pair's well on its drains. The two differ in their
+hold (20 µs against 10 ms) and in the full scale (four points against the fit
+over the grid).
 
 The table gives sigma and mean ± 3 sigma of the offset row over 40 samples
 at each corner, beside the 3-sigma term of the offset budget of
 ``titmouse.analysis`` for the same group (Hand analysis of the multiplier).
 The ratio is the simulated 3 sigma over the budget's. The figures are those
-of the run in the change that added the multiplier.
+of the run in the change that put the pair's well on its drains.
 
 .. list-table::
    :header-rows: 1
@@ -270,67 +367,67 @@ of the run in the change that added the multiplier.
      - offset_v2 sigma (% FS)
    * - pair MP, MN
      - tt
-     - 0.62
-     - 2.10
-     - 1.72
-     - 1.07
-     - 0.00
-   * -
-     - ss_hot
-     - 0.58
-     - 2.38
-     - 1.71
-     - 1.01
-     - 0.00
-   * -
-     - ff_cold
-     - 0.61
-     - 1.99
-     - 1.73
-     - 1.06
-     - 0.00
-   * - followers and their copies
-     - tt
-     - 0.61
-     - 1.99
-     - 1.58
-     - 1.17
+     - 0.59
+     - 2.01
+     - 1.69
+     - 1.05
      - 0.00
    * -
      - ss_hot
      - 0.57
-     - 2.28
-     - 1.52
-     - 1.13
+     - 2.33
+     - 1.66
+     - 1.02
      - 0.00
    * -
      - ff_cold
-     - 0.62
-     - 2.10
-     - 1.62
-     - 1.15
+     - 0.58
+     - 1.91
+     - 1.68
+     - 1.05
+     - 0.00
+   * - followers and their copies
+     - tt
+     - 0.46
+     - 1.50
+     - 1.17
+     - 1.18
+     - 0.00
+   * -
+     - ss_hot
+     - 0.44
+     - 1.84
+     - 1.12
+     - 1.17
+     - 0.00
+   * -
+     - ff_cold
+     - 0.47
+     - 1.66
+     - 1.19
+     - 1.17
      - 0.00
    * - servo
      - tt
-     - 0.78
-     - 2.47
-     - 2.01
+     - 0.67
+     - 2.14
+     - 1.74
      - 1.16
-     - 0.66
+     - 0.47
    * -
      - ss_hot
-     - 0.68
-     - 2.34
-     - 1.92
-     - 1.06
-     - 0.56
+     - 0.62
+     - 2.17
+     - 1.53
+     - 1.21
+     - 0.39
    * -
      - ff_cold
-     - 0.76
-     - 2.81
-     - 2.04
-     - 1.11
      - 0.65
+     - 2.45
+     - 1.70
+     - 1.15
+     - 0.45
    * - OTA to XN and its tail
      - tt
      - 1.00
@@ -340,67 +437,67 @@ of the run in the change that added the multiplier.
      - 1.00
    * -
      - ss_hot
-     - 0.86
-     - 3.07
-     - 2.17
+     - 0.87
+     - 3.11
+     - 2.19
      - 1.19
-     - 0.86
+     - 0.87
    * -
      - ff_cold
-     - 0.91
-     - 3.04
+     - 0.93
+     - 3.07
      - 2.08
-     - 1.32
-     - 0.91
+     - 1.33
+     - 0.93
    * - CDTA copies
      - tt
-     - 0.61
-     - 1.88
-     - 2.38
-     - 0.77
+     - 0.57
+     - 1.74
+     - 2.20
+     - 0.78
      - 0.39
    * -
      - ss_hot
-     - 0.52
-     - 2.01
-     - 2.29
-     - 0.68
-     - 0.31
+     - 0.49
+     - 1.93
+     - 1.94
+     - 0.76
+     - 0.32
    * -
      - ff_cold
-     - 0.57
-     - 2.07
-     - 2.31
-     - 0.75
-     - 0.36
+     - 0.53
+     - 1.94
+     - 2.01
+     - 0.80
+     - 0.37
    * - P amplifier
      - tt
      - 0.00
-     - 0.06
+     - 0.05
      - (none)
      -
      - 0.33
    * - every device
      - tt
-     - 1.46
-     - 4.47
-     - 4.45
-     - 0.99
-     - 1.23
+     - 1.33
+     - 4.11
+     - 4.10
+     - 0.97
+     - 1.12
    * -
      - ss_hot
-     - 1.28
-     - 4.18
-     - 4.34
-     - 0.88
-     - 1.06
+     - 1.19
+     - 3.86
+     - 3.86
+     - 0.92
+     - 0.98
    * -
      - ff_cold
-     - 1.41
-     - 4.70
-     - 4.41
-     - 0.96
-     - 1.16
+     - 1.27
+     - 4.31
+     - 3.94
+     - 0.97
+     - 1.06
 
 The offset row's margin is within the spread of a 40-sample estimate. In the
 change that made the bench decks converge without the transient fallback, a
@@ -423,7 +520,7 @@ highest, 1.39 times its budget at tt. Its budget counts the threshold and beta
 mismatch of the input pair and the load, and the difference was not traced
 further. The P amplifier moves P and N together, so it shows only in
 offset_v2 (1.0 to 1.4% FS at 3 sigma), and the budget has no term for it.
-Each group's mean holds the nominal offset of its corner (+0.3 to +0.7% FS at
+Each group's mean holds the nominal offset of its corner (+0.3 to +0.6% FS at
 ss_hot), which the budget leaves out.
 
 Review runs
@@ -433,98 +530,125 @@ The plan's review asked for four runs on the multiplier (Design review).
 
 Constant at both ends of the supply (DR-5)
    ``signoff sim signoff/fqam.toml dc --schematic --samples 0 --at
-   vdd=3.0,3.3`` at each corner. The constant error is +6.2 and −6.6% at tt,
-   +9.7 and −6.2% at ss_hot and +9.3 and +2.6% at ff_cold (3.0 V, then 3.3
-   V). The bias block scales k about as 1/VDD, 13 to 16% over the range. At
-   ff_cold and 3.0 V the nonlinearity is 4.8% FS, outside the row's corners:
-   VG is 1.41 V there, so the peak gate at VREF + VG + 0.1 V reaches VDD and
-   the followers' copies leave saturation. At tt and 3.0 V it is 1.99% FS.
+   vdd=3.0,3.3`` at each corner, in the change that put the pair's well on
+   its drains. The constant error is +5.9 and −6.9% at tt, +8.0 and −6.6% at
+   ss_hot and +13.4 and +0.8% at ff_cold (3.0 V, then 3.3 V). The bias block
+   scales k about as 1/VDD, 13 to 15% over the range. The nonlinearity at
+   3.0 V is 0.87% FS at tt and 1.44% FS at ff_cold, outside the row's
+   corners, where the earlier drawing read 1.99 and 4.8% FS because its
+   followers' copies left saturation.
 
 Supply over the input square (DR-7, IS-5)
    The supply bench sweeps the 9 × 9 grid with PD released and prints the
-   largest VDD current. At ff_cold it is 384.1 µA at v1 = v2 = −200 mV, where
-   both inputs source the pair's largest current, against 296.9 µA at the
-   centre and 272.2 µA at the least.
+   largest VDD current. At ff_cold it is 353.9 µA, against 273.6 µA at the
+   least point of the grid (signoff run of the change that put the pair's
+   well on its drains).
 
 Bandwidth from both inputs (IS-6)
    The ac bench drives v1 with v2 at +200 mV, then the differential v2 with
    v1 at +200 mV, and prints the lower. The v2 path is the lower at every
-   corner: 1.88, 0.93 and 2.75 MHz against 7.70 MHz and more from v1 at tt.
+   corner: 1.78, 0.92 and 2.56 MHz against 6.79 MHz and more from v1 at tt.
 
 Offset after an active hold (IS-3)
    The dc bench releases PD at 0.51 µs and holds the inputs at zero for 10 ms
    before it steps through the grid, and nothing in the block samples or
    holds a correction. In the signoff run's nominal dc runs the output at
-   zero input moves by at most 0.015 mV between 20 µs and 10 ms after the
-   release (−0.028, +0.182 and −0.206 mV at 10 ms at tt, ss_hot and
-   ff_cold), under 0.04% FS.
+   zero input moves by at most 0.037 mV between 20 µs and 10 ms after the
+   release (−0.026, +0.169 and −0.191 mV at 10 ms at tt, ss_hot and
+   ff_cold), under 0.09% FS.
 
 Crossings
 ---------
 
-``benches/review/crossing.sh ss_cold_3v0`` and ``crossing.sh ff_hot_3v0``
-ran every bench of the multiplier and the blocks' operating, ratio and
-start-up benches once on the schematics, without mismatch and outside CI, in
-the change that added the multiplier.
+Two runs of ``benches/review/crossing.sh`` hold the multiplier at the
+crossings that the supply and temperature ranges allow, outside CI.
+``crossing.sh rows`` judges the dc bench's rows of the specification
+(constant, nonlinearity, and offset and offset_v2 over 40 mismatch samples)
+at ss, −40 °C on both supplies, and exits 1 when one misses;
+``crossing.sh rows ss_cold_3v0 ss_cold_3v3 ff_hot_3v0`` adds ff, 125 °C,
+3.0 V. ``crossing.sh CROSSING`` runs every bench once without mismatch. The
+figures are those of both runs in the change that put the pair's well on its
+drains.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 20 20
+   :widths: 34 12 18 18 18
 
    * - Figure
      - Limit
-     - ss, −40 C, 3.0 V
-     - ff, 125 C, 3.0 V
+     - ss, −40 °C, 3.0 V
+     - ss, −40 °C, 3.3 V
+     - ff, 125 °C, 3.0 V
    * - constant error (%)
      - ±25
-     - −26.2 (missed)
-     - +8.6
+     - +12.2
+     - +0.4
+     - +6.3
    * - nonlinearity (% FS)
      - at most 2
-     - 2.99 (missed)
-     - 1.51
-   * - offset, offset_v2, nominal (% FS)
+     - 0.96
+     - 0.42
+     - 1.33
+   * - offset, 40 samples (% FS)
      - ±5
-     - −1.61, −1.47
-     - +0.93, +0.63
+     - −4.81, +2.32
+     - −4.92, +2.82
+     - −2.80, +4.30
+   * - offset_v2, 40 samples (% FS)
+     - ±5
+     - −3.82, +2.00
+     - −4.03, +2.38
+     - −2.55, +3.37
    * - bandwidth (MHz)
      - at least 20
-     - 2.26 (missed)
-     - 1.00 (missed)
-   * - THD, v1 and v2 carrying the sine (%)
+     - 2.18 (missed)
+     - 2.40 (missed)
+     - 0.97 (missed)
+   * - peaking on the v1 path (dB)
+     - at most 1
+     - 3.45 (missed)
+     - 4.29 (missed)
+     - 2.28 (missed)
+   * - THD, worse input carrying the sine (%)
      - at most 2
-     - 8.20, 4.10 (missed)
-     - 9.58, 1.19 (missed)
+     - 7.09 (missed)
+     - 5.96 (missed)
+     - 7.95 (missed)
    * - supply (µA)
      - at most 400
-     - 305.1
-     - 133.6
+     - 252.3
+     - 306.3
+     - 123.0
    * - supply in power-down (µA)
      - at most 1
-     - 0.0006
-     - 0.0064
+     - 0.0000002
+     - 0.0000003
+     - 0.0060
    * - settling (µs)
      - at most 2
-     - 1.18
-     - 6.73 (missed)
+     - 1.13
+     - 4.51 (missed)
+     - 6.27 (missed)
    * - follower input resistance ratio
      - at least 40
-     - 921
-     - 958
+     - 1260
+     - 1307
+     - 1297
    * - bias constant error at 3.0 V and 3.3 V (%)
      - ±25
-     - +14.9, +1.0
-     - +7.7, −7.7
+     - +12.0, −0.02
+     - +12.0, −0.02
+     - +6.1, −8.1
 
-At ss, −40 C and 3.0 V the followers' V_SG is 1.49 V, so the peak gate at
-VREF + VG + 0.1 V would be 3.09 V, above VDD. The followers' copies leave
-saturation near the top of the v2 range, the gate drive compresses, and k
-falls 26% below the hand value with a nonlinearity of 3.0% FS. This is the
-conflict that the plan's review found at this crossing (DR-1): the antiphase
-drive needs a high VG at the cold corners, and 3.0 V leaves no room for it.
-The two rows missed there stand in ``signoff/pending``. Bandwidth, THD and
-settling miss at ff, 125 C, 3.0 V as they do at ss_hot. The sf, fs and
-capacitor crossings were not run.
+Every row of the dc bench holds at the three crossings, with the offset row's
+margin of 0.08% FS at ss, −40 °C, 3.3 V inside the spread of a 40-sample
+estimate. The offset there is the sum of a nominal −0.89% FS and a sigma of
+1.29% FS. The nominal part is the CDTA's own V_P − V_N at −40 °C on ss silicon (+0.26 mV
+at 3.3 V and +0.37 mV at 3.0 V, with v1 = v2 = 0) times the pair's source
+conductance, and the largest random terms are the OTA's input offset and the
+servo. Bandwidth,
+peaking, THD and settling miss at the crossings as they do at the corners.
+The sf, fs and capacitor crossings were not run.
 
 Rows not met
 ------------
@@ -544,7 +668,8 @@ Bandwidth (best 2.28 MHz at ss_hot, against 20 MHz)
    follower's quiescent 4.9 µA, has its own pole near 1.8 MHz. At 3.16 MHz and
    tt the output was 0.51 of its DC value: 0.67 from the current share at N,
    0.69 from the copy into Z and 1.12 from the OTA. The chosen point adds four
-   times the OTA's gate area on Z.
+   times the OTA's gate area on Z. The present drawing, with the pair's well
+   on its drains and 16u/6.7u followers, gives 1.8 / 0.92 / 2.6 MHz.
 
    Attempts, as v2 bandwidth at tt / ss_hot / ff_cold on the first drawing:
    the first drawing, 2.3 / 1.0 / 3.5 MHz; without XKA and XKB, unstable;
@@ -569,12 +694,16 @@ Bandwidth (best 2.28 MHz at ss_hot, against 20 MHz)
    CDTA) therefore aims at settling, THD and peaking, and its budget
    predicts 3.5 MHz at ss_hot.
 
-THD (best 1.08% with v2 carrying the sine, 7.7 to 9.7% with v1)
+THD (5.6 to 7.9% with v1 carrying the sine, 1.2 to 1.3% with v2)
    With v1 carrying the sine the pair's common-mode current swings with it,
    and the CDTA lets common-mode current into Z above a few hundred
-   kilohertz (review case CR-2, 59% at 1 MHz in the test run of this change). With v2 carrying the sine the
-   row is met at every corner. It moves with the bandwidth and the common-mode
-   rejection of the CDTA, and no attempt aimed at it alone.
+   kilohertz (review case CR-2, 59% at 1 MHz in the test run of the change
+   that added the multiplier). With v2 carrying the sine the row is met at
+   every corner. It moves with the bandwidth and the common-mode rejection of
+   the CDTA, and no attempt aimed at it alone. The lower VG and the well on
+   the drains of the present drawing shrink the common-mode current and its
+   second harmonic, which took the v1 figure from 7.7 to 9.7% down to 5.6 to
+   7.9%.
 
 Settling (best 1.81 µs, which misses the copy row)
    While an input sinks, its follower's sourcing mirror carries only the
@@ -598,5 +727,15 @@ Settling (best 1.81 µs, which misses the copy row)
    left; widening the output PMOS and its battery four times raised the least
    current only from 118 to 273 nA at ss_hot.
 
-At the ss, −40 C, 3.0 V crossing the constant and nonlinearity rows miss as
-well (Crossings).
+   The attempts above were read on the drawing with the pair's well on VREF
+   and 9u/6.7u followers. The present drawing reads 6.77 / 8.19 / 6.84 µs.
+   Its lower VG shrinks the current that the pair sinks, so the class-AB
+   stage's least current on P's sourcing side rises (at v1 = +200 mV and
+   v2 = 0 from 0.26 to 0.45 µA at tt and from 0.20 to 0.48 µA at ff_cold, the
+   operating points under ``speed`` in ``design/fqam.yaml``), and the error
+   that the walking gate leaves grows with it. At ff_cold the tail now lies
+   1.9% off the final value 3 µs after the release instead of 0.9%, so
+   ff_cold no longer settles within the 1% band. Read against the output at 30 µs in place of the bench's last
+   microsecond, the settling is 6.79 / 9.25 / 6.88 µs, against 9.43 / 10.58 /
+   0.80 µs on the earlier drawing (runs of the settle deck to 31 µs in the
+   change that put the pair's well on its drains).

@@ -44,8 +44,9 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
 | `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks, `signoff run signoff/primitives.toml` and `signoff run signoff/fqam.toml`, and prints `signoff/pending` last |
 | `python3 xschem/draw.py` | writes the block schematics again from `xschem/bias.cir`, `xschem/cdta.cir` and `xschem/fqam.cir`, and the symbols of the bias block and the CDTA |
-| `benches/review/crossing.sh [ss_cold_3v0\|ff_hot_3v0]` | runs the block and multiplier benches once at a corner crossing, outside CI |
-| `benches/review/study.sh POINT` | runs every multiplier bench at the three corners on one point of the sizing study, in a copy of the tree under `build/study` |
+| `benches/review/crossing.sh [ss_cold_3v0\|ss_cold_3v3\|ff_hot_3v0]` | runs the block and multiplier benches once at a corner crossing, outside CI |
+| `benches/review/crossing.sh rows [CROSSING ...]` | holds the dc bench's rows of the specification, the offset rows over 40 samples, at the crossings (by default ss, -40 C at 3.0 V and 3.3 V), outside CI, and exits 1 when one misses |
+| `benches/review/study.sh POINT [--samples N] [--corners "C ..."] [--benches "B ..."]` | runs multiplier benches (by default every one at the three corners) on one point of the sizing or gate drive study, in a copy of the tree under `build/study` |
 | `python -m titmouse.speed --sizes FILE --table TABLE` | prints the speed budget, constant and untrimmed offset of one design from its kit table |
 | `python -m titmouse.offset_terms` | runs the multiplier's offset over mismatch of one group of devices at a time, beside the offset budget |
 | `titmouse build FILE.yaml` | builds one cell after `pip install .`; `python -m titmouse build FILE.yaml` with `PYTHONPATH=src` does the same from the source tree |
@@ -188,22 +189,25 @@ The mirror cells are extracted with wire resistance (`parasitics = "rc"`), so th
 
 The multiplier is designed against a hand analysis that reads the kit's models, never a layout, so a planted layout fault cannot move the value it is judged against. It has two parts.
 
-`python -m titmouse.kit` runs single-device ngspice decks (in `src/titmouse/kit/decks`) at each device's own operating point and writes `design/kit_parameters.csv`. The operating points come from the intended sizes and currents in `design/fqam.yaml` and `design/memristor.yaml`. It covers the three corners of the specification and the crossings ss at -40 C and 3.0 V (`ss_cold_3v0`) and ff at 125 C and 3.0 V (`ff_hot_3v0`). Bias currents marked `tracks: kn` are scaled with the triode K_N of the pair, as the bias block will scale them. Edit the YAML files, not the table, and run `make kit` again. A test regenerates the table and fails if it differs from the committed one.
+`python -m titmouse.kit` runs single-device ngspice decks (in `src/titmouse/kit/decks`) at each device's own operating point and writes `design/kit_parameters.csv`. The operating points come from the intended sizes and currents in `design/fqam.yaml` and `design/memristor.yaml`. It covers the three corners of the specification and the crossings ss at -40 C at 3.0 V and 3.3 V (`ss_cold_3v0`, `ss_cold_3v3`) and ff at 125 C and 3.0 V (`ff_hot_3v0`). Bias currents marked `tracks: kn` are scaled with the triode K_N of the pair. The gate followers' current is marked `tracks: bias`: the kit runs the drawn bias block (`bias.netlist`) into the multiplier's NMOS diode at each corner and scales the followers' current with its output, which falls below K_N's tracking at 3.0 V. `triode.well` names the node that the pair's isolated p-well sits on, `drain` (V1, as drawn) or `vref`. Edit the YAML files, not the table, and run `make kit` again. A test regenerates the table and fails if it differs from the committed one.
 
 | Row | Measured as |
 |---|---|
 | `follower_vsg`, `follower_vt` | source-gate voltage of one gate follower at its current with the well on its source (this is VG), and its threshold |
-| `triode_kn` | K_N of one triode device at MP's bias (gate at VREF + VG, source and p-well at VREF), d²I/dV_G dV_D × L/W |
-| `triode_gsource` | its source conductance at v1 = 0 |
-| `triode_vt0`, `triode_vt_body` | its threshold by the steepest tangent at Vds = 0.1 V, with Vsb = 0 and Vsb = VREF |
+| `bias_current` | the drawn bias block's output into the multiplier's NMOS diode, PD low |
+| `follower_source_vdsat`, `follower_source_droop` | the PSP saturation voltage of the follower's PMOS copy with its drain at the peak gate VREF + VG + v2/2, and the share of its current that it loses between the lowest and the highest gate |
+| `triode_kn` | K_N of one triode device at MP's bias (gate at VREF + VG, source at VREF, p-well on the drain or on VREF as `triode.well` says), d²I/dV_G dV_D × L/W |
+| `triode_gsource`, `triode_gsource_offset` | its source conductance at v1 = 0, and at the offset point v1 = +200 mV |
+| `triode_vt0`, `triode_vt_body`, `triode_vt_offset` | its threshold by the steepest tangent at Vds = 0.1 V, with Vsb = 0, with Vsb = VREF, and with the well as at the offset point |
 | `triode_peak_current` | the largest current of one triode device over the input square |
+| `triode_residual`, `triode_vg_floor` | the largest residual of the pair alone over the 9 × 9 input square at VG (ideal sources, antiphase gates), and the lowest VG at which it stays within `triode.residual_share` |
 | `ota_gm`, `ota_n`, `ota_ksat` | gm, slope factor 1 + gmb/gm and saturation parameter n gm² / (2 I_D W/L) of one OTA input device at half the tail, its source finding its own level |
 | `ota_load_gm_over_id`, `copy_gm_over_id` | gm/I_D of the OTA load and of a CDU copy device, diode connected |
 | `memristor_ota_gm` | gm of the memristor's OTA input device at its own nanoampere bias |
 | `avt_*`, `abeta_*` | the kit's mismatch coefficients for one device (sigma = A / sqrt(W L)), with a 100-sample Monte Carlo check |
 | `speed.DEVICE.STATE.QUANTITY` | gm, gmb, gds, cgg, cgs, css, cjd, cjs and the gate overlap of each device under `speed.devices`, as a diode on its current or at fixed voltages, in the two states of the ac bench (v1: v1 = 0, v2 = +200 mV; v2: v1 = +200 mV, v2 = 0), at tt, ss_hot and ff_cold |
 
-`python -m titmouse.analysis` reads only that table and the YAML files and prints every figure with its corner and the source of each parameter. The figures are gm from eq. (3) with the OTA device's own saturation parameter and slope factor, the multiplication constant of eqs. (7)-(8) with the loss of the followers' input resistance, the offset terms of eqs. (26)-(31) with the further terms of the offset budget as 3-sigma figures in percent of full scale, the supply budget, the bandwidth, the gate headroom and the lowest frequency of a pinched loop from eq. (25). The speed budget (`titmouse.speed`) adds, at each specification corner and in both states, the pole of every node of the v1 and v2 paths, each path's -3 dB frequency and peaking, the step of the input share above the loops, the unity gain and phase margin of every loop, the share of a common-mode current that reaches Z at 2 MHz, and the least ff_cold supply for 20 MHz at ss_hot with and without trim. `design/redrawn.yaml` holds the redrawn CDTA's sizes and currents in the same form, with its own table. The hand value of k is the one at tt, and every corner is held to it. `doc/analysis.rst` gives the figures of the first sizing and what they mean for the next design step.
+`python -m titmouse.analysis` reads only that table and the YAML files and prints every figure with its corner and the source of each parameter. The figures are gm from eq. (3) with the OTA device's own saturation parameter and slope factor, the multiplication constant of eqs. (7)-(8) with the loss of the followers' input resistance, the offset terms of eqs. (26)-(31) with the further terms of the offset budget as 3-sigma figures in percent of full scale, the supply budget, the bandwidth, the gate drive window (the copy's headroom under the peak gate, the gate's droop over the swing, VG against the pair's floor, and the range of follower widths that keeps VG inside the window at every corner and crossing) and the lowest frequency of a pinched loop from eq. (25). The speed budget (`titmouse.speed`) adds, at each specification corner and in both states, the pole of every node of the v1 and v2 paths, each path's -3 dB frequency and peaking, the step of the input share above the loops, the unity gain and phase margin of every loop, the share of a common-mode current that reaches Z at 2 MHz, and the least ff_cold supply for 20 MHz at ss_hot with and without trim. `design/redrawn.yaml` holds the redrawn CDTA's sizes and currents in the same form, with its own table. The hand value of k is the one at tt, and every corner is held to it. `doc/analysis.rst` gives the figures of the first sizing and what they mean for the next design step.
 
 ## Multiplier testbenches
 
@@ -232,7 +236,7 @@ The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqa
 
 ## Block testbenches
 
-The benches in `benches/cdta/` and `benches/bias/` place the symbols `xschem/cdta.sym` and `xschem/bias.sym`. IB and IBF of the CDTA each come from a bias block, as in the multiplier. Where a figure depends on the triode pair, a stand-in of the pair's sizes is drawn in the bench from kit devices: a 9u/5.5u PMOS follower on its own well, carrying 0.8 of a third bias block's output, drives the gate of one 12u/5u triode NMOS whose source and well sit at VREF. The stand-in gives the pair's largest current (gate at VG + 100 mV, drain 200 mV either side of the source), its source resistance at VG and its K_N W/L. The decks use `.options reltol=1e-6 abstol=1e-14 rshunt=1e12`, because at 1e-5 the copies' currents into Z still moved by 50 nA between solutions. ngspice reaches every operating point of these benches and of the multiplier's directly or by gmin stepping, at the three corners and with the kit's mismatch, and `tests/test_convergence.py` fails if the operating point of a bench deck needs the transient fallback. Two parts of the blocks are there for this. In the bias block, XMS5 and XMS6 lift N1 while gmin stepping loads it, because between the start-up inverter's trip and the operating point only the 1/20 copy lifts N1, and gmin stepping used to stall there. In power-down, the CDTA holds the cascode sources of its four output mirrors (DPQ, NQ, DNQ, ZQ) at VSS and its OTA load diodes (LN, LP) at VDD, because at -40 °C leakage alone left these nodes undefined. The added devices carry `mm_ok=0`, so that they take no draws from the kit's mismatch and every other device keeps the mismatch of its Monte Carlo samples. Each DC figure is still read from the second point of a 1 nV step of VZ. The step was needed while the fallback left points tens of nanoamperes off, and it is kept so that the decks read their figures as before. Newton now repeats the first point there.
+The benches in `benches/cdta/` and `benches/bias/` place the symbols `xschem/cdta.sym` and `xschem/bias.sym`. IB and IBF of the CDTA each come from a bias block, as in the multiplier. Where a figure depends on the triode pair, a stand-in of the pair's sizes is drawn in the bench from kit devices: a 16u/6.7u PMOS follower on its own well, carrying 0.8 of a third bias block's output, drives the gate of one 10u/8.5u triode NMOS whose source sits at VREF and whose well sits on its drain, as in the multiplier. The stand-in gives the pair's largest current (gate at VG + 100 mV, drain 200 mV either side of the source), its source resistance at VG and its K_N W/L. The decks use `.options reltol=1e-6 abstol=1e-14 rshunt=1e12`, because at 1e-5 the copies' currents into Z still moved by 50 nA between solutions. ngspice reaches every operating point of these benches and of the multiplier's directly or by gmin stepping, at the three corners and with the kit's mismatch, and `tests/test_convergence.py` fails if the operating point of a bench deck needs the transient fallback. Two parts of the blocks are there for this. In the bias block, XMS5 and XMS6 lift N1 while gmin stepping loads it, because between the start-up inverter's trip and the operating point only the 1/20 copy lifts N1, and gmin stepping used to stall there. In power-down, the CDTA holds the cascode sources of its four output mirrors (DPQ, NQ, DNQ, ZQ) at VSS and its OTA load diodes (LN, LP) at VDD, because at -40 °C leakage alone left these nodes undefined. The added devices carry `mm_ok=0`, so that they take no draws from the kit's mismatch and every other device keeps the mismatch of its Monte Carlo samples. Each DC figure is still read from the second point of a 1 nV step of VZ. The step was needed while the fallback left points tens of nanoamperes off, and it is kept so that the decks read their figures as before. Newton now repeats the first point there.
 
 | Bench | Prints | How it is formed |
 |---|---|---|
