@@ -551,7 +551,7 @@ Checks against second simulations
 
 Each kind of figure was compared at tt with a circuit in ngspice that the
 analysis does not use (``tests/test_analysis.py``). The figures below are
-those of the test run in the change that added them, and the last four rows
+those of the test run in the change that added them, and the last six rows
 those of the change that put the pair's well on its drains. The supply budget, the
 bandwidth, the headroom and eq. (25) are checked against hand calculations in
 the same file.
@@ -607,6 +607,14 @@ the same file.
      - 1.252 and 0.877 V
      - 1.252 and 0.875 V (15.39u at ss_cold_3v0, 16.84u at ff_hot_3v0)
      - a quarter of the distance from the drawn VG
+   * - the copy's saturation voltage, as the current the copy has lost there
+     - 0.148 V at ss_cold_3v0
+     - 1.12% lost there and 22.6% at half of it
+     - 0.3 to 3% there, 10% or more at half
+   * - the followers' current, from the kit's run of the bias block
+     - 8.65 uA at ss_cold_3v0
+     - 8.56 uA in the multiplier's operating point
+     - 3%
 
 The gm agreement is close because ``ota_ksat`` is defined from the same
 device's gm at the same bias. The check still catches a wrong tail share,

@@ -133,6 +133,29 @@ def test_copy_mismatch_matches_a_monte_carlo_of_the_mirror(kit, intent, tmp_path
     assert hand == pytest.approx(simulated, rel=0.25)
 
 
+@pytest.mark.parametrize("corner", ["ss_cold_3v0", "ff_hot_3v0"])
+def test_copy_saturation_voltage_marks_its_knee(kit, intent, tmp_path, corner):
+    # the copy has lost about 1 % of its current at the kit's saturation voltage and far more at half
+    # of it, so a saturation voltage off by a factor of 2 fails one of the two
+    source_w, source_l, _ = size(intent, "follower.source")
+    vdsat = kit.get(corner, "follower_source_vdsat").value
+    current = kit.get(corner, "follower_current").value
+    text, vdd = kit_decks.header(corner)
+    text += (f"vdd vdd 0 {vdd}\nibias fp 0 dc {current}\n"
+             f"xd fp fp vdd vdd sg13_hv_pmos w={source_w} l={source_l} ng=1\n"
+             f"vd d 0 0\nxs d fp vdd vdd sg13_hv_pmos w={source_w} l={source_l} ng=1\n")
+    text += kit_decks.control(f"dc vd {vdd - 0.8} {vdd} 0.005\nlet drop = {vdd} - v(d)\nlet copy = abs(i(vd))\n"
+                              "wrdata copy.txt drop copy")
+    data = kit_decks.run(text, tmp_path, ["copy.txt"])["copy.txt"]
+    drop, copy = data["drop"][::-1], data["copy"][::-1]
+    saturated = np.interp(vdsat + 0.3, drop, copy)
+    loss = {point: 100 * (1 - np.interp(point * vdsat, drop, copy) / saturated) for point in (1.0, 0.5)}
+    print(f"{corner}: saturation voltage {vdsat:.3f} V; the copy loses {loss[1.0]:.2f} % there and "
+          f"{loss[0.5]:.2f} % at half of it")
+    assert 0.3 <= loss[1.0] <= 3.0
+    assert loss[0.5] >= 10.0
+
+
 # the drawn gate drive against its own window, at every corner and crossing of the table
 def test_drawn_gate_drive_sits_inside_its_window(kit, intent):
     for corner in kit.corners():
