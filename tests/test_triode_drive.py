@@ -12,6 +12,16 @@ import kit_decks
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def pair_residual(folder, corner, gate, drive="antiphase", well="d"):
+    """largest residual of the drawn pair alone over the input square, % FS"""
+    w, l = Intent(ROOT / "design" / "fqam.yaml").aspect("triode")
+    deck = kit_decks.triode_pair(corner, f"{w * 1e6:.6g}u", f"{l * 1e6:.6g}u", gate, drive=drive, well=well)
+    data = kit_decks.run(deck, folder, ["pair.txt"])["pair.txt"]
+    coefficients, residual = kit_decks.bilinear(data)
+    assert coefficients[0] > 0
+    return 100 * np.max(np.abs(residual)) / (coefficients[0] * 0.2 * 0.2)
+
+
 # The reference paper holds MN's gate at VREF + VG and drives only MP's gate with v2. Mobility
 # degradation then leaves a term in v1 v2^2 that the antiphase drive cancels.
 @pytest.mark.parametrize("corner, drive, over_limit", [
@@ -20,24 +30,12 @@ ROOT = Path(__file__).resolve().parents[1]
 ])
 def test_pair_alone_nonlinearity(tmp_path, corner, drive, over_limit):
     kit = KitTable(ROOT / "design" / "kit_parameters.csv")
-    w, l = Intent(ROOT / "design" / "fqam.yaml").aspect("triode")
     gate = kit.get(corner, "follower_vsg").value
-    deck = kit_decks.triode_pair(corner, f"{w * 1e6:.6g}u", f"{l * 1e6:.6g}u", gate, drive=drive)
-    data = kit_decks.run(deck, tmp_path, ["pair.txt"])["pair.txt"]
-    coefficients, residual = kit_decks.bilinear(data)
-    full_scale = abs(coefficients[0]) * 0.2 * 0.2
-    nonlinearity = 100 * np.max(np.abs(residual)) / full_scale
+    nonlinearity = pair_residual(tmp_path, corner, gate, drive=drive)
     print(f"{drive} drive at {corner}, V_G {gate:.3f} V: largest residual {nonlinearity:.2f} % FS")
-    assert coefficients[0] > 0
     assert (nonlinearity > NONLINEAR_LIMIT_PCT) == over_limit
 
 
-def pair_residual(folder, corner, gate, well="d"):
-    w, l = Intent(ROOT / "design" / "fqam.yaml").aspect("triode")
-    deck = kit_decks.triode_pair(corner, f"{w * 1e6:.6g}u", f"{l * 1e6:.6g}u", gate, well=well)
-    data = kit_decks.run(deck, folder, ["pair.txt"])["pair.txt"]
-    coefficients, residual = kit_decks.bilinear(data)
-    return 100 * np.max(np.abs(residual)) / (abs(coefficients[0]) * 0.2 * 0.2)
 
 
 # The wells on VREF need a high VG at -40 C, and the headroom of the followers' copies at 3.0 V
