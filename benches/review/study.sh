@@ -36,7 +36,7 @@ follower() {
   echo "s/^\(XF[PN] .*\) w=16u l=6.7u/\1 w=$1 l=$2/"
 }
 follower_yaml() {
-  echo "/^follower:/,/^  source:/{s/^  w: 16u$/  w: $1/; s/^  l: 6.7u$/  l: $2/}"
+  echo "/^follower:/,/^  source:/{s/^  w: 16u$/  w: $1/; s/^  l: 6.7u$/  l: $2/}; s/XFP: {device: sg13_hv_pmos, w: 16u, l: 6.7u,/XFP: {device: sg13_hv_pmos, w: $1, l: $2,/"
 }
 sources_first='s/^\(XMG[56] .*\) w=128u l=8u/\1 w=64u l=4u/'
 sources_first_yaml='s/source: {device: sg13_hv_pmos, w: 128u, l: 8u}/source: {device: sg13_hv_pmos, w: 64u, l: 4u}/'
