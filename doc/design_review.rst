@@ -289,7 +289,7 @@ Cases of the second review
 --------------------------
 
 A second review read the plan for cases that pass a row while the block
-fails. Each of the six cases below held on reading titmouse-cells
+fails. Each of cases IS-1 to IS-6 below held on reading titmouse-cells
 architecture. The blocks are not built yet, so no block was simulated. Cases
 IS-1 and IS-6 were run on cut-down circuits with ideal sources, the study
 decks in ``benches/review`` (run by ``benches/review/run.sh``). The rules
@@ -404,6 +404,12 @@ adopted are stated as requirements of the design in Blocks.
        row stands in ``signoff/pending`` under ``fqam:spec:bandwidth`` and,
        with its best figure, ``fqam:spec:bandwidth/schematic`` (The
        multiplier, Rows not met).
+   * - IS-7
+     - The settle bench's final value, the last microsecond of an 11 µs
+       run, drifted up to 1.6%, so settling read short.
+     - Benches
+     - The final product is the DC point with PD released; a moving end fails.
+     - Built: ``test_settle_command_waits_for_the_slow_approach``.
 
 
 Review of the block rules

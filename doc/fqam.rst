@@ -69,8 +69,10 @@ Figures
 Each row of the specification is judged on the schematics at the three
 corners, the offset rows over 40 mismatch samples at each corner (mean ± 3
 sigma, both ends given). The figures are those of ``signoff run
-signoff/fqam.toml`` in the change that put the pair's well on its drains. The
-margin is the distance to the limit at the worst corner.
+signoff/fqam.toml`` in the change that put the pair's well on its drains,
+and the settling row that of the run in the change that took the settle
+bench's final product from its DC point with PD released. The margin is the
+distance to the limit at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,10 +140,10 @@ margin is the distance to the limit at the worst corner.
      - 0.997
    * - settling after release (µs)
      - at most 2
-     - 6.77
-     - 8.19
-     - 6.84
-     - missed by 6.19
+     - 6.79
+     - 9.25
+     - 6.87
+     - missed by 7.25
    * - intermodulation (dB), stretch
      - at least 30
      - 59.3
@@ -171,6 +173,13 @@ where it helps). It was run in the change that drew the multiplier, when the
 pair's well sat on VREF and the followers were 9u/6.7u. The script's points
 are now edits of the present drawing, so a run of them today gives other
 figures, and the gate drive study below starts from the present drawing.
+The settling column was read again in the change that took the settle
+bench's final product from its DC point with PD released: the present settle
+deck and post step, at the three corners, on the drawing just before the
+pair's well moved to its drains, which is the study's drawing with the
+power-down switches and the start-up path added. The first point's run at
+ss_hot still lies 0.10% from its DC product at 31 µs, so the bench refuses
+it, and its figure is that of a run to 91 µs.
 
 .. list-table::
    :header-rows: 1
@@ -190,35 +199,35 @@ figures, and the gate drive study below starts from the present drawing.
      - 2.01 / 4.38 / 3.02
      - 455.5
      - 0.87
-     - 2.71
+     - 2.67
    * - pair12x5
      - pair 12u/5u (W/L 2.4)
      - +16.6
      - 1.20 / 3.38 / 1.79
      - 489.5
      - 0.87
-     - 1.94
+     - 1.91
    * - follower9x5.5
      - followers 9u/5.5u, VG 0.07 V lower
      - +8.5
      - 1.43 / 2.10 / 2.43
      - 399.0
      - 0.92
-     - 8.20
+     - 9.38
    * - ota56x5
      - OTA inputs 56u/5u, a quarter of the gate area
      - +9.8
      - 0.71 / 1.32 / 1.86
      - 382.0
      - 0.93
-     - 7.29
+     - 10.55
    * - quarter
      - PMOS diode of the bias copies on a quarter of the bias current
      - +12.3
      - 0.79 / 1.48 / 1.79
      - 382.6
      - 0.91
-     - 4.40
+     - 13.38
    * - chosen
      - pair 10u/8.5u, followers 9u/6.7u on 128u/8u copies, OTA inputs
        112u/10u
@@ -226,7 +235,7 @@ figures, and the gate drive study below starts from the present drawing.
      - 0.67 / 1.32 / 1.86
      - 384.1
      - 0.93
-     - 7.28
+     - 10.58
 
 The offset needs a Monte Carlo, which the study runs only at the ends. The
 first drawing of the multiplier (the first sizing, with two bias blocks for
@@ -250,11 +259,12 @@ fell with VG (1.46% FS for the pair alone at 1.41 V) while ss_hot hardly
 moved, and the peak gate then sat 0.16 V under VDD at ss_hot. That left no
 room at −40 °C on slow silicon, which the gate drive study below closes.
 
-The larger OTA gates cost bandwidth and settling (the ota56x5 point), and
-neither row closes at any point of the study, so that study's chosen point
-kept the rows that do close: constant, nonlinearity, offset, offset_v2, supply
-and power-down, with margins of 15.3%, 0.14% FS, 0.27% FS, 0.96% FS, 15.9 µA
-and 1 µA.
+The larger OTA gates move neither bandwidth nor settling much (the ota56x5
+point). Bandwidth closes at no point of the study, and settling only at
+pair12x5, which misses the nonlinearity and supply rows, so that study's
+chosen point kept the rows that do close: constant, nonlinearity, offset,
+offset_v2, supply and power-down, with margins of 15.3%, 0.14% FS, 0.27% FS,
+0.96% FS, 15.9 µA and 1 µA.
 
 Gate drive study
 ~~~~~~~~~~~~~~~~
@@ -568,7 +578,8 @@ at ss, −40 °C on both supplies, and exits 1 when one misses;
 ``crossing.sh rows ss_cold_3v0 ss_cold_3v3 ff_hot_3v0`` adds ff, 125 °C,
 3.0 V. ``crossing.sh CROSSING`` runs every bench once without mismatch. The
 figures are those of both runs in the change that put the pair's well on its
-drains.
+drains, and the settling row that of ``crossing.sh CROSSING settle`` in the
+change that took the settle bench's final product from its DC point.
 
 .. list-table::
    :header-rows: 1
@@ -626,9 +637,9 @@ drains.
      - 0.0060
    * - settling (µs)
      - at most 2
-     - 1.13
-     - 4.51 (missed)
-     - 6.27 (missed)
+     - 12.76 (missed)
+     - 9.18 (missed)
+     - 6.34 (missed)
    * - follower input resistance ratio
      - at least 40
      - 1260
@@ -676,8 +687,9 @@ Bandwidth (best 2.28 MHz at ss_hot, against 20 MHz)
    XKA and XKB at half length and the amplifiers' loads at 8u/4u, 3.1 / 1.4 /
    4.8 MHz (v1 5.1 / 2.2 / 7.3 MHz); the same with N's battery current
    doubled, 6.4 / 2.3 / 11.5 MHz (v1 5.4 / 2.5 / 7.6 MHz), with settling of
-   0.98 / 1.93 / 0.74 µs and 480 µA at ff_cold. The chosen point gives 1.9 /
-   0.9 / 2.7 MHz. Reaching 20 MHz at ss_hot needs each loop's unity gain and
+   0.98 / 1.93 / 0.74 µs by the settle bench's earlier rule (not read
+   again, as no commit draws it) and 480 µA at ff_cold. The chosen point
+   gives 1.9 / 0.9 / 2.7 MHz. Reaching 20 MHz at ss_hot needs each loop's unity gain and
    each copy's pole at 40 MHz or more, which is twenty times what the copies'
    matched area carries at these currents within the supply row. The last
    attempt's loads would also leave the servo's V_P − V_N with no margin
@@ -705,7 +717,7 @@ THD (5.6 to 7.9% with v1 carrying the sine, 1.2 to 1.3% with v2)
    second harmonic, which took the v1 figure from 7.7 to 9.7% down to 5.6 to
    7.9%.
 
-Settling (best 1.81 µs, which misses the copy row)
+Settling (best 1.91 µs, with a pair that misses the nonlinearity and supply rows)
    While an input sinks, its follower's sourcing mirror carries only the
    class-AB stage's least current, about 0.1 µA, on 5 pF of gate. In
    power-down that gate rises 0.55 V above VDD on the mirror's own gate
@@ -716,26 +728,40 @@ Settling (best 1.81 µs, which misses the copy row)
    the release, and the gate then walks the last 0.2 V on that 0.1 µA, which
    is the slow tail of the release.
 
-   Attempts, as settling at tt / ss_hot / ff_cold: no clamp, 1.09 / 1.81 /
-   0.77 µs with the copy row missed at ss_hot; the clamps (1u/2u), 5.64 /
-   7.28 / 0.81 µs; the clamps with a bleed of 0.4 to 1 µA on each mirror gate
-   and a matched one on the copy's output, 3.24 / 5.39 µs (ff_cold not run);
-   clamps of 20u/1u, 6.03 / 5.87 / 0.80 µs; the pair at 12u/5u (study point
-   pair12x5), 1.14 / 1.94 / 0.81 µs, which misses the nonlinearity and supply
-   rows. A class-AB stage whose least current is a few microamperes, or
-   smaller sourcing mirrors with their matching bought elsewhere, is the way
-   left; widening the output PMOS and its battery four times raised the least
-   current only from 118 to 273 nA at ss_hot.
+   The settle bench takes the final product from its own DC point with PD
+   released, and refuses a run whose last microsecond moves or lies off that
+   product by more than a tenth of the band. Its earlier rule took the final
+   value from the last microsecond of a run to 11 µs, while VO could still lie
+   a few percent above the product, and so read the settling too short.
 
-   The attempts above were read on the drawing with the pair's well on VREF
-   and 9u/6.7u followers. The present drawing reads 6.77 / 8.19 / 6.84 µs.
-   Its lower VG shrinks the current that the pair sinks, so the class-AB
-   stage's least current on P's sourcing side rises (at v1 = +200 mV and
-   v2 = 0 from 0.26 to 0.45 µA at tt and from 0.20 to 0.48 µA at ff_cold, the
-   operating points under ``speed`` in ``design/fqam.yaml``), and the error
-   that the walking gate leaves grows with it. At ff_cold the tail now lies
-   1.9% off the final value 3 µs after the release instead of 0.9%, so
-   ff_cold no longer settles within the 1% band. Read against the output at 30 µs in place of the bench's last
-   microsecond, the settling is 6.79 / 9.25 / 6.88 µs, against 9.43 / 10.58 /
-   0.80 µs on the earlier drawing (runs of the settle deck to 31 µs in the
-   change that put the pair's well on its drains).
+   Attempts, as settling at tt / ss_hot / ff_cold by the present rule, on the
+   drawing just before the pair's well moved to its drains (well on VREF,
+   9u/6.7u followers, with the power-down switches and the start-up path),
+   in the change that took the final product from the DC point: the clamps
+   (1u/2u) of that drawing, 9.43 / 10.58 / 0.80 µs; no clamp, 12.30 / 13.46 /
+   0.80 µs, with VO still 1.9 and 2.6% above the product at 11 µs at tt and
+   ss_hot, which the earlier rule had read as 1.09 / 1.81 / 0.77 µs on the
+   drawing before the switches, with the copy row missed at ss_hot; clamps
+   of 20u/1u, 6.16 / 6.14 / 0.86 µs; the pair at 12u/5u (study point
+   pair12x5), 1.14 / 1.91 / 0.82 µs, which misses the nonlinearity and
+   supply rows. The clamps with a
+   bleed of 0.4 to 1 µA on each mirror gate and a matched one on the copy's
+   output were read only by the earlier rule, 3.24 / 5.39 µs (ff_cold not
+   run), and not again, as no commit draws them. A class-AB stage whose least
+   current is a few microamperes, or smaller sourcing mirrors with their
+   matching bought elsewhere, is the way left; widening the output PMOS and
+   its battery four times raised the least current only from 118 to 273 nA
+   at ss_hot.
+
+   The present drawing reads 6.79 / 9.25 / 6.87 µs. Its lower VG shrinks the
+   current that the pair sinks, so the class-AB stage's least current on P's
+   sourcing side rises (at v1 = +200 mV and v2 = 0 from 0.26 to 0.45 µA at
+   tt and from 0.20 to 0.48 µA at ff_cold, the operating points under
+   ``speed`` in ``design/fqam.yaml``), and the error that the walking gate
+   leaves grows with it. At ff_cold the tail lies 1.9% off the final product
+   3 µs after the release, against 0.8% on the earlier drawing, so ff_cold no
+   longer settles within the 1% band. The pair at 12u/5u on the present
+   drawing reads 1.12 / 1.91 / 0.80 µs, with the nonlinearity at 3.08% FS at
+   ss_hot and the supply at 428 µA at ff_cold (``study.sh pair12x5`` with
+   the settle, dc and supply benches, in the change that took the final
+   product from the DC point).

@@ -290,11 +290,11 @@ def test_data_files_follow_the_contract(runs):
         "ac": {"ac_v1.txt": ["frequency", "gain"], "ac_v2.txt": ["frequency", "gain"]},
         "thd": {"thd_v1.txt": ["time", "vout"], "thd_v2.txt": ["time", "vout"]},
         "supply": {"supply_active.txt": ["v-sweep", "idd"], "supply_pd.txt": ["v-sweep", "idd"]},
-        "settle": {"settle.txt": ["time", "pd", "vout"]},
+        "settle": {"settle.txt": ["time", "pd", "vout"], "settle_final.txt": ["v-sweep", "vout"]},
         "twotone": {"twotone.txt": ["time", "vout"]},
     }
     spans = {"ac_v1.txt": (1e4, 1e10), "ac_v2.txt": (1e4, 1e10), "thd_v1.txt": (0, 6e-6),
-             "thd_v2.txt": (0, 6e-6), "settle.txt": (0, 11e-6), "twotone.txt": (0, 2e-3)}
+             "thd_v2.txt": (0, 6e-6), "settle.txt": (0, 31e-6), "settle_final.txt": (0, 0), "twotone.txt": (0, 2e-3)}
     for bench, files in expected.items():
         for name, vectors in files.items():
             names, data = read(folders[bench] / name)

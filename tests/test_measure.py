@@ -19,7 +19,7 @@ from titmouse.measure.offset import offset_pct_fs
 from titmouse.measure.peaking import peaking_db
 from titmouse.measure.plateau import LEVELS, grid_samples
 from titmouse.measure.release import release_time
-from titmouse.measure.settling import settling
+from titmouse.measure.settling import released_product, settling, time_mean
 from titmouse.measure.supply import largest
 from titmouse.measure.thd import thd_pct
 from titmouse.measure.wrdata import read
@@ -335,6 +335,7 @@ def test_command_fails_without_a_release_edge(tmp_path, bench, level):
         write_dc(tmp_path, (time, power, vin1, vin2, vout))
     else:
         write_wrdata(tmp_path / "settle.txt", ["time", "pd", "vout"], [time, power, vout])
+        write_wrdata(tmp_path / "settle_final.txt", ["v-sweep", "vout"], [[0.0], [FULL_SCALE]])
     result = run(bench, tmp_path)
     fails(result)
     assert "no PD release edge" in result.stderr
@@ -586,7 +587,7 @@ def test_supply_command(tmp_path, where):
 
 
 # settle bench
-def settle_record(final, tau, bump=None, stop=11e-6):
+def settle_record(final, tau, bump=None, stop=31e-6):
     time = np.round(np.arange(0, stop + 1e-12, 5e-9), 12)
     power = np.interp(time, [0, 1e-6, 1.01e-6, stop], [VDD, VDD, 0, 0])
     vout = np.where(time > RELEASE, final * (1 - np.exp(-(time - RELEASE) / tau)), 0.0)
@@ -595,16 +596,20 @@ def settle_record(final, tau, bump=None, stop=11e-6):
     return time, power, vout
 
 
+def settle(record, final=FULL_SCALE):
+    return settling(*record, final, K * 0.04)
+
+
 def test_settling_by_hand():
     tau = 0.2e-6
-    found = settling(*settle_record(FULL_SCALE, tau), K * 0.04)
+    found = settle(settle_record(FULL_SCALE, tau))
     print("tau 0.2 us, by hand", tau * math.log(100), "measured", found)
     assert found == pytest.approx(tau * math.log(100), rel=0.005)
 
 
 @pytest.mark.parametrize("bump, outside", [(0.0101, True), (0.0099, False)])
 def test_settling_band_edge(bump, outside):
-    found = settling(*settle_record(FULL_SCALE, 0.1e-6, bump=bump), K * 0.04)
+    found = settle(settle_record(FULL_SCALE, 0.1e-6, bump=bump))
     print("excursion", bump, "settling", found)
     if outside:
         assert 5e-6 < found < 5.01e-6
@@ -614,7 +619,7 @@ def test_settling_band_edge(bump, outside):
 
 def test_settling_is_zero_when_never_outside():
     time, power, _ = settle_record(FULL_SCALE, 0.1e-6)
-    found = settling(time, power, np.full_like(time, FULL_SCALE), K * 0.04)
+    found = settle((time, power, np.full_like(time, FULL_SCALE)))
     print("flat output, settling", found)
     assert found == 0.0
 
@@ -624,28 +629,120 @@ def test_settling_is_zero_when_never_outside():
 def test_settling_needs_a_product(share, passes, reason):
     record = settle_record(share * FULL_SCALE, 0.2e-6)
     if passes:
-        print("final", share, "of hand full scale, settling", settling(*record, K * 0.04))
+        print("final", share, "of hand full scale, settling", settle(record, share * FULL_SCALE))
     else:
         with pytest.raises(MeasureError, match=reason) as error:
-            settling(*record, K * 0.04)
+            settle(record, share * FULL_SCALE)
         print("final", share, "->", error.value)
 
 
-def test_settling_fails_when_still_moving():
-    with pytest.raises(MeasureError, match="still outside"):
-        settling(*settle_record(FULL_SCALE, 5e-6), K * 0.04)
+def test_settling_fails_when_the_last_point_leaves_the_band():
+    time, power, vout = settle_record(FULL_SCALE, 0.2e-6)
+    vout[-1] *= 1.011
+    with pytest.raises(MeasureError, match="still moves"):
+        settle((time, power, vout))
+
+
+# The last microsecond may move by a tenth of the band, 0.1 % of the product, and no more.
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("move, passes", [(0.00101, False), (0.00099, True)])
+def test_settling_refuses_a_moving_end(sense, move, passes):
+    time, power, vout = settle_record(FULL_SCALE, 0.2e-6)
+    ramp = np.clip((time - 30e-6) / 1e-6, 0, 1)
+    vout = vout * (1 + sense * move * (ramp - 0.5))
+    if passes:
+        print("end moves", sense * move, "settling", settle((time, power, vout)))
+    else:
+        with pytest.raises(MeasureError, match="still moves") as error:
+            settle((time, power, vout))
+        print("end moves", sense * move, "->", error.value)
+
+
+# The last microsecond may lie a tenth of the band, 0.1 %, from the DC product, and no further.
+@pytest.mark.parametrize("sense", [1, -1])
+@pytest.mark.parametrize("gap, passes", [(0.00101, False), (0.00099, True)])
+def test_settling_refuses_an_end_away_from_the_product(sense, gap, passes):
+    record = settle_record(FULL_SCALE * (1 + sense * gap), 0.2e-6)
+    if passes:
+        print("end off by", sense * gap, "settling", settle(record))
+    else:
+        with pytest.raises(MeasureError, match="from the final product") as error:
+            settle(record)
+        print("end off by", sense * gap, "->", error.value)
+
+
+def test_time_mean_between_samples():
+    # a ramp of 1 V/s sampled each 5 ns, averaged over a window whose ends fall between samples
+    time = np.arange(0, 2001) * 5e-9
+    found = time_mean(time, time.copy(), 1.002e-6, 9.998e-6)
+    assert found == pytest.approx((1.002e-6 + 9.998e-6) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("pd, vout, reason", [
+    ([0.0, 0.0], [0.16, 0.16], "2 DC points"), ([3.3], [0.16], "not released")])
+def test_released_product_refuses_another_point(pd, vout, reason):
+    with pytest.raises(MeasureError, match=reason):
+        released_product(np.array(pd), np.array(vout))
+
+
+# A fast step to 95 % of the product, then the last 5 % with a 5 us time constant. VO comes
+# within 1 % of the product once 0.05 exp(-t / 5 us) = 0.01, 5 ln 5 = 8.05 us after the release.
+# At 11 us it still lies 0.68 % under the product and moves by 0.15 % of it in the last microsecond.
+SLOW = 5e-6
+
+
+def slow_record(final, stop):
+    time, power, _ = settle_record(final, 0.1e-6, stop=stop)
+    after = np.maximum(time - RELEASE, 0.0)
+    vout = np.where(time > RELEASE, final * (1 - 0.95 * np.exp(-after / 0.1e-6) - 0.05 * np.exp(-after / SLOW)), 0.0)
+    return time, power, vout
+
+
+def write_settle(folder, record, final=FULL_SCALE):
+    write_wrdata(folder / "settle.txt", ["time", "pd", "vout"], record)
+    write_wrdata(folder / "settle_final.txt", ["v-sweep", "vout"], [[0.0], [final]])
+
+
+def test_settle_command_refuses_a_run_that_ends_while_vo_moves(tmp_path):
+    write_settle(tmp_path, slow_record(FULL_SCALE, 11e-6))
+    fails(run("settle", tmp_path, hand=K))
+
+
+def test_settle_command_waits_for_the_slow_approach(tmp_path):
+    write_settle(tmp_path, slow_record(FULL_SCALE, 31e-6))
+    found = figures(run("settle", tmp_path, hand=K))
+    print("slow approach, by hand", SLOW * math.log(5) * 1e6, "us")
+    assert found["settling_us"][0] == pytest.approx(SLOW * math.log(5) * 1e6, rel=0.002)
 
 
 def test_settle_command(tmp_path):
-    write_wrdata(tmp_path / "settle.txt", ["time", "pd", "vout"], settle_record(FULL_SCALE, 0.2e-6))
+    write_settle(tmp_path, settle_record(FULL_SCALE, 0.2e-6))
     found = figures(run("settle", tmp_path, hand=K))
     assert found["settling_us"][0] == pytest.approx(0.2 * math.log(100), rel=0.005)
 
 
 def test_settle_command_fails_on_a_short_run(tmp_path):
-    write_wrdata(tmp_path / "settle.txt", ["time", "pd", "vout"],
-                 settle_record(FULL_SCALE, 0.2e-6, stop=9e-6))
+    write_settle(tmp_path, settle_record(FULL_SCALE, 0.2e-6, stop=30e-6))
     fails(run("settle", tmp_path, hand=K))
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("missing", "no such file"), ("garbled", "not a number"), ("two points", "2 DC points"),
+    ("asserted", "not released")])
+def test_settle_command_needs_the_released_product(tmp_path, case, reason):
+    write_settle(tmp_path, settle_record(FULL_SCALE, 0.2e-6))
+    final = tmp_path / "settle_final.txt"
+    if case == "missing":
+        final.unlink()
+    elif case == "garbled":
+        final.write_text(final.read_text().replace("1.60000000e-01", "1.6OOOOOOOe-01"))
+    elif case == "two points":
+        write_wrdata(final, ["v-sweep", "vout"], [[0.0, 0.0], [FULL_SCALE, FULL_SCALE]])
+    else:
+        write_wrdata(final, ["v-sweep", "vout"], [[VDD], [FULL_SCALE]])
+    result = run("settle", tmp_path, hand=K)
+    fails(result)
+    assert "settle_final.txt" in result.stderr and reason in result.stderr
 
 
 # twotone bench

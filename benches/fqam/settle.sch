@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Multiplier settle: v1 and v2 at +200 mV, PD released at 1 us with a 10 ns edge; VO into 0.5 pF, IO held at VREF} -300 -420 0 0 0.4 0.4 {}
+T {Multiplier settle: v1 and v2 at +200 mV, PD released at 1 us with a 10 ns edge and a run to 31 us, then the DC point with PD released; VO into 0.5 pF, IO held at VREF} -300 -420 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -300 -200 0 0 {name=VDD value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -300 -230 0 0 {name=l1 lab=VDD}
 C {devices/gnd.sym} -300 -170 0 0 {name=l2 lab=GND}
@@ -51,8 +51,12 @@ C {devices/code_shown.sym} -300 50 0 0 {name=measure only_toplevel=false value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 11u 0 5n
+tran 1n 31u 0 5n
 let vout = v(vo) - v(vref)
 wrdata settle.txt pd vout
+* the final product: the DC point with PD released
+dc vpd 0 0 1
+let vout = v(vo) - v(vref)
+wrdata settle_final.txt vout
 .endc
 "}

@@ -16,7 +16,7 @@ from .peaking import peaking_db
 from .plateau import LEVELS, grid_samples
 from .ratio import SUPPLIES, ratio_at, ratio_error_pct, read_rows, vdd_term_pct
 from .release import release_time
-from .settling import settling
+from .settling import released_product, settling
 from .startup import asserted_until, final_current, powered_down_current, release_settling, started
 from .supply import largest
 from .thd import thd_pct
@@ -24,7 +24,7 @@ from .wrdata import read
 
 THD_FREQUENCY = 1e6
 THD_STOP = 6e-6
-SETTLE_STOP = 11e-6
+SETTLE_STOP = 31e-6
 TWOTONE_F1, TWOTONE_F2 = 1e3, 30e3
 TWOTONE_STOP = 2e-3
 
@@ -134,9 +134,14 @@ def supply(folder, args):
 
 
 def settle(folder, args):
+    final_path, final_data = load(folder, "settle_final.txt", "v-sweep", ["vout"])
+    try:
+        final = released_product(final_data["v-sweep"], final_data["vout"])
+    except MeasureError as error:
+        raise FileError(final_path, error) from None
     path, data = load(folder, "settle.txt", "time", ["pd", "vout"])
     try:
-        time = settling(data["time"], data["pd"], data["vout"], hand_full_scale(args), end=SETTLE_STOP)
+        time = settling(data["time"], data["pd"], data["vout"], final, hand_full_scale(args), end=SETTLE_STOP)
     except MeasureError as error:
         raise FileError(path, error) from None
     return [("settling_us", time * 1e6)]

@@ -5,9 +5,26 @@ import numpy as np
 from . import MeasureError, covers, increasing
 from .release import release_time
 
+# The run's last window must lie within this share of the band about the final product, and
+# move by no more than it, or the run ended before VO settled.
+STILL = 0.1
 
-def settling(time, pd, vout, hand_full_scale, band=0.01, window=1e-6, least=0.1, end=None):
-    """Time from the PD release until vout stays within the band about its final value, in s"""
+
+def released_product(pd, vout, released=1e-9):
+    """Output at the deck's DC point with PD released, from a sweep of one point at PD = 0 V, in V"""
+    if len(pd) != 1:
+        raise MeasureError(f"{len(pd)} DC points, not the one with PD released")
+    if abs(pd[0]) > released:
+        raise MeasureError(f"the DC point has PD at {pd[0]:.6g} V, not released at 0 V")
+    return float(vout[0])
+
+
+def settling(time, pd, vout, final, hand_full_scale, band=0.01, window=1e-6, least=0.1, end=None):
+    """Time from the PD release until vout stays within the band about the final product, in s
+
+    final is the output at the DC point with PD released. Over the run's last window vout must
+    lie within a tenth of the band about it and move by no more than a tenth of the band.
+    """
     if len(time) < 2:
         raise MeasureError("too few points for settling")
     increasing(time, "time")
@@ -16,9 +33,8 @@ def settling(time, pd, vout, hand_full_scale, band=0.01, window=1e-6, least=0.1,
     covers(time, release, end, slack=1e-12)
     if end - window < release:
         raise MeasureError(f"the last {window:g} s of the record start before the release")
-
-    # final value over the last window, weighted by time
-    final = time_mean(time, vout, end - window, end)
+    if not np.isfinite(final):
+        raise MeasureError(f"final product {final} is not a number")
     if final * np.sign(hand_full_scale) < 0:
         raise MeasureError(f"final output {final * 1e3:.4g} mV has the opposite sign of the hand "
                            f"full scale {hand_full_scale * 1e3:.4g} mV, so there is no product to settle to")
@@ -26,14 +42,27 @@ def settling(time, pd, vout, hand_full_scale, band=0.01, window=1e-6, least=0.1,
         raise MeasureError(f"final output {final * 1e3:.4g} mV is under {least:.0%} of the hand "
                            f"full scale {hand_full_scale * 1e3:.4g} mV, so there is no product to settle to")
 
+    # the end of the run must have settled on the final product
+    still = STILL * band * abs(final)
+    start = end - window
+    inside = (time > start) & (time < end)
+    last = np.concatenate(([np.interp(start, time, vout)], vout[inside], [np.interp(end, time, vout)]))
+    if np.ptp(last) > still:
+        raise MeasureError(f"output still moves by {np.ptp(last) / abs(final):.3%} of the final product "
+                           f"over the last {window * 1e6:g} us, more than a tenth of the band")
+    offset = time_mean(time, vout, start, end) - final
+    if abs(offset) > still:
+        raise MeasureError(f"output over the last {window * 1e6:g} us lies {offset / abs(final):+.3%} from "
+                           f"the final product, more than a tenth of the band")
+
     return band_entry(time, vout, final, band, release, end, "output") - release
 
 
 def time_mean(time, values, start, end):
-    """Mean of values from start to end, weighted by time, with the value at start interpolated"""
-    inside = (time > start) & (time <= end)
-    stretch = np.concatenate(([start], time[inside]))
-    samples = np.concatenate(([np.interp(start, time, values)], values[inside]))
+    """Mean of values from start to end, weighted by time, with the values at both ends interpolated"""
+    inside = (time > start) & (time < end)
+    stretch = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(stretch, time, values)
     return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(stretch)) / (end - start))
 
 

@@ -225,12 +225,12 @@ The benches in `benches/fqam/` place the block's symbol `xschem/fqam.sym` (ports
 | | `peaking_v1_db`, `peaking_v2_db` | the same two figures under the name of their path |
 | `thd` | `thd_pct`, first for v1, then for v2 | harmonics 2 to 10 against the fundamental, from an FFT of the last four periods of a 100 mV, 1 MHz sine (2 µs to 6 µs) with the other input at +200 mV |
 | `supply` | `idd_active_ua`, `idd_pd_ua` | largest current drawn from VDD over the 81 points of the square, with PD released and with PD asserted |
-| `settle` | `settling_us` | time from the PD release until VO stays within 1 % of its final value (the mean over the last 1 µs), with both inputs at +200 mV |
+| `settle` | `settling_us` | time from the PD release until VO stays within 1 % of the final product, the output at the deck's DC point with PD released, with both inputs at +200 mV and a run to 31 µs |
 | `twotone` | `imd_suppression_db` | the smaller of the products at 29 kHz and 31 kHz against the largest product at p × 30 kHz ± q × 1 kHz (p and q from 1 to 3, except both 1), from an FFT of the last 1 ms, with 100 mV at 1 kHz on v1 and at 30 kHz on v2 |
 
 The dc bench releases PD at 0.5 µs and holds both inputs at zero for 10 ms before it steps them over the grid, so that the offset is read after an active hold of at least 10 ms. Each grid point is the last time point of its plateau, the run of time points on which both inputs stay within 0.5 mV of the point. A plateau counts only if it starts at least 10 ms after the PD release and lasts at least 1 µs, and each of the 81 points must be found exactly once. The 1 µs floor drops a time point that lands on a grid point while both inputs ramp together.
 
-A post step fails when it cannot form a figure: a missing file or vector, a garbled, short or non-finite record, a missing or repeated grid point, no PD release or no -3 dB point. It then prints the file and the reason on stderr, prints no figure, and exits 1. The settle bench also fails when the final value has the opposite sign of the hand full scale or is under 10 % of it, because a dead or inverted output would otherwise read as settled. It fails, too, when VO is still outside the band at the end of the run. The settling time is interpolated to where VO re-enters the band, and the final value is the time-weighted mean over the last 1 µs. Figures are printed with six significant digits, so a power-down current of a few picoamperes prints as `5e-06` µA. Such a figure needs `as_printed` in the bench's signoff entry.
+A post step fails when it cannot form a figure: a missing file or vector, a garbled, short or non-finite record, a missing or repeated grid point, no PD release or no -3 dB point. It then prints the file and the reason on stderr, prints no figure, and exits 1. The settle bench also fails when the final product has the opposite sign of the hand full scale or is under 10 % of it, because a dead or inverted output would otherwise read as settled. It fails, too, when the run ends before VO has settled: over the last 1 µs VO must move by no more than a tenth of the band, 0.1 % of the final product, and its time-weighted mean must lie within that tenth of the final product. The settling time is interpolated to where VO re-enters the band. The final product is read from the deck's own DC point with PD released (`settle_final.txt`), which must hold that one point. Figures are printed with six significant digits, so a power-down current of a few picoamperes prints as `5e-06` µA. Such a figure needs `as_printed` in the bench's signoff entry.
 
 The tests run every bench end to end on a behavioural stand-in, `tests/cases/fqam_standin.spice`, whose parameters predict each figure. The stand-in is written for the tests only and is never part of a signed-off block. `benches/cace_template.py` turns a netlisted deck into a CACE template (the `CACE{name}` fields of the CACE reference manual, section Template Format). CACE's own ngspice tool takes an xschem schematic as its template and stops on a netlist template with "TODO: Implement substitution for spice templates!" (the branch for a netlist template in its ngspice tool's source, read as stored in a public code index; which releases carry it was not checked), so the datasheet that uses these templates needs either that branch or a template made from the schematic. The CACE datasheets are not built yet.
 
