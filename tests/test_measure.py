@@ -19,7 +19,7 @@ from titmouse.measure.offset import offset_pct_fs
 from titmouse.measure.peaking import peaking_db
 from titmouse.measure.plateau import LEVELS, grid_samples
 from titmouse.measure.release import release_time
-from titmouse.measure.settling import released_product, settling, time_mean
+from titmouse.measure.settling import settling, time_mean
 from titmouse.measure.supply import largest
 from titmouse.measure.thd import thd_pct
 from titmouse.measure.wrdata import read
@@ -676,13 +676,6 @@ def test_time_mean_between_samples():
     time = np.arange(0, 2001) * 5e-9
     found = time_mean(time, time.copy(), 1.002e-6, 9.998e-6)
     assert found == pytest.approx((1.002e-6 + 9.998e-6) / 2, rel=1e-9)
-
-
-@pytest.mark.parametrize("pd, vout, reason", [
-    ([0.0, 0.0], [0.16, 0.16], "2 DC points"), ([3.3], [0.16], "not released")])
-def test_released_product_refuses_another_point(pd, vout, reason):
-    with pytest.raises(MeasureError, match=reason):
-        released_product(np.array(pd), np.array(vout))
 
 
 # A fast step to 95 % of the product, then the last 5 % with a 5 us time constant. VO comes

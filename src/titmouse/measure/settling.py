@@ -45,24 +45,28 @@ def settling(time, pd, vout, final, hand_full_scale, band=0.01, window=1e-6, lea
     # the end of the run must have settled on the final product
     still = STILL * band * abs(final)
     start = end - window
-    inside = (time > start) & (time < end)
-    last = np.concatenate(([np.interp(start, time, vout)], vout[inside], [np.interp(end, time, vout)]))
+    _, last = window_samples(time, vout, start, end)
     if np.ptp(last) > still:
         raise MeasureError(f"output still moves by {np.ptp(last) / abs(final):.3%} of the final product "
-                           f"over the last {window * 1e6:g} us, more than a tenth of the band")
+                           f"over the last {window * 1e6:g} us, more than {STILL:.0%} of the band")
     offset = time_mean(time, vout, start, end) - final
     if abs(offset) > still:
         raise MeasureError(f"output over the last {window * 1e6:g} us lies {offset / abs(final):+.3%} from "
-                           f"the final product, more than a tenth of the band")
+                           f"the final product, more than {STILL:.0%} of the band")
 
     return band_entry(time, vout, final, band, release, end, "output") - release
 
 
-def time_mean(time, values, start, end):
-    """Mean of values from start to end, weighted by time, with the values at both ends interpolated"""
+def window_samples(time, values, start, end):
+    """Times and values from start to end, with the values at both ends interpolated"""
     inside = (time > start) & (time < end)
     stretch = np.concatenate(([start], time[inside], [end]))
-    samples = np.interp(stretch, time, values)
+    return stretch, np.interp(stretch, time, values)
+
+
+def time_mean(time, values, start, end):
+    """Mean of values from start to end, weighted by time"""
+    stretch, samples = window_samples(time, values, start, end)
     return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(stretch)) / (end - start))
 
 
