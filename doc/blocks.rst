@@ -130,9 +130,14 @@ the driver's source would move the active output millivolts off VREF. No drain o
 or MN may be pulled below the p-well at VREF in power-down, because that
 junction would then be forward-biased.
 
-The figure idd_pd_ua is the magnitude of the current drawn from VDD plus the
-magnitude of the current drawn from VREF, and the bench prints both parts. A
-signed sum would let well leakage returned through VREF cancel VDD current.
+For the CDTA's own row and for the memristor, the figure idd_pd_ua is the
+magnitude of the current drawn from VDD plus the magnitude of the current
+drawn from VREF. A signed sum would let well leakage returned through VREF
+cancel VDD current. The CDTA's operating bench prints the sum alone; the
+memristor's supply bench, not built yet, is to print both parts. The
+multiplier's supply figures, idd_active_ua and idd_pd_ua, are the current
+drawn from VDD alone (The multiplier, Figures), as is the bias block's
+idd_pd_ua.
 
 An offset must not be cancelled once at power-down release and then held on
 a capacitor, because leakage makes the held value droop during operation.

@@ -410,6 +410,13 @@ adopted are stated as requirements of the design in Blocks.
      - Benches
      - The final product is the DC point with PD released; a moving end fails.
      - Built: ``test_settle_command_waits_for_the_slow_approach``.
+   * - IS-8
+     - Blocks added VREF current into idd_pd_ua, but the multiplier's bench
+       reads VDD alone; in power-down with v1 negative, VREF feeds V1
+       through MP and MN.
+     - Blocks
+     - The sum holds for the CDTA and the memristor alone.
+     - Documented, no test.
 
 
 Review of the block rules

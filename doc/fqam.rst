@@ -17,11 +17,14 @@ its pins, so ``draw.py`` keeps it as it is. Nothing in the block is ideal.
    * - VDD, VSS
      - supply, 3.0 V to 3.3 V
    * - VREF
-     - mid-rail reference, VDD/2; the triode pair's p-well
+     - mid-rail reference, VDD/2, on which the CDTA holds P and N
    * - PD
      - power-down, active high
    * - V1
-     - first input, v1 = V1 − VREF, on the triode pair's drains
+     - first input, v1 = V1 − VREF, on the triode pair's drains and p-well.
+       Its input resistance is that of the two triode channels, a few
+       kilohms, so drive it from 50 Ω or less. With a 1 kΩ source the
+       constant row fails at ff_cold.
    * - V2P, V2N
      - second input, v2 = V2P − V2N, each on a gate follower
    * - VO
@@ -156,6 +159,11 @@ distance to the limit at the worst corner.
      -
      -
      -
+
+In power-down the followers' outputs float, so MP and MN still pass current
+between VREF, on P and N, and V1 whenever v1 is negative. That current flows
+from VREF into the V1 source, and the power-down figure, which is VDD
+current, does not count it.
 
 The model row needs the Verilog-A model and the extracted netlist, and is
 not run. The pair's source resistance is 1257 to 1368 times the followers'
