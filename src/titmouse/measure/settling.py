@@ -23,7 +23,7 @@ def settling(time, pd, vout, final, hand_full_scale, band=0.01, window=1e-6, lea
     """Time from the PD release until vout stays within the band about the final product, in s
 
     final is the output at the DC point with PD released. Over the run's last window vout must
-    lie within a tenth of the band about it and move by no more than a tenth of the band.
+    lie within STILL of the band about it and move by no more than that.
     """
     if len(time) < 2:
         raise MeasureError("too few points for settling")
