@@ -335,15 +335,15 @@ writes it. The test prints the budget of the drawn sizes beside it.
 Measured blocks
 ---------------
 
-The bias block's and the CDTA's testbenches are run on their schematics in
-the signoff run of ``signoff/fqam.toml``, with 40 mismatch samples at each of
-tt, ss_hot and ff_cold. Their results are kept under ``measured`` in
-``design/fqam.yaml``, now those of the change that added the multiplier, and
-the analysis puts them in place of the estimates at those three corners. The
-corner crossings have no measurements. The table and the notes below it are
-those of the change that cascoded the CDTA's NMOS copies, with the first
-sizing and two bias blocks, and compare the figures printed by ``make
-analysis`` in that change.
+The bias block's and the CDTA's testbenches are run on their schematics in the
+signoff run of ``signoff/fqam.toml``, with 40 mismatch samples at each of tt,
+ss_hot and ff_cold. Their results are kept under ``measured`` in
+``design/fqam.yaml``, now those of the change that added the bleeds of the
+CDTA's sourcing mirrors, and the analysis puts them in place of the estimates
+at those three corners. The corner crossings have no measurements. The table
+and the notes below it are those of the change that cascoded the CDTA's NMOS
+copies, with the first sizing and two bias blocks, and compare the figures
+printed by ``make analysis`` in that change.
 
 .. list-table::
    :header-rows: 1
@@ -418,13 +418,13 @@ offset and supply budgets) builds the multiplier's signal path from its nodes.
 ``python -m titmouse.kit`` runs each device listed under ``speed.devices`` in
 ``design/fqam.yaml`` as a diode on its current (or at fixed voltages, for the
 triode pair and the gate capacitors) in the two states of the ac bench, and
-writes its gm, gmb, gds and capacitances as ``speed.DEVICE.STATE.QUANTITY``
-rows of the kit table at tt, ss_hot and ff_cold. State v1 is v1 = 0 with v2 at
-+200 mV, where the pair carries no current and every class-AB stage idles.
-State v2 is v1 = +200 mV with v2 = 0, where both inputs sink the pair's
-current. The class-AB stages are translinear, so their currents in each state
-are given in the YAML file, read from the operating point of the drawn
-multiplier.
+writes its V_GS, gm, gmb, gds and capacitances as
+``speed.DEVICE.STATE.QUANTITY`` rows of the kit table at tt, ss_hot and
+ff_cold. State v1 is v1 = 0 with v2 at +200 mV, where the pair carries no
+current and every class-AB stage idles. State v2 is v1 = +200 mV with v2 = 0,
+where both inputs sink the pair's current. The class-AB stages are
+translinear, so their currents in each state are given in the YAML file, read
+from the operating point of the drawn multiplier.
 
 Each node is a conductance over a capacitance. A mirror node is the diode's gm
 over both gates and the drains on it. An input node is the class-AB devices'
@@ -545,6 +545,69 @@ run the follower read 9.32 MHz and the Z loop's margin 71.8°, outside the
 tolerances, until the follower's own source and the transcapacitance's zero
 were added to the budget. With every node's capacitance or conductance doubled, 9 and
 7 of these tests fail.
+
+Release after power-down
+------------------------
+
+``titmouse.speed`` also prints the release budget of P's sourcing mirror, at
+the settle bench's point, where P sinks the pair's current and its class-AB
+stage's sourcing half carries only its least current. In power-down the
+mirror's gate rests near VDD, and until it has fallen to VDD − V_SG the copy
+into N lacks the mirror's final current. The budget adds three times:
+
+* the bias block's release, as its own bench measured it
+  (``measured.bias_release`` in ``design/fqam.yaml``);
+* the walk C (V_SG − V_start) / I, with C the gates of XPD1 and its copy,
+  V_SG and I the diode's at the least current and the bleed XBP, and V_start
+  the depth below VDD to which the clamp XCP1 pulls the gate at once, V_SG of
+  XMF3 (FBP) less the clamp's own;
+* the tail C / gm ln(I / I_band), until the current the copy still lacks is
+  1% of the full-scale current at Z.
+
+It also gives the least bleed whose total is the settling row's 2 µs, with
+C, V_SG, V_start and gm/I_D held, and the 3-sigma offset that the bleeds add at
+the offset point: each bleed raises the current of a sourcing and a sinking
+mirror from I_0 to I_0 + I_bleed, and each mirror's copy error adds the
+variance epsilon² ((I_0 + I_bleed)² − I_0²), with epsilon from the kit's
+Pelgrom terms at the diode's gm/I_D. Both stages are taken with P's bleed.
+Printed by ``make analysis`` in the change that added the bleeds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - walk, tail (µs)
+     - 1.40, 0.56
+     - 1.94, 0.96
+     - 1.18, 0.40
+   * - total, budget and settle bench (µs)
+     - 2.26, 1.83
+     - 3.48, 3.26
+     - 1.79, 1.41
+   * - least bleed for 2 µs, and drawn (µA)
+     - 2.01, 1.66
+     - 2.34, 0.90
+     - 1.95, 2.30
+   * - offset the bleeds add, 3 sigma (% FS), budget and paired samples
+     - 1.02, 0.59
+     - 0.94, 0.82
+     - 0.93, 0.84
+
+The budget reads 7 to 27% above the bench, because the mirror starts to
+conduct before the walk ends. The paired samples are the dc bench's 40
+mismatch samples with the same seeds in the signoff runs of the drawing
+before the bleeds and of the drawing with them, taken as
+3 sqrt(sigma² with − sigma² without). Only ff_cold meets the row by hand,
+where the drawn bleed carries 18% more than the budget asks; tt meets it on
+the bench. A longer bleed adds less offset and a shorter one more (The
+multiplier, Rows not met, Settling).
+``tests/test_speed_budget.py`` holds the totals within 1 to 1.5 times the
+bench and the ff_cold offset within 30% of the paired samples, and
+``tests/test_speed_inputs.py`` works the budget by hand.
 
 Checks against second simulations
 ---------------------------------

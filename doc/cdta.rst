@@ -109,19 +109,26 @@ the first drawing (80u/10u and 40u/8u), which lowers the sigma of the sinking
 copy from 0.28 to 0.20% at ff_cold (``signoff sim`` of the match bench, 40
 samples, in the change that added the multiplier).
 
-While an input sinks, the PMOS sourcing mirror of its follower carries
-almost nothing, and its gate (DNP for P, DNN for N) was left floating. The
-mirror devices' own gate currents in the kit's PSP models then lifted it
-0.55 V above VDD. At ss_hot that fed 126 nA through the follower's NMOS into
-the copy, which put the sinking copy mismatch at 1.18% with the devices
-matched (the match bench's deck at ss_hot without mismatch) and at 2.25% at
-3 sigma (the signoff run before the clamps). The clamps XCP1 and XCN1, 1u/2u PMOS devices with their
-gate on FBP, their source on DNP or DNN and their drain on VSS, pull each of
-these gates below VDD, and the sinking copy at ss_hot then reads 0.04% with
-the devices matched, in the same deck. After the power-down release each clamped gate settles on
-the class-AB stage's least current, which is small, and these sourcing
-mirrors set the slow settling of the multiplier (The multiplier, Rows not
-met).
+While an input sinks, its follower's sourcing half carries only the class-AB
+stage's least current, 0.3 to 0.5 µA, which alone would leave the PMOS mirror
+on it (DNP for P, DNN for N), whose gates hold 5 pF, nearly off. The bleeds
+XBP and XBN, 1u/80u NMOS devices with their gate on PDB, run from each
+sourcing mirror's gate into the same stage's sinking diode (DPP, DPN). Both
+mirrors of a stage then carry the bleed, 1.7 µA at tt, 0.9 µA at ss_hot and
+2.3 µA at ff_cold while P sinks, and the difference of the two copies does not
+change. Only the mirrors' mismatch acts on the bleed, which adds 0.6 to 0.8%
+FS at 3 sigma, in quadrature, to the multiplier's offset (The multiplier, Rows
+not met, Settling).
+
+In power-down the bleeds are off, and each mirror gate rests a little below
+VDD. After the release it must fall by most of a V_SG on the least current and
+the bleed, which sets the multiplier's settling. The clamps XCP1 and XCN1,
+10u/1u PMOS devices with their gate on FBP, their source on DNP or DNN and
+their drain on VSS, pull the gate at once to FBP plus their own V_SG, and
+carry under 1 nA at both bandwidth points. Before there was any clamp or bleed,
+the floating gate rose 0.55 V above VDD on the mirror's own gate current, which
+put the sinking copy mismatch at 1.18% at ss_hot with the devices matched; the
+bleed now holds the gate 0.6 to 0.8 V below VDD while P sinks.
 
 The OTA is two five-transistor OTAs with the same inputs, Z against VREF, each
 with its own tail, one driving XN and one XP. Their input pairs (XON1, XON2,
@@ -147,10 +154,11 @@ Figures
 
 Each figure below is a row of ``signoff/fqam.toml``, judged on the schematics
 at the three corners of the specification. The figures are those of the
-``signoff run signoff/fqam.toml`` in the change that put the multiplier's pair
-well on its drains, with 40 mismatch samples at each corner where a row says so (mean ± 3 sigma, the
-worse end). The budget column gives the row's limit and the figure of the hand
-analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
+``signoff run signoff/fqam.toml`` in the change that added the bleeds of the
+sourcing mirrors, with 40 mismatch samples at each corner where a row says so
+(mean ± 3 sigma, the worse end). The budget column gives the row's limit and
+the figure of the hand analysis it comes from (Hand analysis of the
+multiplier, Budgets of the blocks).
 
 .. list-table::
    :header-rows: 1
@@ -164,15 +172,15 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - Status
    * - pair's source resistance over the largest follower input resistance
      - at least 40, the plan's ratio
-     - 1368
-     - 1310
-     - 1257
+     - 1367
+     - 1308
+     - 1255
      - met
    * - largest input resistance at P or N (ohm), over the pair's current range
      - (printed)
-     - 7.79
+     - 7.80
      - 16.9
-     - 5.44
+     - 5.45
      -
    * - V_P − V_N, both inputs sinking, and both sourcing within 0.01 mV of
        it (mV)
@@ -183,15 +191,15 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
      - met
    * - copy mismatch into Z, sinking (% of the common-mode current)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.59, +0.72
-     - −0.62, +0.75
-     - −0.57, +0.70
+     - −0.66, +0.79
+     - −0.69, +0.82
+     - −0.63, +0.75
      - met
    * - copy mismatch into Z, sourcing (%)
      - ±0.95, budget_copy_3sigma_pct
-     - −0.55, +0.36
-     - −0.58, +0.37
-     - −0.52, +0.34
+     - −0.60, +0.41
+     - −0.64, +0.43
+     - −0.56, +0.39
      - met
    * - OTA input offset (mV)
      - ±2.40, budget_ota_offset_3sigma_mv
@@ -214,15 +222,15 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
    * - CDTA supply with the pair's largest current sunk, with none and
        with it sourced (µA)
      - at most 342, budget_cdta_supply_ua
-     - 127.1, 117.6, 168.2
-     - 56.5, 52.3, 77.7
-     - 193.0, 178.3, 257.4
+     - 134.5, 124.4, 176.0
+     - 60.5, 56.0, 81.9
+     - 203.4, 187.7, 268.5
      - met
    * - CDTA power-down current, VDD and VREF (µA)
      - at most 0.5, half of the supply_powerdown row
      - 0.0005
-     - 0.0021
-     - 0.0005
+     - 0.0022
+     - 0.0006
      - met
    * - constant error from gm over K_N W/L, at 3.0 V and 3.3 V (%)
      - ±25, the constant row
@@ -251,7 +259,7 @@ analysis it comes from (Hand analysis of the multiplier, Budgets of the blocks).
    * - bias release to 1% (µs)
      - at most 1, half of the settling row
      - 0.30
-     - 0.60
+     - 0.59
      - 0.21
      - met
 
@@ -279,7 +287,7 @@ OTA linear range
 
 The CDTA supply row missed at 386 µA at ff_cold with the 12u/5u stand-in, in
 the change that cascoded the NMOS copies. With the present stand-in it reads
-257.4 µA against 342 µA, and its pending row is dropped.
+268.5 µA against 342 µA, and its pending row is dropped.
 
 The copy mismatch while sinking was missed before the NMOS copies were
 cascoded. Each copy's drain sat at VREF, 0.7 V above its diode's, and the
@@ -296,8 +304,8 @@ the benches use 1e-6.
 The review of these changes (Design review, Review of the CDTA and bias block)
 found two faults that no row of these blocks shows: the difference reaches Z
 with only 0.06 of its low-frequency value at 20 MHz, and a common-mode current
-leaks into Z at 59% at 1 MHz (in the test run of the change that added the
-multiplier), because P's current passes through the copies
+leaks into Z at 54% at 1 MHz (in the test run of the change that added the
+bleeds), because P's current passes through the copies
 into N and N's follower before it reaches Z. Both are kept as failing tests.
 
 The ss, −40 C crossings
@@ -306,7 +314,7 @@ The ss, −40 C crossings
 ``benches/review/crossing.sh ss_cold_3v0`` and ``crossing.sh ss_cold_3v3`` ran
 the operating, ratio and start-up benches once at ss and −40 C, together with
 every bench of the multiplier, without mismatch and outside CI, in the change
-that put the multiplier's pair well on its drains.
+that added the bleeds of the sourcing mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +323,8 @@ that put the multiplier's pair well on its drains.
      - ss, −40 C, 3.0 V
      - ss, −40 C, 3.3 V
    * - follower input resistance ratio
-     - 1260
-     - 1307
+     - 1259
+     - 1305
    * - OTA gm (µS)
      - 202.1
      - 230.6
@@ -324,8 +332,8 @@ that put the multiplier's pair well on its drains.
      - 50
      - 56
    * - CDTA supply, quiescent to largest (µA)
-     - 125.3 to 188.3
-     - 155.4 to 224.3
+     - 129.2 to 193.3
+     - 161.4 to 231.6
    * - constant error at 3.0 V and 3.3 V (%)
      - +12.0, −0.02
      - +12.0, −0.02
@@ -374,11 +382,8 @@ The kit's models give the large devices a gate current of a few nA at these
 biases (4.6 nA into each 48u/2u cascode's gate at tt, and about 10 nA out of
 each 120u/8u PMOS gate of P's sourcing mirror while P sinks), which is why
 the copies' and diodes' own drain currents do not add up to the current into
-Z. While P sinks the pair's largest current, that mirror's gate node carries
-only these gate currents and the 11 to 13 nA left in the follower's NMOS.
-Before the clamps, it settled 0.55 V above VDD, held by the mirror's drain
-junctions, and the match bench's deck at tt without mismatch read it at
-3.85 V. The clamp XCP1 now holds it below VDD (CDTA).
+Z. While P sinks the pair's largest current, that mirror now carries the
+follower NMOS's least current and the bleed XBP (CDTA).
 
 Redrawn CDTA
 ------------

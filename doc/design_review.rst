@@ -417,6 +417,12 @@ adopted are stated as requirements of the design in Blocks.
      - Blocks
      - The sum holds for the CDTA and the memristor alone.
      - Documented, no test.
+   * - IS-9
+     - 16u followers raised P's least current at ff_cold to 0.48 µA; ff_cold
+       settled in 6.87 µs.
+     - CDTA
+     - Bleeds from each sourcing mirror into its sinking diode; wider clamps.
+     - Met, 1.41 µs: ``test_total_is_near_the_settle_bench``.
 
 
 Review of the block rules

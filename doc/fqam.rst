@@ -72,10 +72,9 @@ Figures
 Each row of the specification is judged on the schematics at the three
 corners, the offset rows over 40 mismatch samples at each corner (mean ± 3
 sigma, both ends given). The figures are those of ``signoff run
-signoff/fqam.toml`` in the change that put the pair's well on its drains,
-and the settling row that of the run in the change that took the settle
-bench's final product from its DC point with PD released. The margin is the
-distance to the limit at the worst corner.
+signoff/fqam.toml`` in the change that added the bleeds of the CDTA's
+sourcing mirrors. The margin is the distance to the limit at the worst
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -91,68 +90,68 @@ distance to the limit at the worst corner.
      - ±25
      - −6.87
      - +8.00
-     - +0.81
+     - +0.76
      - 17.0
    * - nonlinearity (% FS)
      - at most 2
-     - 0.33
-     - 1.05
-     - 0.77
-     - 0.95
+     - 0.37
+     - 1.04
+     - 0.82
+     - 0.96
    * - offset (% FS)
      - ±5
-     - −4.12, +3.96
-     - −3.24, +3.88
-     - −4.29, +3.35
-     - 0.71
+     - −4.14, +4.02
+     - −3.35, +3.96
+     - −4.45, +3.37
+     - 0.55
    * - offset_v2 (% FS)
      - ±5
-     - −3.66, +3.09
-     - −2.80, +3.10
-     - −3.70, +2.69
-     - 1.30
+     - −3.83, +3.20
+     - −2.99, +3.18
+     - −3.84, +2.80
+     - 1.16
    * - bandwidth (MHz)
      - at least 20
-     - 1.78
-     - 0.92
-     - 2.56
-     - missed by 19.1
+     - 2.00
+     - 1.03
+     - 2.85
+     - missed by 19.0
    * - peaking, v1 and v2 paths (dB)
      - at most 1
-     - 4.19, 0
-     - 2.33, 0
-     - 4.24, 0
-     - missed by 3.24
+     - 4.07, 0
+     - 2.29, 0
+     - 4.10, 0
+     - missed by 3.10
    * - THD, v1 and v2 carrying the sine (%)
      - at most 2
-     - 6.28, 1.30
-     - 7.93, 1.20
-     - 5.64, 1.17
-     - missed by 5.93
+     - 5.19, 1.14
+     - 6.83, 1.20
+     - 4.48, 0.98
+     - missed by 4.83
    * - supply, largest over the input square (µA)
      - at most 400
-     - 233.3
-     - 107.4
-     - 353.9
-     - 46.1
+     - 241.2
+     - 111.8
+     - 365.2
+     - 34.8
    * - supply in power-down (µA)
      - at most 1
-     - 0.00001
-     - 0.0026
-     - 0.00005
+     - 0.00002
+     - 0.0027
+     - 0.00007
      - 0.997
    * - settling after release (µs)
      - at most 2
-     - 6.79
-     - 9.25
-     - 6.87
-     - missed by 7.25
+     - 1.83
+     - 3.26
+     - 1.41
+     - missed by 1.26 at ss_hot
    * - intermodulation (dB), stretch
      - at least 30
-     - 59.3
-     - 49.9
+     - 59.7
+     - 50.1
      - 50.7
-     - 19.9
+     - 20.1
    * - area (µm²), stretch
      - at most 6000
      - not measured, no layout
@@ -166,7 +165,7 @@ from VREF into the V1 source, and the power-down figure, which is VDD
 current, does not count it.
 
 The model row needs the Verilog-A model and the extracted netlist, and is
-not run. The pair's source resistance is 1257 to 1368 times the followers'
+not run. The pair's source resistance is 1255 to 1367 times the followers'
 input resistance, so the follower loss in k is under 0.2%.
 
 Sizing study
@@ -558,22 +557,24 @@ Constant at both ends of the supply (DR-5)
 
 Supply over the input square (DR-7, IS-5)
    The supply bench sweeps the 9 × 9 grid with PD released and prints the
-   largest VDD current. At ff_cold it is 353.9 µA, against 273.6 µA at the
-   least point of the grid (signoff run of the change that put the pair's
-   well on its drains).
+   largest VDD current. At ff_cold it is 365.2 µA, against 282.9 µA at the
+   least point of the grid (signoff run of the change that added the bleeds
+   of the CDTA's sourcing mirrors).
 
 Bandwidth from both inputs (IS-6)
    The ac bench drives v1 with v2 at +200 mV, then the differential v2 with
    v1 at +200 mV, and prints the lower. The v2 path is the lower at every
-   corner: 1.78, 0.92 and 2.56 MHz against 6.79 MHz and more from v1 at tt.
+   corner: 2.00, 1.03 and 2.85 MHz against 7.34, 3.03 and 10.4 MHz from v1
+   (the same run).
 
 Offset after an active hold (IS-3)
    The dc bench releases PD at 0.51 µs and holds the inputs at zero for 10 ms
    before it steps through the grid, and nothing in the block samples or
-   holds a correction. In the signoff run's nominal dc runs the output at
-   zero input moves by at most 0.037 mV between 20 µs and 10 ms after the
-   release (−0.026, +0.169 and −0.191 mV at 10 ms at tt, ss_hot and
-   ff_cold), under 0.09% FS.
+   holds a correction. In the nominal dc runs of the signoff run of the
+   change that added the bleeds, the output at zero input moves by at most
+   0.083 mV between 20 µs and 10 ms after the release, most of it within the
+   first 100 µs at tt (−0.028, +0.166 and −0.193 mV at 10 ms at tt, ss_hot
+   and ff_cold), under 0.19% FS.
 
 Crossings
 ---------
@@ -585,9 +586,8 @@ crossings that the supply and temperature ranges allow, outside CI.
 at ss, −40 °C on both supplies, and exits 1 when one misses;
 ``crossing.sh rows ss_cold_3v0 ss_cold_3v3 ff_hot_3v0`` adds ff, 125 °C,
 3.0 V. ``crossing.sh CROSSING`` runs every bench once without mismatch. The
-figures are those of both runs in the change that put the pair's well on its
-drains, and the settling row that of ``crossing.sh CROSSING settle`` in the
-change that took the settle bench's final product from its DC point.
+figures are those of both runs in the change that added the bleeds of the
+CDTA's sourcing mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -605,54 +605,54 @@ change that took the settle bench's final product from its DC point.
      - +6.3
    * - nonlinearity (% FS)
      - at most 2
-     - 0.96
+     - 1.01
      - 0.42
      - 1.33
    * - offset, 40 samples (% FS)
      - ±5
-     - −4.81, +2.32
-     - −4.92, +2.82
-     - −2.80, +4.30
+     - −4.86, +2.43
+     - −4.98, +2.86
+     - −2.92, +4.44
    * - offset_v2, 40 samples (% FS)
      - ±5
-     - −3.82, +2.00
-     - −4.03, +2.38
-     - −2.55, +3.37
+     - −3.90, +2.06
+     - −4.13, +2.43
+     - −2.77, +3.53
    * - bandwidth (MHz)
      - at least 20
-     - 2.18 (missed)
-     - 2.40 (missed)
-     - 0.97 (missed)
+     - 2.28 (missed)
+     - 2.57 (missed)
+     - 1.14 (missed)
    * - peaking on the v1 path (dB)
      - at most 1
-     - 3.45 (missed)
-     - 4.29 (missed)
+     - 3.35 (missed)
+     - 4.19 (missed)
      - 2.28 (missed)
    * - THD, worse input carrying the sine (%)
      - at most 2
-     - 7.09 (missed)
-     - 5.96 (missed)
-     - 7.95 (missed)
+     - 6.25 (missed)
+     - 5.03 (missed)
+     - 6.48 (missed)
    * - supply (µA)
      - at most 400
-     - 252.3
-     - 306.3
-     - 123.0
+     - 257.5
+     - 313.8
+     - 129.1
    * - supply in power-down (µA)
      - at most 1
      - 0.0000002
      - 0.0000003
-     - 0.0060
+     - 0.0064
    * - settling (µs)
      - at most 2
-     - 12.76 (missed)
-     - 9.18 (missed)
-     - 6.34 (missed)
+     - 2.87 (missed)
+     - 2.08 (missed)
+     - 2.30 (missed)
    * - follower input resistance ratio
      - at least 40
-     - 1260
-     - 1307
-     - 1297
+     - 1259
+     - 1305
+     - 1295
    * - bias constant error at 3.0 V and 3.3 V (%)
      - ±25
      - +12.0, −0.02
@@ -660,13 +660,13 @@ change that took the settle bench's final product from its DC point.
      - +6.1, −8.1
 
 Every row of the dc bench holds at the three crossings, with the offset row's
-margin of 0.08% FS at ss, −40 °C, 3.3 V inside the spread of a 40-sample
-estimate. The offset there is the sum of a nominal −0.89% FS and a sigma of
-1.29% FS. The nominal part is the CDTA's own V_P − V_N at −40 °C on ss silicon (+0.26 mV
-at 3.3 V and +0.37 mV at 3.0 V, with v1 = v2 = 0) times the pair's source
-conductance, and the largest random terms are the OTA's input offset and the
-servo. Bandwidth,
-peaking, THD and settling miss at the crossings as they do at the corners.
+margin of 0.02% FS at ss, −40 °C, 3.3 V inside the spread of a 40-sample
+estimate. The offset there is the sum of a nominal −0.87% FS and a sigma of
+1.31% FS. The nominal part is the CDTA's own V_P − V_N at −40 °C on ss silicon
+(+0.26 mV at 3.3 V and +0.37 mV at 3.0 V, with v1 = v2 = 0) times the pair's
+source conductance, and the largest random terms are the OTA's input offset
+and the servo. Bandwidth, peaking and THD miss at the crossings as they do at
+the corners, and settling misses at all three, by 0.08 to 0.87 µs.
 The sf, fs and capacitor crossings were not run.
 
 Rows not met
@@ -687,8 +687,9 @@ Bandwidth (best 2.28 MHz at ss_hot, against 20 MHz)
    follower's quiescent 4.9 µA, has its own pole near 1.8 MHz. At 3.16 MHz and
    tt the output was 0.51 of its DC value: 0.67 from the current share at N,
    0.69 from the copy into Z and 1.12 from the OTA. The chosen point adds four
-   times the OTA's gate area on Z. The present drawing, with the pair's well
-   on its drains and 16u/6.7u followers, gives 1.8 / 0.92 / 2.6 MHz.
+   times the OTA's gate area on Z. The present drawing gives 2.0 / 1.03 /
+   2.9 MHz; its bleeds keep P's sourcing mirror above the least current,
+   which took it up from 1.8 / 0.92 / 2.6 MHz.
 
    Attempts, as v2 bandwidth at tt / ss_hot / ff_cold on the first drawing:
    the first drawing, 2.3 / 1.0 / 3.5 MHz; without XKA and XKB, unstable;
@@ -714,62 +715,84 @@ Bandwidth (best 2.28 MHz at ss_hot, against 20 MHz)
    CDTA) therefore aims at settling, THD and peaking, and its budget
    predicts 3.5 MHz at ss_hot.
 
-THD (5.6 to 7.9% with v1 carrying the sine, 1.2 to 1.3% with v2)
+THD (4.5 to 6.8% with v1 carrying the sine, 1.0 to 1.2% with v2)
    With v1 carrying the sine the pair's common-mode current swings with it,
    and the CDTA lets common-mode current into Z above a few hundred
-   kilohertz (review case CR-2, 59% at 1 MHz in the test run of the change
-   that added the multiplier). With v2 carrying the sine the row is met at
+   kilohertz (review case CR-2, 54% at 1 MHz in the test run of the change
+   that added the bleeds). With v2 carrying the sine the row is met at
    every corner. It moves with the bandwidth and the common-mode rejection of
    the CDTA, and no attempt aimed at it alone. The lower VG and the well on
-   the drains of the present drawing shrink the common-mode current and its
-   second harmonic, which took the v1 figure from 7.7 to 9.7% down to 5.6 to
-   7.9%.
+   the drains shrink the common-mode current and its second harmonic, which
+   took the v1 figure from 7.7 to 9.7% down to 5.6 to 7.9%, and the bleeds,
+   which speed P's sourcing mirror, to 4.5 to 6.8%.
 
-Settling (best 1.91 µs, with a pair that misses the nonlinearity and supply rows)
-   While an input sinks, its follower's sourcing mirror carries only the
-   class-AB stage's least current, about 0.1 µA, on 5 pF of gate. In
-   power-down that gate rises 0.55 V above VDD on the mirror's own gate
-   current, and left there after the release it keeps feeding that current,
-   126 nA at ss_hot, through the follower's NMOS into the copy, which puts
-   the copy mismatch while sinking at 2.25% (an own row, met before the pair
-   was made smaller). The clamps XCP1 and XCN1 pull each gate below VDD after
-   the release, and the gate then walks the last 0.2 V on that 0.1 µA, which
-   is the slow tail of the release.
-
-   The settle bench takes the final product from its own DC point with PD
+Settling (3.26 µs at ss_hot; met at tt and ff_cold)
+   While an input sinks, its follower's sourcing half carries only the
+   class-AB stage's least current, 0.3 to 0.5 µA, which alone would leave the
+   PMOS mirror on it, whose gates hold 5 pF, nearly off. In power-down that
+   gate rests near VDD, and after the release the copy lacks the mirror's
+   final current until the gate has fallen by most of a V_SG. The CDTA now
+   closes this with two parts (The CDTA and the bias block, CDTA): a bleed
+   from each sourcing mirror's gate into the same stage's sinking diode, so
+   that the gate falls on the least current and the bleed and the mirror
+   settles at their sum, and clamps of 10u/1u that pull each gate at once from
+   VDD to FBP plus their own V_SG. The settle bench reads 1.83 / 3.26 / 1.41
+   µs at tt / ss_hot / ff_cold. With V1 driven through 50 Ω, V2P, V2N and PD
+   through 1 kΩ each, ff_cold reads 1.50, 1.29 and 0.89 µs at (v1, v2) =
+   (+200, +200), (+200, −200) and (−200, +200) mV, against 6.77, 2.35 and 1.42
+   µs on the drawing before (the settle deck so edited, without mismatch). The
+   settle bench takes the final product from its own DC point with PD
    released, and refuses a run whose last microsecond moves or lies off that
-   product by more than a tenth of the band. Its earlier rule took the final
-   value from the last microsecond of a run to 11 µs, while VO could still lie
-   a few percent above the product, and so read the settling too short.
+   product by more than a tenth of the band.
 
-   Attempts, as settling at tt / ss_hot / ff_cold by the present rule, on the
-   drawing just before the pair's well moved to its drains (well on VREF,
-   9u/6.7u followers, with the power-down switches and the start-up path),
-   in the change that took the final product from the DC point: the clamps
-   (1u/2u) of that drawing, 9.43 / 10.58 / 0.80 µs; no clamp, 12.30 / 13.46 /
-   0.80 µs, with VO still 1.9 and 2.6% above the product at 11 µs at tt and
-   ss_hot, which the earlier rule had read as 1.09 / 1.81 / 0.77 µs on the
-   drawing before the switches, with the copy row missed at ss_hot; clamps
-   of 20u/1u, 6.16 / 6.14 / 0.86 µs; the pair at 12u/5u (study point
-   pair12x5), 1.14 / 1.91 / 0.82 µs, which misses the nonlinearity and
-   supply rows. The clamps with a
-   bleed of 0.4 to 1 µA on each mirror gate and a matched one on the copy's
-   output were read only by the earlier rule, 3.24 / 5.39 µs (ff_cold not
-   run), and not again, as no commit draws them. A class-AB stage whose least
-   current is a few microamperes, or smaller sourcing mirrors with their
-   matching bought elsewhere, is the way left; widening the output PMOS and
-   its battery four times raised the least current only from 118 to 273 nA
-   at ss_hot.
+   The bleed sets both the speed and a cost. Its current passes through the
+   mismatch of both mirrors of its stage, and N's mirrors at rest already
+   carry the quiescent current, so it adds 0.6 to 0.8% FS at 3 sigma, in
+   quadrature, to the offset (the same 40 samples with and without the
+   bleeds, Hand analysis of the multiplier, Release after power-down). At
+   ss, −40 °C, 3.3 V, where the offset row has the least margin, it reads
+   −4.98% FS over 40 samples against −4.92% before (``crossing.sh rows``),
+   and −4.97% FS over 1000 samples, with a sigma of 1.35% FS and a standard
+   error of about 0.1% FS (``signoff sim`` of the dc bench at that crossing).
+   The drawing before was not run over 1000 samples here; the report of this
+   fault gives −4.92% FS for it.
 
-   The present drawing reads 6.79 / 9.25 / 6.87 µs. Its lower VG shrinks the
-   current that the pair sinks, so the class-AB stage's least current on P's
-   sourcing side rises (at v1 = +200 mV and v2 = 0 from 0.26 to 0.45 µA at
-   tt and from 0.20 to 0.48 µA at ff_cold, the operating points under
-   ``speed`` in ``design/fqam.yaml``), and the error that the walking gate
-   leaves grows with it. At ff_cold the tail lies 1.9% off the final product
-   3 µs after the release, against 0.8% on the earlier drawing, so ff_cold no
-   longer settles within the 1% band. The pair at 12u/5u on the present
-   drawing reads 1.12 / 1.91 / 0.80 µs, with the nonlinearity at 3.08% FS at
-   ss_hot and the supply at 428 µA at ff_cold (``study.sh pair12x5`` with
-   the settle, dc and supply benches, in the change that took the final
-   product from the DC point).
+   The release budget asks for 2.0 / 2.3 / 1.95 µA of bleed at the three
+   corners, against the drawn 1.7 / 0.9 / 2.3 µA, so the 1u/80u bleed is
+   sized for ff_cold, and the bench meets the row at tt as well.
+
+   ss_hot misses, because there the bleed is 0.9 µA, the least current 0.28
+   µA, and the cascode gate VC, through which the bleed reaches the sinking
+   diode, comes up on its long diode only about 1.1 µs after the release.
+   Twice the bleed (1u/40u) reads 2.94 µs at ss_hot and misses the offset row
+   at ss, −40 °C, 3.3 V, and four times (1u/20u, with the 1u/2u clamps) still
+   reads 2.29 µs. The multiplier therefore does not settle within 2 µs at
+   ss_hot, and the row stays listed there with its best figure.
+
+   The fault: the followers' widening from 9u to 16u (The multiplier, Gate
+   drive study) lowered VG, which shrank the current the pair sinks and
+   raised the least current on P's sourcing side at ff_cold from 0.20 to
+   0.48 µA, so the tail that the walking gate left lay 1.9% off the product
+   3 µs after the release, against 0.8% before, and ff_cold read 6.87 µs
+   where it had read 0.80 µs.
+
+   Attempts aimed at ff_cold, as settling at tt / ss_hot / ff_cold on the
+   settle deck without mismatch, in the change that added the bleeds: an
+   NMOS sink from each sourcing mirror gate and a matched one on its copy's
+   output (N, Z), gated by FBN at 1 to 4 µA, 2.36 / 4.16 / 1.63 to 1.10 /
+   2.13 / 0.79 µs, or by VC at 2.5 µA, 1.80 / 3.31 / 1.25 µs, not taken
+   because the sinks' own mismatch adds about 1% FS at 3 sigma by hand on
+   top of the mirrors'; bleeds into the sinking diodes in place of the 1u/2u
+   clamps, 1u/40u 1.34 / 2.94 / 1.08 µs with the offset at ss, −40 °C,
+   3.3 V at −5.06% FS over 40 samples (missed), and 1u/80u 2.00 / 3.96 /
+   1.56 µs with −4.98% FS; the 1u/80u bleeds with 10u/1u clamps, the
+   drawing, 1.83 / 3.26 / 1.41 µs, or 1.92 / 3.27 / 1.50 µs with the
+   clamps' drains on the sinking diodes.
+
+   Earlier attempts, by the present rule on the drawing with the well on
+   VREF and 9u/6.7u followers: the 1u/2u clamps, 9.43 / 10.58 / 0.80 µs; no
+   clamp, 12.30 / 13.46 / 0.80 µs; clamps of 20u/1u, 6.16 / 6.14 / 0.86 µs;
+   the pair at 12u/5u (study point pair12x5), 1.14 / 1.91 / 0.82 µs, which
+   misses the nonlinearity and supply rows. Widening the output PMOS and its
+   battery four times raised the least current only from 118 to 273 nA at
+   ss_hot.

@@ -104,6 +104,9 @@ def mirrors(corner, currents, cascode_vsb):
     deck.device("XNC1", "zsource", "dnn", "vdd", "vdd")
     deck.add("vsource zsource 0 {vref}", "isource dnn 0 dc 0 ac 1")
 
+    # the bleed from the sourcing diode into the sinking one, its gate on PDB at VDD
+    deck.device("XBN", "dnn", "vdd", "dpn", "0")
+
     body = "\n".join(["op", SWEEP, complex_output("sink", "i(vsink)"),
                       complex_output("source", "i(vsource)"),
                       "wrdata mirrors.txt sink_re sink_im source_re source_im"])
@@ -141,6 +144,7 @@ def input_node(corner, currents, gate_drive, cascode_vsb, state="v1"):
     deck.device("XPD1", "dnp", "dnp", "vdd", "vdd")
     deck.device("XPK1", "dpp", "vc", "dpq", "0")
     deck.device("XPD2", "dpq", "dpp", "0", "0")
+    deck.device("XBP", "dnp", "vdd", "dpp", "0")
 
     # hang the pair's device on an ideal V1
     deck.device("XMP", "v1", "gmp", "p", "v1", cell="fqam")
@@ -170,9 +174,9 @@ def input_node(corner, currents, gate_drive, cascode_vsb, state="v1"):
 # hold Z by the OTA to XN, with the load, the other OTA's gate and the copies' drains
 def z_node(corner, currents, load, cascode_vsb, injection=None):
     deck = Deck(corner)
-    quiescent = currents["quiescent"]
+    quiescent = currents["mirror_quiescent"]
 
-    # bias the OTA tails and the copies
+    # bias the OTA tails and the copies, each mirror at its half's current and the bleed
     deck.held_gate("XMB2", "ibn", 2 * currents["ota"], "0", "0")
     deck.held_gate("XND1", "dnn", quiescent, "vdd", "vdd")
     deck.cascode_gate(quiescent, cascode_vsb)

@@ -480,14 +480,14 @@ def test_measured_figures_by_hand(kit):
     overdrive = row("follower_vsg") - row("triode_vt_offset")
     per_epsilon = 100 * math.sqrt(2) * (overdrive * v1 - v1 ** 2 / 2) / (v1 * v2)
     kept = [found[f"offset_{name}_3sigma"].value for name in ("pair_vt", "pair_beta", "followers")]
-    measured = [per_mv * 1.38, 100 * 1.11e-3 / (hand * v1 * v2), per_epsilon * 0.75e-2 / math.sqrt(2)]
+    measured = [per_mv * 1.38, 100 * 1.11e-3 / (hand * v1 * v2), per_epsilon * 0.82e-2 / math.sqrt(2)]
     offset = math.sqrt(sum(term ** 2 for term in kept + measured))
 
-    # loss and k with 7.79 ohm and 180.3 uS; supply with one bias block, its copies and the gate
+    # loss and k with 7.80 ohm and 180.3 uS; supply with one bias block, its copies and the gate
     # followers
-    loss = 1 / (1 + row("triode_gsource") * 7.79) ** 2
+    loss = 1 / (1 + row("triode_gsource") * 7.80) ** 2
     error = 100 * (row("triode_kn") * aspect * loss / 180.3e-6 / hand - 1)
-    supply = 168.2 + 19.0 + (16 + 30.6) * row("kn_ratio")
+    supply = 176.0 + 19.0 + (16 + 30.6) * row("kn_ratio")
 
     expected = {"offset_total_measured_3sigma": offset, "follower_loss_measured": loss,
                 "constant_error_measured": error, "supply_measured": supply}
@@ -513,7 +513,7 @@ def test_measured_figures_only_at_the_measured_corners():
 
 @pytest.mark.parametrize("old, new, reason", [
     ("  ota_gm: {tt: 180.3u, ", "  ota_gm: {", "measured.ota_gm.tt is missing"),
-    ("  copy_3sigma_pct: 0.75\n", "", "measured.copy_3sigma_pct is missing"),
+    ("  copy_3sigma_pct: 0.82\n", "", "measured.copy_3sigma_pct is missing"),
     ("measured:\n", "unmeasured:\n", "fqam.yaml: measured is missing"),
 ])
 def test_missing_measurement_fails(tmp_path, old, new, reason):

@@ -45,8 +45,8 @@ def printed(folder, name):
     return values
 
 
-@pytest.mark.xfail(strict=True, reason="review case CR-2: the v1 path rises to 2.06 times its 10 kHz gain at "
-                                       "1.58 MHz at tt (6.30 dB), because the pair's common-mode current reaches Z")
+@pytest.mark.xfail(strict=True, reason="review case CR-2: the v1 path rises to 1.60 times its 10 kHz gain at "
+                                       "1.78 MHz at tt (4.07 dB), because the pair's common-mode current reaches Z")
 def test_peaking_is_at_most_1_db(ac):
     v1, v2 = printed(ac, "peaking_v1_db")[0], printed(ac, "peaking_v2_db")[0]
     print(f"peaking at tt: {v1:.3f} dB on v1, {v2:.3f} dB on v2")

@@ -23,11 +23,24 @@ AC_VALUES = ROOT / "build" / "signoff" / "fqam.sim.ac" / "spec" / "values.csv"
 TOLERANCE = 0.25
 MARGIN_TOLERANCE_DEG = 10.0
 
-# ac bench on the drawing in the signoff run of the change that put the pair's well on its drains
-MEASURED_V2_BANDWIDTH_MHZ = {"tt": 1.78, "ss_hot": 0.92, "ff_cold": 2.56}
-MEASURED_V1_PEAKING = 1.62
+# ac bench on the drawing in the signoff run of the change that added the bleeds of the CDTA's
+# sourcing mirrors
+MEASURED_V2_BANDWIDTH_MHZ = {"tt": 2.00, "ss_hot": 1.03, "ff_cold": 2.85}
+MEASURED_V1_PEAKING = 1.60
 BANDWIDTH_FACTOR = 1.5
 PEAKING_TOLERANCE_DB = 3.0
+
+# settle bench in the signoff run of the change that added the bleeds, in us
+MEASURED_SETTLING_US = {"tt": 1.83, "ss_hot": 3.26, "ff_cold": 1.41}
+# The release budget starts the walk at the clamp and lets the mirror conduct only at its end,
+# so it lies above the bench; a factor of 2 in C or in the current moves it past this.
+SETTLING_FACTOR = 1.5
+
+# 3 sqrt(sigma^2 with the bleeds - sigma^2 without) of the offset over the same 40 mismatch
+# samples at ff_cold, from the dc bench of the signoff runs of the drawing just before the bleeds
+# and of the drawing with them, in % FS
+MEASURED_BLEED_OFFSET_3SIGMA = 0.84
+OFFSET_TOLERANCE = 0.3
 
 
 @pytest.fixture(scope="module")
@@ -245,3 +258,22 @@ def test_v1_peaking_is_near_the_ac_bench(kit, intent):
     print(f"v1 peaking at tt: budget {predicted:.2f} dB, ac bench {measured:.2f} dB"
           + (f" (largest of the last run in build: {last:.2f} dB)" if last is not None else ""))
     assert abs(predicted - measured) <= PEAKING_TOLERANCE_DB
+
+
+# the release budget against the settle and dc benches
+def release(kit, intent, corner):
+    return {figure.name: figure for figure in speed.release_budget(kit, intent, corner)}
+
+
+@pytest.mark.parametrize("corner", SPEED_CORNERS)
+def test_total_is_near_the_settle_bench(kit, intent, corner):
+    predicted = release(kit, intent, corner)["release_total_us"].value
+    measured = MEASURED_SETTLING_US[corner]
+    print(f"release at {corner}: budget {predicted:.3f} us, settle bench {measured:.2f} us")
+    assert measured <= predicted <= SETTLING_FACTOR * measured
+
+
+def test_bleed_offset_is_near_the_paired_samples(kit, intent):
+    predicted = release(kit, intent, "ff_cold")["release_bleed_offset_3sigma"].value
+    print(f"bleed offset at ff_cold: budget {predicted:.3f} % FS, paired samples {MEASURED_BLEED_OFFSET_3SIGMA} % FS")
+    assert predicted == pytest.approx(MEASURED_BLEED_OFFSET_3SIGMA, rel=OFFSET_TOLERANCE)

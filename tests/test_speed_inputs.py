@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from titmouse import speed
+from titmouse import analysis, speed
 from titmouse.analysis import AnalysisError, Intent, KitTable
-from titmouse.kit import KitError, speed_devices
+from titmouse.kit import SPEED_CORNERS, KitError, speed_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "fqam.yaml"
@@ -164,6 +164,80 @@ def test_supply_predicted_by_hand(tmp_path):
     assert figure.value == pytest.approx(expected, rel=1e-9)
 
 
+# release after power-down
+def release(kit, intent, corner):
+    return {figure.name: figure for figure in speed.release_budget(kit, intent, corner)}
+
+
+def test_release_time_by_hand():
+    total, walk, tail = speed.release_time(0.2e-6, 5e-12, 0.7, 0.2, 15.0, 2e-6, 0.1e-6)
+    assert walk == pytest.approx(5e-12 * 0.5 / 2e-6, rel=1e-12)
+    assert tail == pytest.approx(5e-12 / (15 * 2e-6) * math.log(20), rel=1e-12)
+    assert total == pytest.approx(0.2e-6 + walk + tail, rel=1e-12)
+
+
+def test_least_current_meets_the_row_just():
+    arguments = (0.2e-6, 5e-12, 0.7, 0.2, 15.0)
+    band = 0.1e-6
+    least = speed.least_release_current(*arguments, band)
+    at = speed.release_time(*arguments, least, band)[0]
+    below = speed.release_time(*arguments, least * 0.999, band)[0]
+    print(f"least {least * 1e6:.4g} uA: {at * 1e6:.5g} us, and {below * 1e6:.5g} us just below it")
+    assert at <= speed.SETTLING_LIMIT_S < below
+
+
+@pytest.mark.parametrize("capacitance, faster", [(5e-12, 2.5e-12), (2.5e-12, 5e-12)])
+def test_least_current_follows_the_capacitance_in_either_order(capacitance, faster):
+    first = speed.least_release_current(0.2e-6, capacitance, 0.7, 0.2, 15.0, 0.1e-6)
+    second = speed.least_release_current(0.2e-6, faster, 0.7, 0.2, 15.0, 0.1e-6)
+    assert (first > second) == (capacitance > faster)
+
+
+def test_release_budget_by_hand(kit, intent):
+    found = release(kit, intent, "ff_cold")
+    row = lambda name: kit.get("ff_cold", f"speed.{name}").value
+    capacitance = 2 * row("XPD1.v2.cgg")
+    start = row("XMF3.v2.vgs") - row("XCP1.v2.vgs")
+    current = row("XPD1.v2.ids")
+    walk = capacitance * (row("XPD1.v2.vgs") - start) / current
+    # the band: 1% of K_N W/L v1 v2 with the follower loss, the full-scale current at Z
+    loss = analysis.follower_loss(kit, intent, "ff_cold").value
+    band = 0.01 * kit.get("ff_cold", "triode_kn").value * 10 / 8.5 * loss * 0.2 * 0.2
+    tail = capacitance / row("XPD1.v2.gm") * math.log(current / band)
+    total = 0.21e-6 + walk + tail
+    for name, value in (("walk", walk), ("tail", tail), ("total", total)):
+        print(f"{name}: {found[f'release_{name}_us'].value:.5g} us, by hand {value * 1e6:.5g} us")
+        assert found[f"release_{name}_us"].value == pytest.approx(value * 1e6, rel=1e-6)
+    assert 0 < start < row("XPD1.v2.vgs")
+
+
+@pytest.mark.parametrize("clamp, below", [(0.5, True), (1.5, False)])
+def test_clamp_helps_only_below_fbp(kit, intent, tmp_path, clamp, below):
+    """a clamp whose V_SG exceeds FBP's leaves the walk to start at VDD"""
+    key = "ff_cold,speed.XCP1.v2.vgs,"
+    lines = TABLE.read_text().splitlines(keepends=True)
+    index = next(number for number, line in enumerate(lines) if line.startswith(key))
+    fields = lines[index].split(",")
+    fields[2] = repr(clamp)
+    lines[index] = ",".join(fields)
+    table = tmp_path / "kit.csv"
+    table.write_text("".join(lines))
+    changed = KitTable(table)
+    row = lambda name: changed.get("ff_cold", f"speed.{name}").value
+    start = max(row("XMF3.v2.vgs") - clamp, 0.0)
+    assert (start > 0) == below
+    walk = 2 * row("XPD1.v2.cgg") * (row("XPD1.v2.vgs") - start) / row("XPD1.v2.ids")
+    assert release(changed, intent, "ff_cold")["release_walk_us"].value == pytest.approx(walk * 1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", SPEED_CORNERS)
+def test_release_gives_every_figure_at_every_corner(kit, intent, corner):
+    found = release(kit, intent, corner)
+    assert set(found) == {"release_walk_us", "release_tail_us", "release_total_us", "release_bleed_least_ua",
+                          "release_bleed_offset_3sigma"}
+    assert found["release_total_us"].limit == "2"
+
+
 # refused inputs
 def speed_copy(tmp_path, old, new, source=SIZES):
     text = source.read_text()
@@ -193,14 +267,16 @@ def test_missing_speed_section_fails(kit, tmp_path):
         speed.speed_budget(kit, Intent(sizes), "tt")
 
 
-def test_missing_kit_row_fails(intent, tmp_path):
+@pytest.mark.parametrize("corner, row, budget", [("ss_hot", "speed.XND1.v2.gm", speed.speed_budget),
+                                                ("ff_cold", "speed.XCP1.v2.vgs", speed.release_budget)])
+def test_missing_kit_row_fails(intent, tmp_path, corner, row, budget):
     lines = TABLE.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith("ss_hot,speed.XND1.v2.gm,")]
+    kept = [line for line in lines if not line.startswith(f"{corner},{row},")]
     assert len(kept) == len(lines) - 1
     table = tmp_path / "kit.csv"
     table.write_text("".join(kept))
-    with pytest.raises(AnalysisError, match="no row speed.XND1.v2.gm at corner ss_hot"):
-        speed.speed_budget(KitTable(table), intent, "ss_hot")
+    with pytest.raises(AnalysisError, match=f"no row {row} at corner {corner}"):
+        budget(KitTable(table), intent, corner)
 
 
 def test_supply_branch_needs_a_known_current(tmp_path):
@@ -211,9 +287,9 @@ def test_supply_branch_needs_a_known_current(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, reason", [
-    ("quiescent: [5.08u, 2.28u, 7.67u]", "quiescent: [5.08u, 2.28u]", "one current for each of"),
-    ("quiescent: [5.08u, 2.28u, 7.67u]", "quiescent: [5.08u, 0, 7.67u]", "not positive"),
-    ("quiescent: [5.08u, 2.28u, 7.67u]", "quiescent: [5.08u, fast, 7.67u]", "is not a number"),
+    ("quiescent: [5.08u, 2.28u, 7.65u]", "quiescent: [5.08u, 2.28u]", "one current for each of"),
+    ("quiescent: [5.08u, 2.28u, 7.65u]", "quiescent: [5.08u, 0, 7.65u]", "not positive"),
+    ("quiescent: [5.08u, 2.28u, 7.65u]", "quiescent: [5.08u, fast, 7.65u]", "is not a number"),
     ("current: {v1: quiescent, v2: least}}\n    XPO2", "current: {v1: quiescent}}\n    XPO2", "one for each of"),
     ("XNO1: {device: sg13_hv_nmos, w: 20u, l: 1u, current: quiescent}",
      "XNO1: {device: sg13_hv_nmos, w: 20u, l: 1u, current: idle}", "'idle' is not in speed.currents"),
@@ -230,3 +306,29 @@ def test_garbled_speed_devices_fail(old, new, reason):
     assert text.count(old) == 1, old
     with pytest.raises(KitError, match=reason):
         speed_devices(yaml.safe_load(text.replace(old, new)))
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    ((0.2e-6, 5e-12, 0.7, 0.2, 15.0, 0.1e-6, 0.1e-6), "is not above the band"),
+    ((0.2e-6, 5e-12, 0.7, 0.7, 15.0, 2e-6, 0.1e-6), "outside 0 to V_SG"),
+    ((0.2e-6, 5e-12, 0.7, -0.01, 15.0, 2e-6, 0.1e-6), "outside 0 to V_SG"),
+])
+def test_release_time_refuses(arguments, reason):
+    with pytest.raises(AnalysisError, match=reason):
+        speed.release_time(*arguments)
+
+
+def test_no_current_meets_a_bias_past_the_row():
+    with pytest.raises(AnalysisError, match="no current up to"):
+        speed.least_release_current(2.1e-6, 5e-12, 0.7, 0.2, 15.0, 0.1e-6)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("    bleed: [", "    drain: [", "speed.currents.bleed is missing"),
+    ("  bias_release: {tt: 0.30u, ", "  bias_release: {", "measured.bias_release.tt is missing"),
+    ("  bias_release: {tt: 0.30u, ", "  bias_release: {tt: soon, ", "is not a number"),
+])
+def test_missing_or_garbled_release_input_fails(kit, tmp_path, old, new, reason):
+    sizes = speed_copy(tmp_path, old, new)
+    with pytest.raises(AnalysisError, match=reason):
+        speed.release_budget(kit, Intent(sizes), "tt")

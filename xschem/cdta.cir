@@ -40,11 +40,10 @@ XPD2 DPQ DPP VSS VSS sg13_hv_nmos w=112u l=14u ng=1 m=1
 XPC1 N DNP VDD VDD sg13_hv_pmos w=120u l=8u ng=1 m=1
 XPK2 N VC NQ VSS sg13_hv_nmos w=48u l=2u ng=1 m=1
 XPC2 NQ DPP VSS VSS sg13_hv_nmos w=112u l=14u ng=1 m=1
-* clamps that hold P's and N's sourcing mirror gates a little below VDD while the input sinks;
-* left floating, those gates rise above VDD on the mirrors' own gate currents, and that current
-* then reaches the copy's output
-XCP1 VSS FBP DNP VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
-XCN1 VSS FBP DNN VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
+* clamps that pull P's and N's sourcing mirror gates at once from VDD to FBP plus their own V_SG
+* after the power-down release; they carry under 1 nA once the mirrors conduct
+XCP1 VSS FBP DNP VDD sg13_hv_pmos w=10u l=1u ng=1 m=1
+XCN1 VSS FBP DNN VDD sg13_hv_pmos w=10u l=1u ng=1 m=1
 * N follower
 XNF1 VDD OB MN MN sg13_hv_nmos w=4u l=1u ng=1 m=1
 XNF2 MN FBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1
@@ -107,4 +106,10 @@ XX22 LP PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1 mm_ok=0
 * gate capacitance on both amplifier outputs
 XKA VSS OA VSS VSS sg13_hv_nmos w=16u l=16u ng=1 m=1
 XKB VSS OB VSS VSS sg13_hv_nmos w=16u l=16u ng=1 m=1
+* bleeds from each sourcing mirror gate into the same stage's sinking diode (1.7 uA at tt while P
+* sinks), so that after the release the gate falls on more than the class-AB least current; both
+* mirrors carry the bleed, so the copies' difference is unchanged; off in power-down. They follow
+* the other devices so that those keep their mismatch draws.
+XBP DNP PDB DPP VSS sg13_hv_nmos w=1u l=80u ng=1 m=1
+XBN DNN PDB DPN VSS sg13_hv_nmos w=1u l=80u ng=1 m=1
 .ends

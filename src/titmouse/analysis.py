@@ -621,6 +621,7 @@ def analyse(sizes=SIZES, memristor=MEMRISTOR, table=TABLE):
                 place = next(index for index, other in enumerate(found) if other.name == estimate)
                 found.insert(place + 1, figure)
             found.extend(speed.speed_budget(kit, intent, corner))
+            found.extend(speed.release_budget(kit, intent, corner))
         figures.extend(found)
     figures.extend(follower_widths(kit, intent))
     figures.extend(block_budgets(kit, intent))

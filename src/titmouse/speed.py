@@ -5,14 +5,20 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .analysis import SPEC_CORNERS, AnalysisError, Figure, Intent, KitTable, SUPPLY_LIMIT_UA, si
-from .kit import SPEED_STATES
+from .analysis import (SPEC_CORNERS, SUPPLY_LIMIT_UA, AnalysisError, Figure, Intent, KitTable, _mismatch, constant,
+                       full_scale_inputs, ota_gm, si)
+from .kit import SPEED_CORNERS, SPEED_STATES
 
 ALLOWANCE_DB = 2.5
 TARGET_HZ = 20e6
 LEAK_HZ = 2e6
 PEAKING_LIMIT_DB = 1.0
 LOW_RATIO = 40
+# the settling row: within this share of the final product, this long after the power-down release
+SETTLING_BAND = 0.01
+SETTLING_LIMIT_S = 2e-6
+# the search for the least bleed that meets the settling row, as the mirror diode's current in A
+RELEASE_SEARCH = (1e-9, 1e-3)
 FREQUENCIES = np.logspace(4, 9.5, 441)
 
 
@@ -390,8 +396,6 @@ def path_figures(circuit):
 
 def supply_predicted(kit, intent, corner):
     """Current from VDD of the branches that speed.supply lists, and the pair's signal, uA"""
-    from .kit import SPEED_CORNERS
-
     section = speed_section(intent)
     index = SPEED_CORNERS.index(corner)
     currents = section.get("currents", {})
@@ -446,6 +450,110 @@ def speed_budget(kit, intent, corner):
                 f"a current fed alike into P and N through the pair, share reaching Z at "
                 f"{LEAK_HZ / 1e6:g} MHz against the difference"], "8"))
     return figures
+
+
+# release after power-down: P's sourcing mirror gate falls from its clamp on the least current and the bleed
+def release_time(bias, capacitance, vsg, start, gm_over_id, current, band):
+    """Time from the release until the mirror's copy is within band of its final current, in s
+
+    The bias comes up first, and the clamp pulls the gate at once to start below VDD. The gate
+    then falls on to VDD - V_SG on the whole final current, and closes the last gap with the time
+    constant C / gm, until the current it still lacks is the band.
+    """
+    if current <= band:
+        raise AnalysisError(f"the mirror's current {current * 1e9:.4g} nA is not above the band {band * 1e9:.4g} nA")
+    if not 0 <= start < vsg:
+        raise AnalysisError(f"the clamp leaves the gate {start:.4g} V below VDD, outside 0 to V_SG {vsg:.4g} V")
+    walk = capacitance * (vsg - start) / current
+    tail = capacitance / (gm_over_id * current) * math.log(current / band)
+    return bias + walk + tail, walk, tail
+
+
+def least_release_current(bias, capacitance, vsg, start, gm_over_id, band, limit=SETTLING_LIMIT_S):
+    """Least mirror current whose release time is the limit, V_SG, the start and gm/I_D held, in A"""
+    low, high = max(RELEASE_SEARCH[0], math.e * band), RELEASE_SEARCH[1]
+    if release_time(bias, capacitance, vsg, start, gm_over_id, high, band)[0] > limit:
+        raise AnalysisError(f"no current up to {high * 1e3:g} mA releases within {limit * 1e6:g} us")
+    if release_time(bias, capacitance, vsg, start, gm_over_id, low, band)[0] <= limit:
+        return low
+    # the time falls as the current rises above e times the band
+    while high / low > 1 + 1e-6:
+        middle = math.sqrt(low * high)
+        if release_time(bias, capacitance, vsg, start, gm_over_id, middle, band)[0] > limit:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def bleed_offset(kit, intent, corner, bleed, full_scale_current):
+    """3-sigma offset, % FS, that the bleeds add at the offset point (v1 = +200 mV, v2 = 0)
+
+    Each bleed adds its current to a sourcing and a sinking mirror, so each mirror's copy error
+    grows from epsilon I_0 to epsilon (I_0 + I_bleed); the variance it adds is the difference.
+    """
+    devices = Devices(kit, corner, "v2")
+    without = {"XPD1": "least", "XPD2": "sinking", "XND1": "quiescent", "XND2": "quiescent"}
+    section = speed_section(intent)
+    index = SPEED_CORNERS.index(corner)
+    added, sources = 0.0, []
+    for name, base in without.items():
+        model = section["devices"][name]["device"]
+        w, l = intent.aspect(f"speed.devices.{name}")
+        sigma_vt, sigma_beta, _, _ = _mismatch(kit, "pmos" if model == "sg13_hv_pmos" else "nmos", w, l)
+        current = devices(name, "ids")
+        epsilon = math.hypot(devices(name, "gm") / current * sigma_vt, sigma_beta)
+        before = si(section["currents"][base][index], f"speed.currents.{base}")
+        after = before + bleed
+        added += epsilon ** 2 * (after ** 2 - before ** 2)
+        sources.append(f"{name} {w * 1e6:.4g}u/{l * 1e6:.4g}u: sigma(dI/I) {epsilon * 100:.3g} % from "
+                       f"{before * 1e6:.4g} to {after * 1e6:.4g} uA")
+    value = 300 * math.sqrt(added) / full_scale_current
+    return Figure(corner, "release_bleed_offset_3sigma", value, "% FS", [
+        "3 sqrt(added variance) over the full-scale current at Z, both stages with P's bleed", *sources])
+
+
+def release_budget(kit, intent, corner):
+    """P's sourcing mirror after the power-down release at the settle bench's point, against the settling row"""
+    section = speed_section(intent)
+    currents = section.get("currents", {})
+    for name in ("bleed", "least"):
+        if name not in currents:
+            raise AnalysisError(f"{intent.path}: speed.currents.{name} is missing")
+    index = SPEED_CORNERS.index(corner)
+    bleed = si(currents["bleed"][index], "speed.currents.bleed")
+    least = si(currents["least"][index], "speed.currents.least")
+    devices = Devices(kit, corner, "v2")
+    capacitance = 2 * devices("XPD1", "cgg")
+    vsg = devices("XPD1", "vgs")
+    # the clamp XCP1 follows FBP up by its own V_SG at the walk's current
+    start = max(devices("XMF3", "vgs") - devices("XCP1", "vgs"), 0.0)
+    current = devices("XPD1", "ids")
+    gm_over_id = devices("XPD1", "gm") / current
+    bias = intent.number(f"measured.bias_release.{corner}", "s").value
+    v1, v2 = full_scale_inputs(intent)
+    full_scale_current = constant(kit, intent, corner).value * v1 * v2 * ota_gm(kit, intent, corner).value
+    band = SETTLING_BAND * full_scale_current
+    total, walk, tail = release_time(bias, capacitance, vsg, start, gm_over_id, current, band)
+    needed = least_release_current(bias, capacitance, vsg, start, gm_over_id, band)
+    mirror = (f"XPD1 and its copy: C {capacitance * 1e12:.4g} pF, V_SG {vsg:.4g} V, "
+              f"{current * 1e6:.4g} uA (least {least * 1e6:.4g} uA and bleed {bleed * 1e6:.4g} uA), "
+              f"gm/I_D {gm_over_id:.3g} 1/V")
+    return [
+        Figure(corner, "release_walk_us", walk * 1e6, "us", [
+            "C (V_SG - V_start) / I: the gate falls from its clamp on the least current and the bleed", mirror,
+            f"V_start {start:.4g} V: V_SG of XMF3 at FBP's current less XCP1's at the walk's"]),
+        Figure(corner, "release_tail_us", tail * 1e6, "us", [
+            f"C / gm ln(I / I_band), I_band {band * 1e9:.4g} nA: {SETTLING_BAND:.0%} of the full-scale current at Z, "
+            f"{full_scale_current * 1e6:.4g} uA"]),
+        Figure(corner, "release_total_us", total * 1e6, "us", [
+            f"the bias block's measured release {bias * 1e6:.4g} us, the walk and the tail"],
+            f"{SETTLING_LIMIT_S * 1e6:g}"),
+        Figure(corner, "release_bleed_least_ua", max(needed - least, 0.0) * 1e6, "uA", [
+            f"the least bleed whose total is {SETTLING_LIMIT_S * 1e6:g} us, with C, V_SG, V_start and gm/I_D held; "
+            f"drawn {bleed * 1e6:.4g} uA"]),
+        bleed_offset(kit, intent, corner, bleed, full_scale_current),
+    ]
 
 
 # SR-1: the least ff_cold supply for an ss_hot bandwidth

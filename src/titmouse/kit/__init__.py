@@ -48,8 +48,10 @@ WELL_WORDS = {"drain": "wells on the drains", "vref": "wells on VREF"}
 # the speed budget's corners and the two points of the ac bench, as (v1, v2) in V
 SPEED_CORNERS = ("tt", "ss_hot", "ff_cold")
 SPEED_STATES = {"v1": (0.0, 0.2), "v2": (0.2, 0.0)}
-SPEED_QUANTITIES = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "css", "cdg", "cjd", "cjs", "cgov")
-SPEED_UNITS = {"ids": "A", "gm": "S", "gmb": "S", "gds": "S"}
+SPEED_QUANTITIES = ("ids", "vgs", "gm", "gmb", "gds", "cgg", "cgs", "css", "cdg", "cjd", "cjs", "cgov")
+SPEED_UNITS = {"ids": "A", "vgs": "V", "gm": "S", "gmb": "S", "gds": "S"}
+# magnitudes, so that NMOS and PMOS rows read alike
+SPEED_MAGNITUDES = ("ids", "vgs")
 
 # earlier measurements on the same models, as (corner, name): (low, high)
 SANITY = {
@@ -662,7 +664,7 @@ class Characterisation:
 
         def add(name, label, state, result, bias, source):
             for quantity_name in SPEED_QUANTITIES:
-                value = abs(result[quantity_name]) if quantity_name == "ids" else result[quantity_name]
+                value = abs(result[quantity_name]) if quantity_name in SPEED_MAGNITUDES else result[quantity_name]
                 rows.append(Row(corner.name, f"speed.{name}.{state}.{quantity_name}", float(value),
                                 SPEED_UNITS.get(quantity_name, "F"), label, bias, source))
 

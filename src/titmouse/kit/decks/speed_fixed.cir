@@ -14,6 +14,7 @@ set num_threads=1
 set numdgt=12
 op
 let ids = @n.xm.n{{model}}[ids]
+let vgs = v(g) - v(s)
 let gm = @n.xm.n{{model}}[gm]
 let gmb = @n.xm.n{{model}}[gmb]
 let gds = @n.xm.n{{model}}[gds]
@@ -24,7 +25,7 @@ let cdg = @n.xm.n{{model}}[cdg]
 let cjd = @n.xm.n{{model}}[cjd]
 let cjs = @n.xm.n{{model}}[cjs]
 let cgov = @n.xm.n{{model}}[lp_cgovd]
-print ids gm gmb gds cgg cgs css cdg cjd cjs cgov
+print ids vgs gm gmb gds cgg cgs css cdg cjd cjs cgov
 echo kit-end
 .endc
 .end

@@ -40,7 +40,7 @@ Set `PDK=ihp-sg13g2` before you run anything by hand, because the machine's defa
 | `make benches` | runs `make blocks`, then netlists each testbench of `benches/primitives/` to a plain ngspice deck in `build/benches`, and those of `benches/fqam/`, `benches/cdta/` and `benches/bias/` into their own folders under `build/benches` |
 | `make cace-templates` | turns each multiplier deck into a CACE template in `build/cace/fqam` |
 | `make kit` | runs the kit characterisation and rewrites `design/kit_parameters.csv`, and `design/kit_redrawn.csv` for the redrawn CDTA |
-| `make analysis` | prints the hand analysis of the multiplier at every corner, with its speed budget and supply bound, then the figures of the redrawn CDTA |
+| `make analysis` | prints the hand analysis of the multiplier at every corner, with its speed budget, release budget and supply bound, then the figures of the redrawn CDTA |
 | `make checks` | runs the own layout checks on every built cell (`make check-ring` runs one of them) |
 | `make check` | builds, netlists the benches, runs pytest, prints the hand analysis, runs the own checks, `signoff run signoff/primitives.toml` and `signoff run signoff/fqam.toml`, and prints `signoff/pending` last |
 | `python3 xschem/draw.py` | writes the block schematics again from `xschem/bias.cir`, `xschem/cdta.cir` and `xschem/fqam.cir`, and the symbols of the bias block and the CDTA |
