@@ -325,6 +325,7 @@ def test_no_current_meets_a_bias_past_the_row():
 
 @pytest.mark.parametrize("old, new, reason", [
     ("    bleed: [", "    drain: [", "speed.currents.bleed is missing"),
+    ("    bleed: [1.66u,", "    bleed: [some,", "speed.currents.bleed: 'some' is not a number"),
     ("  bias_release: {tt: 0.30u, ", "  bias_release: {", "measured.bias_release.tt is missing"),
     ("  bias_release: {tt: 0.30u, ", "  bias_release: {tt: soon, ", "is not a number"),
 ])

@@ -7,7 +7,7 @@ import numpy as np
 
 from .analysis import (SPEC_CORNERS, SUPPLY_LIMIT_UA, AnalysisError, Figure, Intent, KitTable, _mismatch, constant,
                        full_scale_inputs, ota_gm, si)
-from .kit import SPEED_CORNERS, SPEED_STATES
+from .kit import SPEED_CORNERS, SPEED_STATES, KitError, speed_devices
 
 ALLOWANCE_DB = 2.5
 TARGET_HZ = 20e6
@@ -486,6 +486,20 @@ def least_release_current(bias, capacitance, vsg, start, gm_over_id, band, limit
     return high
 
 
+def speed_inputs(intent, corner, names):
+    """The speed section's currents at a corner and its devices by name, as titmouse.kit reads them"""
+    try:
+        table, items = speed_devices(intent.data)
+    except KitError as error:
+        raise AnalysisError(f"{intent.path}: {error}") from None
+    for name in names:
+        if name not in table:
+            raise AnalysisError(f"{intent.path}: speed.currents.{name} is missing")
+    index = SPEED_CORNERS.index(corner)
+    return ({name: values[index] for name, values in table.items()},
+            {item.name: item.device for item in items})
+
+
 def bleed_offset(kit, intent, corner, bleed, full_scale_current):
     """3-sigma offset, % FS, that the bleeds add at the offset point (v1 = +200 mV, v2 = 0)
 
@@ -494,16 +508,15 @@ def bleed_offset(kit, intent, corner, bleed, full_scale_current):
     """
     devices = Devices(kit, corner, "v2")
     without = {"XPD1": "least", "XPD2": "sinking", "XND1": "quiescent", "XND2": "quiescent"}
-    section = speed_section(intent)
-    index = SPEED_CORNERS.index(corner)
+    currents, drawn = speed_inputs(intent, corner, without.values())
     added, sources = 0.0, []
     for name, base in without.items():
-        model = section["devices"][name]["device"]
-        w, l = intent.aspect(f"speed.devices.{name}")
-        sigma_vt, sigma_beta, _, _ = _mismatch(kit, "pmos" if model == "sg13_hv_pmos" else "nmos", w, l)
+        transistor = drawn[name]
+        w, l = transistor.w, transistor.l
+        sigma_vt, sigma_beta, _, _ = _mismatch(kit, "pmos" if transistor.model == "sg13_hv_pmos" else "nmos", w, l)
         current = devices(name, "ids")
         epsilon = math.hypot(devices(name, "gm") / current * sigma_vt, sigma_beta)
-        before = si(section["currents"][base][index], f"speed.currents.{base}")
+        before = currents[base]
         after = before + bleed
         added += epsilon ** 2 * (after ** 2 - before ** 2)
         sources.append(f"{name} {w * 1e6:.4g}u/{l * 1e6:.4g}u: sigma(dI/I) {epsilon * 100:.3g} % from "
@@ -515,14 +528,8 @@ def bleed_offset(kit, intent, corner, bleed, full_scale_current):
 
 def release_budget(kit, intent, corner):
     """P's sourcing mirror after the power-down release at the settle bench's point, against the settling row"""
-    section = speed_section(intent)
-    currents = section.get("currents", {})
-    for name in ("bleed", "least"):
-        if name not in currents:
-            raise AnalysisError(f"{intent.path}: speed.currents.{name} is missing")
-    index = SPEED_CORNERS.index(corner)
-    bleed = si(currents["bleed"][index], "speed.currents.bleed")
-    least = si(currents["least"][index], "speed.currents.least")
+    currents, _ = speed_inputs(intent, corner, ("bleed", "least"))
+    bleed, least = currents["bleed"], currents["least"]
     devices = Devices(kit, corner, "v2")
     capacitance = 2 * devices("XPD1", "cgg")
     vsg = devices("XPD1", "vgs")
